@@ -1,0 +1,245 @@
+Design review of the reference plan
+===================================
+
+The vref block is a nanopower voltage reference on sky130A with an enable
+input and a bias current output. It follows the subthreshold/saturation
+principle, in which two nMOS pairs share two gate nodes and together set the
+core current, and a load device turns a copy of that current into VREF.
+
+The plan of the block went through a design review before any design work.
+The reviewers had only the requirements and the plan. They worked cases from
+the circuit equations and with short ngspice runs of the saturation half, of
+single devices and of one core at the plan's example sizes (without start-up,
+enable or parasitics). The plan was changed as listed below, and no
+requirement was eased.
+
+Each finding is listed with its fix and with the test or run that will cover
+it. None of these tests exists yet, except the LVS faults of finding 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - Line and supply rejection with plain mirrors. The drains of M2, M3
+       and the slaves P6, P8 and P9 move with VDD, and the 100 mV between
+       nodes A and B amplifies every ratio error. The review's core at the
+       example sizes gave 21.6 mV/V (2.75 %/V) and −33 to −34 dB at 100 Hz
+       in every corner. The saturation half alone gave 5.5 mV/V.
+     - high
+     - The drains are held at voltages that do not follow VDD. This is done
+       either by cascoded pfet_01v8_lvt mirrors with nMOS cascodes or by a
+       local core rail regulated from the reference. The sizing study picks
+       one by simulating the whole loop, against a budget of 3 mV/V.
+     - The line and psrr rows at five corners come with the benches. The
+       predicted and simulated line figure and the headroom run at 1.4 V
+       (slow corners, −40 °C) come with the sizing study.
+   * - 2
+     - Start-up in the cold. Near the operating point the loop gain of about
+       0.6 divides the slowest pole by 1 − L0. The subthreshold current falls
+       10 to 17 times from 27 °C to −40 °C, because V_A stays flat while the
+       g5v0d10v5 threshold rises by about 1.7 mV/K. The review found a
+       closed-loop time constant of 180 us at tt and 300 us at fs at −40 °C,
+       so 1 % settling takes about 840 us against a limit of 200 us. Every
+       gated row at 27 °C would pass.
+     - high
+     - The closed-loop time constant is budgeted at 40 us at the slow-nMOS
+       corner and −40 °C, and the floor of the subthreshold current is set
+       there. The injector releases only near the final current (its
+       threshold is changed by case 2.1).
+     - The binding rows startup_ramp_cold and startup_enable_cold at −40 °C
+       in five corners come with the benches. The time constant budget is
+       part of the sizing study.
+   * - 3
+     - Start-up fault and ``.nodeset``. Under a layout fault only the nets
+       labelled in the top cell keep their names. ngspice only warns when a
+       ``.nodeset`` names a missing net and carries on, so the DC solution
+       can fall into the zero state. The start-up fault is then caught for
+       the wrong reason, or the run ends in an error and nothing is caught.
+     - high
+     - Nodes A and B and both mirror gates are labelled on metal in the top
+       cell. Every post script fails on a "non-existent node" line in the
+       run log.
+     - The start-up fault entries of the block come with the block layout.
+       A unit test that feeds the post script a log with a "non-existent
+       node" line and expects it to fail comes with the benches.
+   * - 4
+     - Power-down with a live start-up. With EN low the core sits in the
+       zero state that the start-up circuit looks for. Its injector then
+       drives node A against the pull-down with about 2 uA (W/L = 1/100).
+       That is 400 times the power-down row, and the enable bench would
+       start from a wrong state.
+     - medium
+     - EN gates the sense branch and the injector. Case 2.2 widens this to
+       every start-up, cascode and local-rail node.
+     - The pd bench at five corners and the enable bench, which prints node
+       A before the edge, come with the benches. A pd run at ff and 85 °C is
+       one of the crossing runs.
+   * - 5
+     - LVS faults that cannot fail. LVS merges parallel units and compares
+       the summed width within 1 %, so a 3 % change on one unit of eight
+       moves the sum by only 0.375 %. A guard ring holds no device and one
+       net, so neither a width change nor a pin swap shows there.
+     - medium
+     - The width patch changes W of every unit of one merged device by 3 %,
+       in the layout only. The generator checks that the merged width still
+       moves by at least 3 % after snapping to the 5 nm grid. The ring cases
+       are written anyway and listed as misses.
+     - Built. The [[fault]] entries of the primitive configuration hold, for
+       each primitive kind, the generated width patch and a patch that swaps
+       two pin labels in the layout. For the p-tap and n-well guard rings
+       both cases are listed as misses in the pending list, because a ring
+       holds no device and one net.
+   * - 6
+     - TC agreement at the trimmed ratio. At the chosen N both temperature
+       slopes are close to zero, so their signs are noise and their ratio
+       means nothing. A linear model predicts a box TC near zero where the
+       review's core gave 82 ppm/°C, all of it from curvature.
+     - medium
+     - The sizing model carries the curvature of the fitted threshold and
+       slope factor and predicts the box TC. The box TC is compared at N,
+       and the signed slope at N/2 and 2N.
+     - The sympy against ngspice test at the three ratios comes with the
+       sizing study. A miss at any ratio is listed.
+   * - 7
+     - No budget for mismatch. With 1 x 10 um pMOS units, 24 mismatch seeds
+       gave σ/µ = 3.07 % against the row's 2.67 %. A budget from the kit's
+       mismatch coefficients gave 3σ = 6.9 %, which a 40-sample figure
+       exceeds with a chance of about 6.5 % in each corner.
+     - medium
+     - The spread is budgeted at σ/µ of at most 2.1 % from the kit's
+       coefficients, mainly through the area of M1, M2 and the mirror units.
+     - The spread row (40 samples at five corners) and ``make mc`` with 300
+       samples come with the benches. The predicted spread comes with the
+       sizing study.
+   * - 8
+     - TC budget on the wrong VREF. The budget assumed 0.8 V, but the
+       zero-TC point with an nfet_01v8 M9 lies at 0.63 to 0.74 V. There a
+       residual slope of 0.1 mV/K alone gives 141 to 154 ppm/°C, before the
+       bow of the curve is counted.
+     - medium
+     - Every relative budget is restated on the lowest simulated VREF, and
+       the residual slope is held to 0.05 mV/K.
+     - The tc row at five corners comes with the benches. The budget table
+       of the sizing study report carries the predicted and simulated
+       slope.
+   * - 9
+     - Corner names. In this kit the pMOS diode is slowest at sf (1.165 V at
+       −40 °C against 1.134 V at ss), so a budget named after ss misses the
+       worst case.
+     - low
+     - Each budget names its corner by the device that it slows and uses
+       the worst corner measured.
+     - The crossing runs at sf and fs at −40 °C, before the corners count
+       as closed.
+   * - 10
+     - The psrr row has a negative maximum (−40 dB). Signoff refuses a
+       figure that meets a lone maximum only by its sign, but that rule
+       concerns a positive maximum and does not apply to a figure in dB.
+     - none
+     - No fix is needed, because the row is sound as written.
+     - The psrr row at five corners, with the benches.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification table, again before any
+design work, found six more cases. Nothing was simulated for it. Its figures
+are estimates from the plan's own numbers and the circuit equations.
+
+None of the six fixes is built yet. Each rule is placed in the block
+description (Nanopower voltage reference), and each case is listed as pending
+under its own ``vref:review:`` key until its bench or check exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 12 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Test or run that covers it
+   * - 2.1
+     - The start-up releases when the core current comes within a few
+       percent of its final value, which cannot hold over mismatch. A 5 mV
+       offset in a pair lowers the final current by about 10 %, so a release
+       threshold at 97 % of nominal is never reached on such a die. The
+       injector then stays partly on and props the core up. The gated rows
+       run without mismatch and cannot show it.
+     - high
+     - The release threshold lies below the lowest final core current found
+       over mismatch samples at every corner, VDD and temperature. Settling
+       is met by the speed of the loop. At the operating point the injector
+       must carry less than 1 % of its branch current on every sample.
+     - Not built yet. The rule is placed in the block description (section
+       Start-up and enable), and the case is listed as pending.
+     - The release run comes with the benches. It takes the mismatch
+       samples at every corner, VDD and temperature and prints the lowest
+       final core current and the largest injector share.
+   * - 2.2
+     - A re-enable after a short off time can find the start-up circuit
+       still released. EN low gates only the sense branch, and the sense
+       node keeps its level while the block is off. The enable bench starts
+       from an off time of unlimited length, so it cannot see this.
+     - high
+     - EN low drives every start-up, cascode and local-rail node to its
+       armed state. The enable bench runs on, off, on with a short off time
+       (100 us) and a long one, and reports the slowest settling.
+     - Not built yet. The rule is placed in the block description (section
+       Start-up and enable), and the case is listed as pending.
+     - The enable bench with both off times comes with the benches.
+   * - 2.3
+     - Start-up is never run at the supply limits, and the crossing run
+       cannot see a dead core. Every start-up row runs at 1.8 V. At sf,
+       −40 °C and 1.4 V the start-up device has only about 0.23 V of drive.
+       The crossing run prints only the supply current against a maximum,
+       and a dead core passes that.
+     - high
+     - The startup and enable benches also run at 1.4 and 1.95 V and at −40
+       and 85 °C in all five corners. Each run compares its settling with
+       200 us and VREF with its expected running value.
+     - Not built yet. The rule is placed in the block description (section
+       Benches), and the case is listed as pending.
+     - The startup and enable benches at the supply and temperature limits
+       come with the benches, outside the gated rows.
+   * - 2.4
+     - The IBIAS current is never measured, limited or handed on. The plan
+       gives it no nominal value, range or compliance voltage.
+     - medium
+     - The port table gives the nominal IBIAS, its range and its compliance
+       voltage. A bias bench measures the current over VDD, temperature,
+       corners and load voltage. The datasheet and the Verilog-A model
+       carry IBIAS.
+     - Not built yet. The rule is placed in the block description (section
+       Bias output), and the case is listed as pending.
+     - The bias bench comes with the benches. IBIAS enters the datasheet and
+       the Verilog-A model with the block's views.
+   * - 2.5
+     - The line figure is signed. A falling VREF gives a negative figure
+       that meets the 1 %/V maximum whatever its slope, and the two ends of
+       a humped curve cancel.
+     - medium
+     - The line figure uses max − min of VREF over the whole sweep from 1.4
+       to 1.95 V, so it is never negative.
+     - Not built yet. The rule is placed in the block description (section
+       Benches), and the case is listed as pending.
+     - Unit tests of the line post script with a falling curve and a humped
+       one come with the benches, as does the line row at five corners.
+   * - 2.6
+     - VREF has no load limit, and settling is shown only with 100 fF. A
+       gate stack of eight 1 um x 12 um devices is about 0.8 pF, and 5 pF
+       would take about 165 us to charge at 20 nA.
+     - medium
+     - The port table sets a maximum load of 2 pF on VREF. The startup and
+       enable benches use it, and the datasheet prints it.
+     - Not built yet. The rule is placed in the block description (section
+       Ports), and the case is listed as pending.
+     - The startup and enable benches with 2 pF on VREF come with the
+       benches. The limit enters the datasheet with the block's views.

@@ -1,0 +1,373 @@
+Nanopower voltage reference
+===========================
+
+The vref block is a nanopower voltage reference on sky130A with an enable
+input and a bias current output. It follows the subthreshold/saturation
+principle of De Vita and Iannaccone, "A Sub-1-V, 10 ppm/°C, Nanopower
+Voltage Reference Generator" (Sections III to VII). The sensor-node front end
+that uses it wakes for short bursts, so start-up after an enable edge matters
+as much as the static figures. Every device of the block is an instance of a
+LOCAN primitive, and every size is read from ``design/vref.toml``. This note
+describes the block as planned. Nothing of it is built yet.
+
+Design
+------
+
+The core has two nMOS pairs that share the gate nodes A and B. The
+subthreshold pair (M1, M2) uses the high-threshold device and sits in weak
+inversion. The saturation pair (M3, M4) uses the low-threshold device and
+sits in strong inversion at the same gate voltages. Each pair has its own
+pMOS mirror, which forces equal currents in its two devices. In each pair the
+small device sets node A and the large one node B. All nMOS bulks are on VSS
+and all pMOS bulks on VDD, so there is no body effect.
+
+Both pairs must then set the same voltage between A and B. The subthreshold
+pair gives η·U_T·ln N, and the saturation pair turns that voltage into the
+core current
+
+.. math::
+
+   I = \frac{\beta}{2}\,
+       \frac{(\eta U_T \ln N)^2}{(1/\sqrt{S_3} - 1/\sqrt{S_4})^2}
+
+which is proportional to mobility and to T². The thresholds cancel within
+each pair. The mirror slave P9 copies this current with ratio k into the
+diode M9, which is of the same type as M3 and M4, so β cancels in
+
+.. math::
+
+   V_{REF} = V_{TH9}(T) + \eta U_T \ln N\,
+             \frac{\sqrt{k/S_9}}{1/\sqrt{S_3} - 1/\sqrt{S_4}}
+
+The second term rises with temperature while the threshold of M9 falls, and
+the subthreshold width ratio N is the main handle on their balance. A second
+slave of the saturation mirror (P10) sources a copy of the core current at
+IBIAS.
+
+The loop from A through B back to A has a gain of about 0.6 at the operating
+point. The point is stable but slow, because the slowest pole is divided by
+one minus the loop gain. Near zero current both pairs are in weak inversion
+and the loop gain exceeds one, so the zero state is unstable in principle.
+Growth from leakage alone takes milliseconds, so the block has its own
+start-up circuit.
+
+Plain mirrors are not enough for the line and supply rejection rows, because
+the 100 mV between A and B amplifies every ratio error. The drains of M2, M3
+and every mirror slave are held at voltages that do not follow VDD. The
+sizing study chooses between cascoded pfet_01v8_lvt mirrors with nMOS
+cascodes on M2 and M3 and a local core rail regulated from the reference, by
+simulating the whole loop. It also chooses the device pair (nfet_g5v0d10v5
+with nfet_01v8 is the likely one) and fixes every size. The saturation
+devices are stacks of long unit devices, because saturation at tens of nA
+needs W/L near 1/100.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 40
+
+   * - Device
+     - Role
+     - Connection
+   * - M1
+     - subthreshold, size S1
+     - diode at node A, fed by P6
+   * - M2
+     - subthreshold, size N·S1
+     - gate on B, drain on the diode P5
+   * - M3
+     - saturation, size S3
+     - gate on A, drain on the diode P7
+   * - M4
+     - saturation, size K·S3
+     - diode at node B, fed by P8
+   * - M9
+     - load, same type as M3 and M4
+     - diode at VREF, fed by P9
+   * - P5, P6
+     - subthreshold mirror
+     - P5 is the diode
+   * - P7 to P10
+     - saturation mirror with the VREF and IBIAS outputs
+     - P7 is the diode, P10 sources IBIAS
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.4 to 1.95 V, nominal 1.8 V
+   * - VSS
+     - ground
+     - substrate and nMOS bulks
+   * - EN
+     - input
+     - 1.8 V CMOS level, high runs the reference
+   * - VREF
+     - output
+     - drives at most 2 pF of gate load and wiring (output resistance
+       several MΩ)
+   * - IBIAS
+     - output
+     - sources a copy of the core current into a diode-connected nMOS of
+       the user (see Bias output for its value and compliance)
+
+Nodes A and B and the gates of the mirror diodes P5 and P7 are labelled on
+metal in the top cell, though they are not ports. Bench probes and
+``.nodeset`` lines use these names, which survive a layout fault only when
+they are labelled.
+
+Start-up and enable
+-------------------
+
+EN high runs the reference. EN low turns every branch off and must meet
+these rules:
+
+- The pMOS mirror gates are pulled to VDD and nodes A, B and VREF to VSS,
+  so the core rests in its zero state.
+- Every start-up, cascode and local-rail node is also driven to its armed
+  state, so a re-enable after a short off time starts exactly like a cold
+  enable.
+- The start-up sense branch and the injector are gated off. Otherwise the
+  injector sees the zero state and drives node A against its pull-down
+  (about 2 uA for a W/L = 1/100 device).
+- The internal EN inverter is a CMOS inverter of unit devices and draws no
+  static current.
+
+The start-up circuit senses the zero state and injects current into node A.
+It must start the core after a VDD ramp with EN tied high and after an EN
+edge with VDD steady, in every corner, at VDD from 1.4 to 1.95 V and from −40
+to 85 °C. Its further rules are:
+
+- It releases below the lowest final core current found over the mismatch
+  samples at every corner, VDD and temperature. A threshold close to the
+  nominal current would never be reached on some dies, because a 5 mV pair
+  offset lowers the final current by about 10 %.
+- Settling within 200 us is met by the speed of the loop, with a closed-loop
+  time constant of at most 40 us at the slow-nMOS corner and −40 °C.
+- At the operating point the injector carries less than 1 % of its branch
+  current on every mismatch sample.
+- The injector's off-state leakage stays below 1 % of the core branch
+  current at the ff corner and 85 °C, so it does not bend the temperature
+  curve. The benches print this leakage.
+- The standing current of the sense branch counts in the supply budget.
+
+Bias output
+-----------
+
+P10 sources a copy of the core current at IBIAS. It biases the
+charge-sensitive amplifier of the next release. The nominal IBIAS equals the
+core current, for which the sizing study aims at about 20 nA. The study fixes
+the nominal value, its range over corners, VDD and temperature, and the
+compliance voltage of the pin. These three figures are then entered in the
+port table and in the datasheet.
+
+The bias bench measures IBIAS over VDD, temperature, corners and load
+voltage. The Verilog-A model carries IBIAS as well as VREF. The settling of
+IBIAS after the enable edge is the stretch row bias_settle.
+
+Benches
+-------
+
+The benches are plain ngspice decks, one thread each, fed from ``{vdd}``.
+Each prints its figure in the unit of its row. Post-processing (box-method
+TC, line figure, settling time) is a Python module run as the bench's
+``post``, with its own unit tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 58
+
+   * - Bench
+     - Figure
+     - Method
+   * - op
+     - idd
+     - DC operating point at 1.8 V and 27 °C, supply current in nA
+   * - temp
+     - tc
+     - DC sweep from −40 to 85 °C in 5 °C steps, box method
+       (max − min) / (mean · 125 K) in ppm/°C
+   * - line
+     - ls
+     - DC sweep of VDD from 1.4 to 1.95 V, (max − min of VREF) / (VREF at
+       1.8 V) / 0.55 V in %/V
+   * - psrr
+     - psrr_100hz
+     - AC on VDD, 20·log10 of the VREF magnitude at 100 Hz, no filter
+       capacitor
+   * - noise
+     - vn_rms
+     - ``.noise`` at VREF, integrated from 10 Hz to 10 kHz, in uV
+   * - startup
+     - t_settle
+     - VDD ramps from 0 to ``{vdd}`` in 10 us with EN tied to VDD, time from
+       the start of the ramp until VREF stays within 1 % of its operating
+       value
+   * - enable
+     - t_settle, t_settle_bias
+     - EN runs on, off, on with VDD steady, with an off time of 100 us and
+       with a long off time, and the slowest settling after a rising edge
+       is reported
+   * - pd
+     - idd
+     - EN low, supply current in nA
+   * - mc
+     - vref
+     - operating point with mismatch, 40 fixed-seed samples in every corner
+   * - release
+     - core current, injector share
+     - operating point with the same mismatch samples in every corner, at
+       VDD of 1.4, 1.8 and 1.95 V and at −40, 27 and 85 °C, printing the
+       lowest final core current and the largest injector share of its
+       branch current
+   * - bias
+     - ibias
+     - IBIAS over VDD, temperature, corners and load voltage
+
+The line figure is never negative, so a falling VREF and a humped curve are
+both counted in full. Its post script has unit tests with a falling curve
+and with a humped one.
+
+The operating value of the transient benches is the DC solution of the same
+netlist with EN high. It is found with ``.nodeset`` on the running state and
+checked to carry current, so a core that stays in its zero state never
+settles. The transient window is 2 ms. A run whose VREF is still outside the
+band at the end prints the window length as a lower bound, so the row is
+measured and missed rather than left empty. Every post script fails on a
+"non-existent node" line in the run log, because ngspice only warns when a
+probe or ``.nodeset`` names a missing net. The enable bench prints node A
+before the edge.
+
+The startup and enable benches load VREF with 2 pF, the limit of the port
+table. Every other bench loads VREF with 100 fF. Every bench loads IBIAS with
+a diode-connected nFET.
+
+Besides the gated rows, the startup and enable benches run at the four
+combinations of VDD 1.4 and 1.95 V with −40 and 85 °C, in all five corners.
+Each of these runs compares its settling with 200 us and VREF with its
+expected running value, so a dead core fails. A run that misses is mended or
+listed in the pending list with its reason.
+
+Before the corners count as closed, the shortest bench is run once outside CI
+at the crossings that the ranges allow (slow and cold, fast and hot at the
+lowest supply, passives against transistors). The ``make mc`` target runs 300
+mismatch samples and, separately, 300 samples of global and local variation.
+Both spreads are reported in the datasheet, and the gated row uses the
+signoff samples.
+
+Limits
+------
+
+Every row is gated in five process corners (tt, ss, ff, sf and fs), each at
+1.8 V and 27 °C, and the two cold rows move the temperature to −40 °C. The
+rows below are those of the specification table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 10 8 40 10
+
+   * - Name
+     - Figure
+     - Limit
+     - Unit
+     - Note
+     - Kind
+   * - supply_current
+     - op.idd
+     - at most 200
+     - nA
+     - supply current at 1.8 V and 27 C
+     - binding
+   * - tc
+     - temp.tc
+     - at most 150
+     - ppm/C
+     - box-method temperature coefficient from -40 to 85 C
+     - binding
+   * - line
+     - line.ls
+     - at most 1
+     - %/V
+     - line sensitivity from 1.4 to 1.95 V
+     - binding
+   * - psrr
+     - psrr.psrr_100hz
+     - at most -40
+     - dB
+     - supply rejection at 100 Hz without a filter capacitor
+     - binding
+   * - startup_ramp
+     - startup.t_settle
+     - at most 200
+     - us
+     - VREF within 1 % of its operating value after a 10 us VDD ramp
+     - binding
+   * - startup_enable
+     - enable.t_settle
+     - at most 200
+     - us
+     - VREF within 1 % of its operating value after the enable edge
+     - binding
+   * - startup_ramp_cold
+     - startup.t_settle
+     - at most 200
+     - us
+     - VREF within 1 % of its operating value after a 10 us VDD ramp, at
+       -40 C
+     - binding
+   * - startup_enable_cold
+     - enable.t_settle
+     - at most 200
+     - us
+     - VREF within 1 % of its operating value after the enable edge, at
+       -40 C
+     - binding
+   * - spread
+     - mc.vref
+     - at most 0.02666666
+     - (σ/µ)
+     - untrimmed spread, 3 sigma over mean at most 8 %, written as sigma
+       over mean (40 samples in each corner)
+     - binding
+   * - area
+     - vref.area_um2
+     - at most 20000
+     - um2
+     - layout bounding box at most 0.02 mm2
+     - stretch
+   * - powerdown_current
+     - pd.idd
+     - at most 5
+     - nA
+     - supply current with the enable low
+     - stretch
+   * - noise
+     - noise.vn_rms
+     - none
+     - uV
+     - output noise integrated from 10 Hz to 10 kHz
+     - stretch
+   * - bias_settle
+     - enable.t_settle_bias
+     - at most 200
+     - us
+     - bias current output within 1 % of its operating value after the
+       enable edge
+     - stretch
+
+Status
+------
+
+The block, its benches and its views (symbol, LEF, Verilog-A model and
+datasheet) are not built yet. Each open item is listed in the pending list
+under a ``vref:`` key, with its reason. The six rules that came from the
+second review of the plan are among them, and the cases behind them are
+recorded in the design review of the reference plan, section Second review
+of the plan.

@@ -1,0 +1,70 @@
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GRID = 5
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def snap(value_nm):
+    return int(round(value_nm / GRID)) * GRID
+
+
+def um(value_nm):
+    return f"{value_nm / 1000:.3f}um"
+
+
+@dataclass
+class Layout:
+    cell: str
+    shapes: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+
+    def paint(self, layer, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            if value % GRID:
+                raise ValueError(f"{self.cell}: {value} nm is off the {GRID} nm grid")
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.cell}: empty {layer} box")
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def port(self, name, layer, x0, y0, x1, y1):
+        self.ports.append((name, layer, x0, y0, x1, y1))
+
+    def port_names(self):
+        return [port[0] for port in self.ports]
+
+    def extent(self, layers=None):
+        boxes = [s[1:] for s in self.shapes if layers is None or s[0] in layers]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def tcl(self, mag_dir="build/mag", gds_dir="../gds"):
+        lines = [f"# {self.cell}: written by locan.primitives, do not edit",
+                 "drc off", "snap internal", f"load {self.cell}", ""]
+        for layer, x0, y0, x1, y1 in self.shapes:
+            lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+            lines.append(f"paint {layer}")
+        lines.append("")
+        for index, (name, layer, x0, y0, x1, y1) in enumerate(self.ports, start=1):
+            lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+            lines.append(f"label {name} c {layer}")
+            lines.append(f"port make {index}")
+        # save by bare name, because a path given to save becomes the cell's name
+        lines += ["", "select clear", f"cd {mag_dir}", f"save {self.cell}",
+                  f"gds write {gds_dir}/{self.cell}.gds", "quit -noprompt", ""]
+        return "\n".join(lines)
+
+
+def write_views(layout, netlist, sidecar, root="build"):
+    root = Path(root)
+    outputs = {root / "tcl" / f"{layout.cell}.tcl": layout.tcl(),
+               root / "spice" / f"{layout.cell}.spice": netlist,
+               root / "tags" / f"{layout.cell}.json": json.dumps(sidecar, indent=2) + "\n"}
+    for path, text in outputs.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return list(outputs)

@@ -1,0 +1,223 @@
+import argparse
+from dataclasses import dataclass
+
+from locan.primitives.layout import Layout, ParameterError, snap, write_views
+
+# name: gate, diffusion, diffusion contact, tap, tap contact, well, L min (nm)
+DEVICES = {
+    "nfet_01v8": ("nfet", "ndiff", "ndc", "psd", "psc", None, 150),
+    "nfet_01v8_lvt": ("nfetlvt", "ndiff", "ndc", "psd", "psc", None, 150),
+    "nfet_g5v0d10v5": ("mvnfet", "mvndiff", "mvndc", "mvpsd", "mvpsc", None, 500),
+    "pfet_01v8": ("pfet", "pdiff", "pdc", "nsd", "nsc", "nwell", 150),
+    "pfet_01v8_lvt": ("pfetlvt", "pdiff", "pdc", "nsd", "nsc", "nwell", 350),
+}
+W_MIN = 420
+W_MAX = 100_000
+L_MAX = 20_000
+PORTS = ("D", "G", "S", "B")
+
+# DRAWING RULES (nm)
+CONTACT = 170
+DIFF_ENCLOSURE = 60
+GATE_TO_CONTACT = 60
+POLY_ENDCAP = 130
+POLY_SPACE = 210
+POLY_ENCLOSURE = 80
+LI_ENCLOSURE = 80
+LI_GAP = 100
+METAL_ENCLOSURE = 60
+METAL_WIDTH = CONTACT + 2 * METAL_ENCLOSURE
+METAL_SPACE = 250
+TAP_HEIGHT = CONTACT + 2 * DIFF_ENCLOSURE
+TAP_END = 120
+WELL_ENCLOSURE = {"nwell": 180}
+MV_WELL_ENCLOSURE = 330
+
+
+@dataclass
+class MosParams:
+    name: str
+    device: str
+    w: float               # um, one unit
+    l: float               # um, one unit
+    stack: int = 1
+    fingers: int = 1
+    dummies: bool = False
+
+    def check(self):
+        if self.device not in DEVICES:
+            raise ParameterError(f"{self.name}: unknown device {self.device!r}, "
+                                 f"expected one of {', '.join(DEVICES)}")
+        l_min = DEVICES[self.device][6]
+        w_nm, l_nm = self.w_nm, self.l_nm
+        if w_nm < W_MIN or w_nm > W_MAX:
+            raise ParameterError(f"{self.name}: W = {self.w} um is outside "
+                                 f"{W_MIN / 1000} to {W_MAX / 1000} um for {self.device}")
+        if l_nm < l_min or l_nm > L_MAX:
+            raise ParameterError(f"{self.name}: L = {self.l} um is outside "
+                                 f"{l_min / 1000} to {L_MAX / 1000} um for {self.device}")
+        for key in ("stack", "fingers"):
+            value = getattr(self, key)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise ParameterError(f"{self.name}: {key} = {value!r}, must be a whole number of at least 1")
+        if snap(self.w * 1000) != round(self.w * 1000, 6) or snap(self.l * 1000) != round(self.l * 1000, 6):
+            raise ParameterError(f"{self.name}: W and L must lie on the 5 nm grid")
+
+    @property
+    def w_nm(self):
+        return int(round(self.w * 1000))
+
+    @property
+    def l_nm(self):
+        return int(round(self.l * 1000))
+
+
+def model(device):
+    return f"sky130_fd_pr__{device}"
+
+
+def column_net(index):
+    return "S" if index % 2 == 0 else "D"
+
+
+def netlist(params):
+    w, l = f"{params.w:g}", f"{params.l:g}"
+    lines = [f"* {params.name}: written by locan.primitives.mos, do not edit",
+             f".subckt {params.name} {' '.join(PORTS)}"]
+    for finger in range(1, params.fingers + 1):
+        left, right = column_net(finger - 1), column_net(finger)
+        nodes = [left] + [f"n{finger}_{k}" for k in range(1, params.stack)] + [right]
+        for k in range(1, params.stack + 1):
+            a, b = nodes[k - 1], nodes[k]
+            drain, source = (b, a) if right == "D" else (a, b)
+            lines.append(f"X{finger}_{k} {drain} G {source} B {model(params.device)} w={w} l={l}")
+    if params.dummies:
+        last = column_net(params.fingers)
+        lines.append(f"XDUMMY_L S B S B {model(params.device)} w={w} l={l}")
+        lines.append(f"XDUMMY_R {last} B {last} B {model(params.device)} w={w} l={l}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def sidecar(params):
+    units = [f"X{finger}_{k}" for finger in range(1, params.fingers + 1)
+             for k in range(1, params.stack + 1)]
+    return {"cell": params.name, "kind": "mos", "device": params.device,
+            "model": model(params.device), "ports": list(PORTS),
+            "w_um": params.w, "l_um": params.l, "stack": params.stack,
+            "fingers": params.fingers, "dummies": params.dummies,
+            "merged": {"w_um": round(params.w * params.fingers, 6), "l_um": params.l,
+                       "units": units},
+            "shorted_dummies": ["XDUMMY_L", "XDUMMY_R"] if params.dummies else []}
+
+
+def draw_mos(params):
+    params.check()
+    gate_type, diff, diff_contact, tap, tap_contact, well, _ = DEVICES[params.device]
+    mv = gate_type.startswith("mv")
+    w, l = params.w_nm, params.l_nm
+    layout = Layout(params.name)
+
+    # COLUMNS AND GATES ALONG X
+    columns = []            # (x of contact, net)
+    gates = []              # (x0, finger or None for a dummy)
+    x = DIFF_ENCLOSURE
+    if params.dummies:
+        columns.append((x, "S"))
+        x += CONTACT + GATE_TO_CONTACT
+        gates.append((x, None))
+        x += l + GATE_TO_CONTACT
+    columns.append((x, "S"))
+    for finger in range(1, params.fingers + 1):
+        x += CONTACT + GATE_TO_CONTACT
+        for k in range(params.stack):
+            gates.append((x, finger))
+            x += l + (POLY_SPACE if k < params.stack - 1 else GATE_TO_CONTACT)
+        columns.append((x, column_net(finger)))
+    if params.dummies:
+        x += CONTACT + GATE_TO_CONTACT
+        gates.append((x, None))
+        x += l + GATE_TO_CONTACT
+        columns.append((x, column_net(params.fingers)))
+    right = x + CONTACT + DIFF_ENCLOSURE
+
+    # LEVELS ALONG Y
+    bar_y0 = w + POLY_ENDCAP
+    gate_contact_y0 = bar_y0 + POLY_ENDCAP
+    gate_mcon_y0 = gate_contact_y0 + CONTACT + LI_GAP
+    gate_bus_y0 = gate_mcon_y0 - METAL_ENCLOSURE
+    drain_bus_y0 = gate_bus_y0 + METAL_WIDTH + METAL_SPACE
+    source_bus_y1 = -POLY_ENDCAP - METAL_SPACE
+    source_bus_y0 = source_bus_y1 - METAL_WIDTH
+    body_bus_y1 = source_bus_y0 - METAL_SPACE
+    body_bus_y0 = body_bus_y1 - METAL_WIDTH
+    tap_y1 = body_bus_y0 + METAL_ENCLOSURE - LI_GAP
+    tap_y0 = tap_y1 - TAP_HEIGHT
+
+    # DIFFUSION, GATES AND CHANNELS
+    layout.paint(diff, 0, 0, right, w)
+    for x0, finger in gates:
+        y0 = -POLY_ENDCAP if finger else body_bus_y1 + LI_GAP - POLY_ENCLOSURE
+        layout.paint("poly", x0, y0, x0 + l, w + POLY_ENDCAP)
+        layout.paint(gate_type, x0, 0, x0 + l, w)
+
+    # GATE BAR, ONE PER FINGER
+    for finger in range(1, params.fingers + 1):
+        own = [x0 for x0, f in gates if f == finger]
+        x0, x1 = own[0], own[-1] + l
+        middle = snap((x0 + x1) / 2)
+        half = CONTACT // 2 + POLY_ENCLOSURE
+        layout.paint("poly", min(x0, middle - half), bar_y0,
+                     max(x1, middle + half), gate_contact_y0 + CONTACT + POLY_ENCLOSURE)
+        cx0 = middle - CONTACT // 2
+        layout.paint("pc", cx0, gate_contact_y0, cx0 + CONTACT, gate_contact_y0 + CONTACT)
+        layout.paint("locali", cx0, gate_contact_y0 - LI_ENCLOSURE,
+                     cx0 + CONTACT, gate_mcon_y0 + CONTACT + LI_ENCLOSURE)
+        layout.paint("mcon", cx0, gate_mcon_y0, cx0 + CONTACT, gate_mcon_y0 + CONTACT)
+
+    # DUMMY GATES TO THE BODY
+    for x0, finger in gates:
+        if finger:
+            continue
+        cx0 = snap(x0 + l / 2 - CONTACT / 2)
+        cy0 = body_bus_y1 + LI_GAP
+        layout.paint("pc", cx0, cy0, cx0 + CONTACT, cy0 + CONTACT)
+        layout.paint("locali", cx0, tap_y1 - LI_ENCLOSURE, cx0 + CONTACT, cy0 + CONTACT + LI_ENCLOSURE)
+
+    # SOURCE AND DRAIN COLUMNS
+    for x0, net in columns:
+        layout.paint(diff_contact, x0, DIFF_ENCLOSURE, x0 + CONTACT, w - DIFF_ENCLOSURE)
+        if net == "D":
+            mcon_y0 = drain_bus_y0 + METAL_ENCLOSURE
+            layout.paint("locali", x0, DIFF_ENCLOSURE - LI_ENCLOSURE, x0 + CONTACT, mcon_y0 + CONTACT + LI_ENCLOSURE)
+        else:
+            mcon_y0 = source_bus_y0 + METAL_ENCLOSURE
+            layout.paint("locali", x0, mcon_y0 - LI_ENCLOSURE, x0 + CONTACT, w - DIFF_ENCLOSURE + LI_ENCLOSURE)
+        layout.paint("mcon", x0, mcon_y0, x0 + CONTACT, mcon_y0 + CONTACT)
+
+    # BODY TAP
+    layout.paint(tap, 0, tap_y0, right, tap_y1)
+    layout.paint(tap_contact, TAP_END, tap_y0 + DIFF_ENCLOSURE, right - TAP_END, tap_y1 - DIFF_ENCLOSURE)
+    mcon_y0 = body_bus_y0 + METAL_ENCLOSURE
+    layout.paint("locali", TAP_END - LI_ENCLOSURE, tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
+                 right - TAP_END + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
+    layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
+
+    # METAL BUSES AND PORTS
+    buses = {"D": drain_bus_y0, "G": gate_bus_y0, "S": source_bus_y0, "B": body_bus_y0}
+    for net, y0 in buses.items():
+        layout.paint("metal1", 0, y0, right, y0 + METAL_WIDTH)
+    for net in PORTS:
+        y0 = buses[net]
+        layout.port(net, "metal1", 0, y0, METAL_WIDTH, y0 + METAL_WIDTH)
+
+    # WELL
+    if well:
+        margin = MV_WELL_ENCLOSURE if mv else WELL_ENCLOSURE[well]
+        layout.paint(well, -margin, tap_y0 - margin, right + margin, w + margin)
+    return layout
+
+
+def build(params, root="build"):
+    layout = draw_mos(params)
+    return write_views(layout, netlist(params), sidecar(params), root)
