@@ -154,7 +154,7 @@ are estimates from the plan's own numbers and the circuit equations.
 
 None of the six fixes is built yet. Each rule is placed in the block
 description (Nanopower voltage reference), and each case is listed as pending
-under its own ``vref:review:`` key until its bench or check exists.
+under its own ``locan:review:`` key until its bench or check exists.
 
 .. list-table::
    :header-rows: 1

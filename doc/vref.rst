@@ -367,7 +367,8 @@ Status
 
 The block, its benches and its views (symbol, LEF, Verilog-A model and
 datasheet) are not built yet. Each open item is listed in the pending list
-under a ``vref:`` key, with its reason. The six rules that came from the
+with its reason. A row of the table that fails is listed under ``vref:spec``,
+and an unbuilt part under a ``locan:`` key. The six rules that came from the
 second review of the plan are among them, and the cases behind them are
 recorded in the design review of the reference plan, section Second review
 of the plan.

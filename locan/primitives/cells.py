@@ -6,12 +6,12 @@ from locan.primitives.layout import ParameterError
 
 # CELLS BUILT BY MAKE
 CELLS = [
-    mos.MosParams("unit_nfet_01v8_s8", "nfet_01v8", w=1, l=12, stack=8),
-    mos.MosParams("unit_nfet_g5v0d10v5_f2", "nfet_g5v0d10v5", w=4, l=4, fingers=2),
-    mos.MosParams("unit_nfet_01v8_lvt_s4", "nfet_01v8_lvt", w=1, l=4, stack=4),
-    mos.MosParams("unit_pfet_01v8_dummies", "pfet_01v8", w=1, l=10, dummies=True),
-    ring.RingParams("ring_ptap", "ptap", inner_w=10, inner_h=6),
-    ring.RingParams("ring_nwell", "nwell", inner_w=10, inner_h=6),
+    mos.MosParams("locan_nfet_01v8_w1_l12_s8", "nfet_01v8", w=1, l=12, stack=8),
+    mos.MosParams("locan_nfet_g5v0d10v5_w4_l4_f2", "nfet_g5v0d10v5", w=4, l=4, fingers=2),
+    mos.MosParams("locan_nfet_01v8_lvt_w1_l4_s4", "nfet_01v8_lvt", w=1, l=4, stack=4),
+    mos.MosParams("locan_pfet_01v8_w1_l10_d", "pfet_01v8", w=1, l=10, dummies=True),
+    ring.RingParams("locan_ptap_ring_10x6", "ptap", inner_w=10, inner_h=6),
+    ring.RingParams("locan_nwell_ring_10x6", "nwell", inner_w=10, inner_h=6),
 ]
 
 

@@ -1,0 +1,109 @@
+import dataclasses
+import difflib
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from locan.primitives import cells, mos, ring  # noqa: E402
+from locan.primitives.layout import GRID  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+STEP = 3                    # percent, against the 1 % that LVS allows
+
+
+def grow(value_nm):
+    return math.ceil(value_nm * (100 + STEP) / 100 / GRID) * GRID
+
+
+def tcl_of(params):
+    if isinstance(params, mos.MosParams):
+        return mos.draw_mos(params).tcl()
+    return ring.draw_ring(params).tcl()
+
+
+def patch_text(cell, before, after, header):
+    path = f"build/tcl/{cell}.tcl"
+    body = difflib.unified_diff(before.splitlines(keepends=True), after.splitlines(keepends=True),
+                                fromfile=f"a/{path}", tofile=f"b/{path}")
+    body = "".join(body)
+    if not body:
+        raise SystemExit(f"error: the {cell} patch changes nothing")
+    lines = ["deliberate test bug: this patch plants a fault in a copy of the project.",
+             "It is never applied to the product.", *header, ""]
+    return "\n".join(lines) + "\n" + body
+
+
+def wider_units(params):
+    w = params.w_nm
+    wider = grow(w)
+    merged, merged_wider = w * params.fingers, wider * params.fingers
+    if (merged_wider - merged) * 100 < STEP * merged:
+        raise SystemExit(f"error: {params.name} merged W moves by less than {STEP} % after snapping")
+    drawn = dataclasses.replace(params, w=wider / 1000)
+    header = [f"Every unit of {params.name} is drawn {wider / 1000:g} um wide instead of {params.w:g} um,",
+              f"so the merged W is {merged_wider / 1000:g} um in the layout against {merged / 1000:g} um in the netlist."]
+    return tcl_of(drawn), header
+
+
+def swapped_labels(text, first, second):
+    tags = {f"label {first} ": f"label {second} ", f"label {second} ": f"label {first} "}
+    lines = []
+    for line in text.splitlines(keepends=True):
+        for old, new in tags.items():
+            if line.startswith(old):
+                line = new + line[len(old):]
+                break
+        lines.append(line)
+    return "".join(lines)
+
+
+def wider_ring(params):
+    before = ring.TAP_WIDTH
+    ring.TAP_WIDTH = grow(before)
+    try:
+        text = tcl_of(params)
+    finally:
+        ring.TAP_WIDTH = before
+    header = [f"The tap strip of {params.name} is drawn {grow(before)} nm wide instead of {before} nm.",
+              "A ring holds no device, so LVS has no size to compare and this fault is a listed miss."]
+    return text, header
+
+
+def moved_ring_label(params, text):
+    layout = ring.draw_ring(params)
+    name, layer, x0, y0, x1, y1 = layout.ports[0]
+    old = f"box values {x0 / 1000:.3f}um {y0 / 1000:.3f}um {x1 / 1000:.3f}um {y1 / 1000:.3f}um\nlabel {name} "
+    right, top = layout.extent(["metal1"])[2:]
+    size_x, size_y = x1 - x0, y1 - y0
+    new = (f"box values {(right - size_x) / 1000:.3f}um {(top - size_y) / 1000:.3f}um "
+           f"{right / 1000:.3f}um {top / 1000:.3f}um\nlabel {name} ")
+    if old not in text:
+        raise SystemExit(f"error: no port label found in the {params.name} script")
+    return text.replace(old, new)
+
+
+def main():
+    written = []
+    for params in cells.CELLS:
+        original = tcl_of(params)
+        if isinstance(params, mos.MosParams):
+            wider, header = wider_units(params)
+            swapped = swapped_labels(original, "G", "D")
+            swap_header = [f"The G and D port labels of {params.name} trade places in the layout."]
+        else:
+            wider, header = wider_ring(params)
+            swapped = moved_ring_label(params, original)
+            swap_header = [f"{params.name} has one pin, so there is no second label to swap with.",
+                           "The B label moves to the opposite corner of the same ring, and this fault is a listed miss."]
+        for suffix, text, lines in (("w_plus3", wider, header), ("pin_swap", swapped, swap_header)):
+            path = HERE / f"{params.name}_{suffix}.patch"
+            path.write_text(patch_text(params.name, original, text, lines))
+            written.append(path.name)
+    print("\n".join(written))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+import json
+import subprocess
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from locan.primitives import cells, mos, ring
+from locan.primitives.layout import GRID
+
+ROOT = Path(__file__).resolve().parents[1]
+NAMES = [params.name for params in cells.CELLS]
+TCL_COMMANDS = {"box", "paint", "label", "port", "drc", "snap", "load", "select", "cd", "save", "gds", "quit"}
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    root = tmp_path_factory.mktemp("views")
+    assert cells.main(["--root", str(root)]) == 0
+    return root
+
+
+def subckt_ports(text):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            return fields[2:]
+    raise AssertionError("no .subckt line")
+
+
+def tcl_ports(text):
+    numbered, label = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["label"]:
+            label = fields[1]
+        elif fields[:2] == ["port", "make"]:
+            assert label is not None, "port make without a label"
+            numbered[int(fields[2])] = label
+            label = None
+    assert sorted(numbered) == list(range(1, len(numbered) + 1))
+    return [numbered[index] for index in sorted(numbered)]
+
+
+def nm(text):
+    assert text.endswith("um"), text
+    return Decimal(text[:-2]) * 1000
+
+
+# CLI
+
+def test_cli_writes_every_cell(views):
+    for name in NAMES:
+        for folder, suffix in (("tcl", "tcl"), ("spice", "spice"), ("tags", "json")):
+            assert (views / folder / f"{name}.{suffix}").is_file()
+
+
+def test_cli_lists_cells():
+    result = subprocess.run([sys.executable, "-m", "locan.primitives.cells", "--list"],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.split() == NAMES
+
+
+def test_cli_unknown_cell_writes_nothing(tmp_path):
+    assert cells.main(["--root", str(tmp_path), "no_such_cell"]) == 2
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("bad", [mos.MosParams("bad_w", "nfet_01v8", w=0.415, l=0.15),
+                                 mos.MosParams("bad_l", "pfet_01v8_lvt", w=1, l=0.345),
+                                 mos.MosParams("bad_stack", "nfet_01v8", w=1, l=1, stack=0),
+                                 mos.MosParams("bad_kit", "nokit_fet", w=1, l=1),
+                                 ring.RingParams("bad_ring", "ptap", inner_w=0.995, inner_h=2)],
+                         ids=lambda params: params.name)
+def test_cli_bad_parameters_write_nothing(tmp_path, monkeypatch, bad):
+    # the bad cell comes last, so nothing may be written before it is checked
+    monkeypatch.setattr(cells, "CELLS", [cells.CELLS[0], bad])
+    assert cells.main(["--root", str(tmp_path)]) == 2
+    assert list(tmp_path.iterdir()) == []
+
+
+# TCL AGAINST NETLIST
+
+@pytest.mark.parametrize("name", NAMES)
+def test_tcl_and_netlist_ports_agree(views, name):
+    netlist_ports = subckt_ports((views / "spice" / f"{name}.spice").read_text())
+    assert tcl_ports((views / "tcl" / f"{name}.tcl").read_text()) == netlist_ports
+    assert json.loads((views / "tags" / f"{name}.json").read_text())["ports"] == netlist_ports
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_tcl_draws_only_boxes_on_grid(views, name):
+    text = (views / "tcl" / f"{name}.tcl").read_text()
+    assert "gencell" not in text and "sky130::" not in text and "magic::" not in text
+    boxes = 0
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        assert fields[0] in TCL_COMMANDS, line
+        if fields[0] == "box":
+            assert fields[1] == "values" and len(fields) == 6, line
+            assert all(nm(value) % GRID == 0 for value in fields[2:]), line
+            boxes += 1
+    assert boxes

@@ -1,0 +1,51 @@
+import pytest
+
+from locan.primitives import ring
+from locan.primitives.layout import ParameterError
+from locan.primitives.ring import RingParams
+
+KINDS = ["ptap", "nwell"]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_minimum_opening_passes(kind):
+    params = RingParams("r", kind, inner_w=1, inner_h=1)
+    params.check()
+    assert ring.draw_ring(params).port_names() == ["B"]
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("key", ["inner_w", "inner_h"])
+def test_opening_below_minimum_fails(kind, key):
+    params = RingParams("r", kind, inner_w=1, inner_h=1)
+    setattr(params, key, 0.995)
+    with pytest.raises(ParameterError, match=key):
+        params.check()
+
+
+@pytest.mark.parametrize("key", ["inner_w", "inner_h"])
+def test_off_grid_opening_fails(key):
+    params = RingParams("r", "ptap", inner_w=2, inner_h=2)
+    setattr(params, key, 2.002)
+    with pytest.raises(ParameterError, match="grid"):
+        params.check()
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(ParameterError, match="unknown ring"):
+        RingParams("r", "nokit", inner_w=2, inner_h=2).check()
+
+
+@pytest.mark.parametrize("params", [RingParams("r", "nokit", 2, 2), RingParams("r", "ptap", 0.995, 2),
+                                    RingParams("r", "nwell", 2, 0.995)])
+def test_bad_parameters_write_nothing(tmp_path, params):
+    with pytest.raises(ParameterError):
+        ring.build(params, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_netlist_holds_no_device(kind):
+    lines = [line.split() for line in ring.netlist(RingParams("r", kind, 2, 2)).splitlines()]
+    lines = [fields for fields in lines if fields and not fields[0].startswith("*")]
+    assert lines == [[".subckt", "r", "B"], [".ends"]]
