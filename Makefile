@@ -1,4 +1,7 @@
 PYTHON ?= python3
+VENV = build/venv
+TEST_PYTHON = $(VENV)/bin/python
+PACKAGES = numpy scipy sympy pytest
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell $(PYTHON) -m locan.primitives.cells --list)
 CONFIGS = signoff/primitives.toml signoff/vref.toml
@@ -34,8 +37,13 @@ patches: build/views.stamp
 	$(PYTHON) tests/faults/make_patches.py
 
 # TESTS AND SIGN-OFF
-test: all
-	$(PYTHON) -m pytest -q tests
+$(VENV)/ready:
+	$(PYTHON) -m venv $(VENV)
+	$(TEST_PYTHON) -m pip install -q $(PACKAGES)
+	touch $@
+
+test: all $(VENV)/ready
+	$(TEST_PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from locan.primitives import cells, mos, ring
-from locan.primitives.layout import GRID
 
 ROOT = Path(__file__).resolve().parents[1]
+GRID = 5                    # nm
 NAMES = [params.name for params in cells.CELLS]
 TCL_COMMANDS = {"box", "paint", "label", "port", "drc", "snap", "load", "select", "cd", "save", "gds", "quit"}
 

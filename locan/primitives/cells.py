@@ -10,6 +10,9 @@ CELLS = [
     mos.MosParams("locan_nfet_g5v0d10v5_w4_l4_f2", "nfet_g5v0d10v5", w=4, l=4, fingers=2),
     mos.MosParams("locan_nfet_01v8_lvt_w1_l4_s4", "nfet_01v8_lvt", w=1, l=4, stack=4),
     mos.MosParams("locan_pfet_01v8_w1_l10_d", "pfet_01v8", w=1, l=10, dummies=True),
+    mos.MosParams("locan_nfet_01v8_w0p42_l0p15_f2_d", "nfet_01v8", w=0.42, l=0.15, fingers=2, dummies=True),
+    mos.MosParams("locan_pfet_01v8_lvt_w0p42_l0p35_f2", "pfet_01v8_lvt", w=0.42, l=0.35, fingers=2),
+    mos.MosParams("locan_nfet_g5v0d10v5_w0p42_l0p5_f3_d", "nfet_g5v0d10v5", w=0.42, l=0.5, fingers=3, dummies=True),
     ring.RingParams("locan_ptap_ring_10x6", "ptap", inner_w=10, inner_h=6),
     ring.RingParams("locan_nwell_ring_10x6", "nwell", inner_w=10, inner_h=6),
 ]

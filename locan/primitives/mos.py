@@ -25,6 +25,7 @@ POLY_SPACE = 210
 POLY_ENCLOSURE = 80
 LI_ENCLOSURE = 80
 LI_GAP = 100
+LI_SPACE = 170
 METAL_ENCLOSURE = 60
 METAL_WIDTH = CONTACT + 2 * METAL_ENCLOSURE
 METAL_SPACE = 250
@@ -99,16 +100,21 @@ def netlist(params):
     return "\n".join(lines)
 
 
-def sidecar(params):
+def sidecar(params, layout=None):
     units = [f"X{finger}_{k}" for finger in range(1, params.fingers + 1)
              for k in range(1, params.stack + 1)]
-    return {"cell": params.name, "kind": "mos", "device": params.device,
+    info = {"cell": params.name, "kind": "mos", "device": params.device,
             "model": model(params.device), "ports": list(PORTS),
             "w_um": params.w, "l_um": params.l, "stack": params.stack,
             "fingers": params.fingers, "dummies": params.dummies,
             "merged": {"w_um": round(params.w * params.fingers, 6), "l_um": params.l,
                        "units": units},
-            "shorted_dummies": ["XDUMMY_L", "XDUMMY_R"] if params.dummies else []}
+            "shorted_dummies": ["XDUMMY_L", "XDUMMY_R"] if params.dummies else [],
+            "bbox_um": None}
+    if layout is not None:
+        diff = DEVICES[params.device][1]
+        info["bbox_um"] = [value / 1000 for value in layout.extent([diff])]
+    return info
 
 
 def draw_mos(params):
@@ -142,14 +148,20 @@ def draw_mos(params):
     right = x + CONTACT + DIFF_ENCLOSURE
 
     # LEVELS ALONG Y
-    bar_y0 = w + POLY_ENDCAP
-    gate_contact_y0 = bar_y0 + POLY_ENDCAP
+    # The gate contacts sit above the tops of the drain straps and the dummy contacts
+    # below the feet of the source straps, so no contact pad shares a row with a strap
+    # and short gates stay clean.
+    drain_bus_y0 = w + LI_GAP
+    drain_strap_top = drain_bus_y0 + METAL_ENCLOSURE + CONTACT + LI_ENCLOSURE
+    gate_contact_y0 = drain_strap_top + LI_SPACE + LI_ENCLOSURE
     gate_mcon_y0 = gate_contact_y0 + CONTACT + LI_GAP
     gate_bus_y0 = gate_mcon_y0 - METAL_ENCLOSURE
-    drain_bus_y0 = gate_bus_y0 + METAL_WIDTH + METAL_SPACE
     source_bus_y1 = -POLY_ENDCAP - METAL_SPACE
     source_bus_y0 = source_bus_y1 - METAL_WIDTH
-    body_bus_y1 = source_bus_y0 - METAL_SPACE
+    source_strap_foot = source_bus_y0 + METAL_ENCLOSURE - LI_ENCLOSURE
+    dummy_contact_y1 = source_strap_foot - LI_SPACE - LI_ENCLOSURE
+    dummy_contact_y0 = dummy_contact_y1 - CONTACT
+    body_bus_y1 = dummy_contact_y0 - LI_GAP
     body_bus_y0 = body_bus_y1 - METAL_WIDTH
     tap_y1 = body_bus_y0 + METAL_ENCLOSURE - LI_GAP
     tap_y0 = tap_y1 - TAP_HEIGHT
@@ -157,18 +169,23 @@ def draw_mos(params):
     # DIFFUSION, GATES AND CHANNELS
     layout.paint(diff, 0, 0, right, w)
     for x0, finger in gates:
-        y0 = -POLY_ENDCAP if finger else body_bus_y1 + LI_GAP - POLY_ENCLOSURE
-        layout.paint("poly", x0, y0, x0 + l, w + POLY_ENDCAP)
+        if finger:
+            layout.paint("poly", x0, -POLY_ENDCAP, x0 + l, gate_contact_y0)
+        else:
+            layout.paint("poly", x0, dummy_contact_y1, x0 + l, w + POLY_ENDCAP)
         layout.paint(gate_type, x0, 0, x0 + l, w)
 
-    # GATE BAR, ONE PER FINGER
+    # GATE BAR AND ONE GATE CONTACT PER FINGER
+    half = CONTACT // 2 + POLY_ENCLOSURE
+    centres = []
     for finger in range(1, params.fingers + 1):
         own = [x0 for x0, f in gates if f == finger]
-        x0, x1 = own[0], own[-1] + l
-        middle = snap((x0 + x1) / 2)
-        half = CONTACT // 2 + POLY_ENCLOSURE
-        layout.paint("poly", min(x0, middle - half), bar_y0,
-                     max(x1, middle + half), gate_contact_y0 + CONTACT + POLY_ENCLOSURE)
+        centres.append(snap((own[0] + own[-1] + l) / 2))
+    first = min(x0 for x0, f in gates if f)
+    last = max(x0 for x0, f in gates if f) + l
+    layout.paint("poly", min(first, centres[0] - half), gate_contact_y0 - POLY_ENCLOSURE,
+                 max(last, centres[-1] + half), gate_contact_y0 + CONTACT + POLY_ENCLOSURE)
+    for middle in centres:
         cx0 = middle - CONTACT // 2
         layout.paint("pc", cx0, gate_contact_y0, cx0 + CONTACT, gate_contact_y0 + CONTACT)
         layout.paint("locali", cx0, gate_contact_y0 - LI_ENCLOSURE,
@@ -180,9 +197,10 @@ def draw_mos(params):
         if finger:
             continue
         cx0 = snap(x0 + l / 2 - CONTACT / 2)
-        cy0 = body_bus_y1 + LI_GAP
-        layout.paint("pc", cx0, cy0, cx0 + CONTACT, cy0 + CONTACT)
-        layout.paint("locali", cx0, tap_y1 - LI_ENCLOSURE, cx0 + CONTACT, cy0 + CONTACT + LI_ENCLOSURE)
+        layout.paint("poly", min(x0, cx0 - POLY_ENCLOSURE), dummy_contact_y0 - POLY_ENCLOSURE,
+                     max(x0 + l, cx0 + CONTACT + POLY_ENCLOSURE), dummy_contact_y1 + POLY_ENCLOSURE)
+        layout.paint("pc", cx0, dummy_contact_y0, cx0 + CONTACT, dummy_contact_y1)
+        layout.paint("locali", cx0, tap_y1 - LI_ENCLOSURE, cx0 + CONTACT, dummy_contact_y1 + LI_ENCLOSURE)
 
     # SOURCE AND DRAIN COLUMNS
     for x0, net in columns:
@@ -220,4 +238,4 @@ def draw_mos(params):
 
 def build(params, root="build"):
     layout = draw_mos(params)
-    return write_views(layout, netlist(params), sidecar(params), root)
+    return write_views(layout, netlist(params), sidecar(params, layout), root)

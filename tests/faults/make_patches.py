@@ -85,7 +85,9 @@ def moved_ring_label(params, text):
     return text.replace(old, new)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else HERE
     written = []
     for params in cells.CELLS:
         original = tcl_of(params)
@@ -99,7 +101,7 @@ def main():
             swap_header = [f"{params.name} has one pin, so there is no second label to swap with.",
                            "The B label moves to the opposite corner of the same ring, and this fault is a listed miss."]
         for suffix, text, lines in (("w_plus3", wider, header), ("pin_swap", swapped, swap_header)):
-            path = HERE / f"{params.name}_{suffix}.patch"
+            path = out / f"{params.name}_{suffix}.patch"
             path.write_text(patch_text(params.name, original, text, lines))
             written.append(path.name)
     print("\n".join(written))

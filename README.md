@@ -10,7 +10,7 @@ We need these on the machine:
 
 - magic, netgen, klayout, ngspice, xschem and `signoff` on PATH
 - the sky130A PDK under `PDK_ROOT`
-- Python 3.11 with the packages of pyproject.toml (numpy, scipy, sympy and pytest)
+- Python 3.11 with venv and pip, and a package registry that serves numpy, scipy, sympy and pytest
 
 On a fresh machine, run:
 
@@ -19,13 +19,13 @@ make
 make test
 ```
 
-`make` generates the views and draws every layout under build/. `make test` runs the tests and then `signoff run` on signoff/primitives.toml and signoff/vref.toml. Both take `PYTHON=...` when the packages live in another interpreter.
+`make` generates the views and draws every layout under build/. The generators need only the standard library. `make test` installs the packages of pyproject.toml in build/venv, runs the tests with that interpreter and then `signoff run` on signoff/primitives.toml and signoff/vref.toml.
 
 ## Sign-off
 
 `signoff` is the project's sign-off. A block is signed off only when the last line of its run is `SIGNOFF PASS`. A run that ends in `SIGNOFF OPEN` still has failures, and every one of them must stand in signoff/pending, which `make test` prints at the end. `make test` fails when any sign-off run fails.
 
-CI runs .ci/run. It checks the tools and the PDK, installs the Python packages in build/venv, and calls `make test` with that interpreter under an empty home folder.
+CI runs .ci/run. It checks the tools and the PDK and calls `make test` under an empty home folder.
 
 ## Folders
 
