@@ -11,7 +11,8 @@ from locan.primitives import cells, mos, ring
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 5                    # nm
 NAMES = [params.name for params in cells.CELLS]
-TCL_COMMANDS = {"box", "paint", "label", "port", "drc", "snap", "load", "select", "cd", "save", "gds", "quit"}
+TCL_COMMANDS = {"box", "paint", "label", "port", "drc", "snap", "load", "select", "cd", "save", "gds", "quit",
+                "property", "if"}
 
 
 @pytest.fixture(scope="module")

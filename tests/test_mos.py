@@ -5,7 +5,7 @@ import pytest
 
 from locan.primitives import mos
 from locan.primitives.layout import ParameterError
-from locan.primitives.mos import MosParams
+from locan.primitives.mos import MosParams, draw_mos
 
 W_MIN = 0.42
 L_MIN = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "nfet_g5v0d10v5": 0.5,
@@ -165,3 +165,17 @@ def test_build_writes_three_views(tmp_path):
     _, instances = parse_netlist((tmp_path / "spice" / "u_views.spice").read_text())
     assert tags["ports"] == PORTS
     assert tags["merged"]["units"] == [instance.name for instance in instances]
+
+
+def test_thick_oxide_marker_covers_the_whole_cell():
+    params = MosParams("hv", "nfet_g5v0d10v5", w=0.42, l=0.5, fingers=3, dummies=True)
+    layout = draw_mos(params)
+    assert len(layout.hints) == 1
+    mask, *box = layout.hints[0]
+    x0, y0, x1, y1 = layout.extent()
+    assert mask == "HVI"
+    assert box[0] < x0 and box[1] < y0 and box[2] > x1 and box[3] > y1
+
+
+def test_thin_oxide_cell_has_no_marker():
+    assert draw_mos(MosParams("lv", "nfet_01v8", w=1, l=1)).hints == []

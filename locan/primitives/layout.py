@@ -22,6 +22,7 @@ class Layout:
     cell: str
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    hints: list = field(default_factory=list)
 
     def paint(self, layer, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
@@ -30,6 +31,12 @@ class Layout:
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"{self.cell}: empty {layer} box")
         self.shapes.append((layer, x0, y0, x1, y1))
+
+    def hint(self, mask, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            if value % GRID:
+                raise ValueError(f"{self.cell}: {value} nm is off the {GRID} nm grid")
+        self.hints.append((mask, x0, y0, x1, y1))
 
     def port(self, name, layer, x0, y0, x1, y1):
         self.ports.append((name, layer, x0, y0, x1, y1))
@@ -48,6 +55,11 @@ class Layout:
         for layer, x0, y0, x1, y1 in self.shapes:
             lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
             lines.append(f"paint {layer}")
+        if self.hints:
+            # mask hints are given in internal units, which are 5 nm only on the default grid
+            lines.append('if {abs([cif scale out] - 0.005) > 1e-6} {error "internal grid is not 5 nm"}')
+        for mask, x0, y0, x1, y1 in self.hints:
+            lines.append(f'property MASKHINTS_{mask} "{x0 // GRID} {y0 // GRID} {x1 // GRID} {y1 // GRID}"')
         lines.append("")
         for index, (name, layer, x0, y0, x1, y1) in enumerate(self.ports, start=1):
             lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")

@@ -33,6 +33,7 @@ TAP_HEIGHT = CONTACT + 2 * DIFF_ENCLOSURE
 TAP_END = 120
 WELL_ENCLOSURE = {"nwell": 180}
 MV_WELL_ENCLOSURE = 330
+MARKER_ENCLOSURE = 185
 
 
 @dataclass
@@ -228,6 +229,12 @@ def draw_mos(params):
     for net in PORTS:
         y0 = buses[net]
         layout.port(net, "metal1", 0, y0, METAL_WIDTH, y0 + METAL_WIDTH)
+
+    # THICK-OXIDE MARKER OVER THE WHOLE CELL
+    if mv:
+        x0, y0, x1, y1 = layout.extent()
+        layout.hint("HVI", x0 - MARKER_ENCLOSURE, y0 - MARKER_ENCLOSURE,
+                    x1 + MARKER_ENCLOSURE, y1 + MARKER_ENCLOSURE)
 
     # WELL
     if well:
