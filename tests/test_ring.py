@@ -4,12 +4,14 @@ from locan.primitives import ring
 from locan.primitives.layout import ParameterError
 from locan.primitives.ring import RingParams
 
-KINDS = ["ptap", "nwell"]
+OPENING_MIN = {"ptap": 1.0, "nwell": 1.27}   # um
+KINDS = list(OPENING_MIN)
 
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_minimum_opening_passes(kind):
-    params = RingParams("r", kind, inner_w=1, inner_h=1)
+    side = OPENING_MIN[kind]
+    params = RingParams("r", kind, inner_w=side, inner_h=side)
     params.check()
     assert ring.draw_ring(params).port_names() == ["B"]
 
@@ -17,8 +19,9 @@ def test_minimum_opening_passes(kind):
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("key", ["inner_w", "inner_h"])
 def test_opening_below_minimum_fails(kind, key):
-    params = RingParams("r", kind, inner_w=1, inner_h=1)
-    setattr(params, key, 0.995)
+    side = OPENING_MIN[kind]
+    params = RingParams("r", kind, inner_w=side, inner_h=side)
+    setattr(params, key, round(side - 0.005, 3))
     with pytest.raises(ParameterError, match=key):
         params.check()
 

@@ -83,6 +83,7 @@ def column_net(index):
 
 
 def netlist(params):
+    params.check()
     w, l = f"{params.w:g}", f"{params.l:g}"
     lines = [f"* {params.name}: written by locan.primitives.mos, do not edit",
              f".subckt {params.name} {' '.join(PORTS)}"]

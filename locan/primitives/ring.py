@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 from locan.primitives.layout import Layout, ParameterError, write_views
 
-# name: tap, tap contact, well
+# name: tap, tap contact, well, smallest opening (nm)
 KINDS = {
-    "ptap": ("psd", "psc", None),
-    "nwell": ("nsd", "nsc", "nwell"),
+    "ptap": ("psd", "psc", None, 1000),
+    "nwell": ("nsd", "nsc", "nwell", 1270),      # n-well spacing across the opening
 }
 PORTS = ("B",)
 
@@ -16,7 +16,6 @@ TAP_WIDTH = CONTACT + 2 * TAP_ENCLOSURE
 LI_ENCLOSURE = 80
 METAL_ENCLOSURE = 60
 WELL_ENCLOSURE = 215
-INNER_MIN = 1000
 
 
 @dataclass
@@ -32,8 +31,10 @@ class RingParams:
         for key in ("inner_w", "inner_h"):
             value = getattr(self, key)
             nm = round(value * 1000)
-            if nm < INNER_MIN:
-                raise ParameterError(f"{self.name}: {key} = {value} um is below {INNER_MIN / 1000} um")
+            smallest = KINDS[self.kind][3]
+            if nm < smallest:
+                raise ParameterError(f"{self.name}: {key} = {value} um is below {smallest / 1000} um "
+                                     f"for a {self.kind} ring")
             if nm % 5 or abs(nm - value * 1000) > 1e-6:
                 raise ParameterError(f"{self.name}: {key} = {value} um is off the 5 nm grid")
 
@@ -47,7 +48,7 @@ def frame(layout, layer, x0, y0, x1, y1, width):
 
 def draw_ring(params):
     params.check()
-    tap, tap_contact, well = KINDS[params.kind]
+    tap, tap_contact, well, _ = KINDS[params.kind]
     layout = Layout(params.name)
     margin = WELL_ENCLOSURE if well else 0
 
