@@ -11,7 +11,8 @@ from locan.primitives import cells, ring, ringcheck
 from locan.primitives.ringcheck import RingCheckError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import ext_cases  # noqa: E402
 RINGS = [params for params in cells.CELLS if isinstance(params, ring.RingParams)]
 
 
@@ -28,10 +29,15 @@ def real_gds(cell):
 
 # PARSER ON WRITTEN CASES
 
+@pytest.fixture(scope="module")
+def ext_files(tmp_path_factory):
+    return ext_cases.write(tmp_path_factory.mktemp("ext"))
+
+
 @pytest.mark.parametrize("case, where", [("node_on_port", "isolated node"),
                                          ("substrate_on_port", "substrate")])
-def test_one_net_on_port_passes(case, where):
-    assert where in ringcheck.check_ext(CASES / f"{case}.ext")
+def test_one_net_on_port_passes(ext_files, case, where):
+    assert where in ringcheck.check_ext(ext_files[case])
 
 
 @pytest.mark.parametrize("case, message", [
@@ -47,9 +53,9 @@ def test_one_net_on_port_passes(case, where):
     ("no_port", "0 ports"),
     ("subcell", "subcell"),
 ])
-def test_bad_extraction_fails(case, message):
+def test_bad_extraction_fails(ext_files, case, message):
     with pytest.raises(RingCheckError, match=message):
-        ringcheck.check_ext(CASES / f"{case}.ext")
+        ringcheck.check_ext(ext_files[case])
 
 
 def test_missing_ext_fails(tmp_path):
