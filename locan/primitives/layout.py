@@ -24,18 +24,19 @@ class Layout:
     ports: list = field(default_factory=list)
     hints: list = field(default_factory=list)
 
-    def paint(self, layer, x0, y0, x1, y1):
-        for value in (x0, y0, x1, y1):
+    def on_grid(self, *values):
+        for value in values:
             if value % GRID:
                 raise ValueError(f"{self.cell}: {value} nm is off the {GRID} nm grid")
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.on_grid(x0, y0, x1, y1)
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"{self.cell}: empty {layer} box")
         self.shapes.append((layer, x0, y0, x1, y1))
 
     def hint(self, mask, x0, y0, x1, y1):
-        for value in (x0, y0, x1, y1):
-            if value % GRID:
-                raise ValueError(f"{self.cell}: {value} nm is off the {GRID} nm grid")
+        self.on_grid(x0, y0, x1, y1)
         self.hints.append((mask, x0, y0, x1, y1))
 
     def port(self, name, layer, x0, y0, x1, y1):
