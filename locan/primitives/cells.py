@@ -18,9 +18,18 @@ CELLS = [
 ]
 
 
+def module_of(params):
+    return mos if isinstance(params, mos.MosParams) else ring
+
+
+def draw(params):
+    if isinstance(params, mos.MosParams):
+        return mos.draw_mos(params)
+    return ring.draw_ring(params)
+
+
 def build(params, root="build"):
-    module = mos if isinstance(params, mos.MosParams) else ring
-    return module.build(params, root)
+    return module_of(params).build(params, root)
 
 
 def main(argv=None):

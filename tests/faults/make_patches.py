@@ -19,9 +19,7 @@ def grow(value_nm):
 
 
 def tcl_of(params):
-    if isinstance(params, mos.MosParams):
-        return mos.draw_mos(params).tcl()
-    return ring.draw_ring(params).tcl()
+    return cells.draw(params).tcl()
 
 
 def patch_text(cell, before, after, header):
@@ -61,6 +59,7 @@ def swapped_labels(text, first, second):
 
 
 def wider_ring(params):
+    # the drawing has no tap width parameter, so the module constant is swapped for one call
     before = ring.TAP_WIDTH
     ring.TAP_WIDTH = grow(before)
     try:
@@ -72,8 +71,7 @@ def wider_ring(params):
     return text, header
 
 
-def moved_ring_label(params, text):
-    layout = ring.draw_ring(params)
+def moved_ring_label(params, layout, text):
     name, layer, x0, y0, x1, y1 = layout.ports[0]
     old = f"box values {x0 / 1000:.3f}um {y0 / 1000:.3f}um {x1 / 1000:.3f}um {y1 / 1000:.3f}um\nlabel {name} "
     right, top = layout.extent(["metal1"])[2:]
@@ -90,14 +88,15 @@ def main(argv=None):
     out = Path(argv[0]) if argv else HERE
     written = []
     for params in cells.CELLS:
-        original = tcl_of(params)
+        layout = cells.draw(params)
+        original = layout.tcl()
         if isinstance(params, mos.MosParams):
             wider, header = wider_units(params)
             swapped = swapped_labels(original, "G", "D")
             swap_header = [f"The G and D port labels of {params.name} trade places in the layout."]
         else:
             wider, header = wider_ring(params)
-            swapped = moved_ring_label(params, original)
+            swapped = moved_ring_label(params, layout, original)
             swap_header = [f"{params.name} has one pin, so there is no second label to swap with.",
                            "The B label moves to the opposite corner of the same ring, and this fault is a listed miss."]
         for suffix, text, lines in (("w_plus3", wider, header), ("pin_swap", swapped, swap_header)):
