@@ -4,9 +4,10 @@ TEST_PYTHON = $(VENV)/bin/python
 PACKAGES = numpy scipy sympy pytest
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell $(PYTHON) -m locan.primitives.cells --list)
+RINGED := $(shell $(PYTHON) -m locan.primitives.cells --ringed)
 CONFIGS = signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all views layouts relayout patches test clean
+.PHONY: all views layouts relayout patches check-rings test clean
 
 all: layouts
 
@@ -20,21 +21,44 @@ build/views.stamp: $(wildcard locan/primitives/*.py)
 # LAYOUTS FROM THE TCL
 layouts: $(CELLS:%=build/gds/%.gds)
 
+# a composed cell is drawn after the cells that it places
+-include build/deps.mk
+
+build/deps.mk: $(wildcard locan/primitives/*.py)
+	@mkdir -p build
+	$(PYTHON) -m locan.primitives.cells --deps > $@
+
 build/gds/%.gds: build/views.stamp
 	@mkdir -p build/mag build/gds build/log
 	$(MAGIC) build/tcl/$*.tcl > build/log/$*.magic.log 2>&1 || (cat build/log/$*.magic.log; exit 1)
 	@test -s $@ || (echo "error: magic wrote no $@"; cat build/log/$*.magic.log; exit 1)
 
-# Runs Magic on the Tcl as it stands, so a patched script is drawn as patched.
+# Runs Magic on the Tcl as it stands, parts first, so a patched script is drawn as patched.
 relayout:
 	@test -n "$(CELL)" || (echo "error: give CELL=name"; exit 1)
 	@mkdir -p build/mag build/gds build/log
-	rm -f build/gds/$(CELL).gds build/mag/$(CELL).mag
-	$(MAGIC) build/tcl/$(CELL).tcl > build/log/$(CELL).magic.log 2>&1 || (cat build/log/$(CELL).magic.log; exit 1)
-	@test -s build/gds/$(CELL).gds || (echo "error: magic wrote no build/gds/$(CELL).gds"; exit 1)
+	@parts=$$($(PYTHON) -m locan.primitives.cells --parts $(CELL)) || exit 1; \
+	for cell in $$parts $(CELL); do \
+		echo "magic build/tcl/$$cell.tcl"; \
+		rm -f build/gds/$$cell.gds build/mag/$$cell.mag; \
+		$(MAGIC) build/tcl/$$cell.tcl > build/log/$$cell.magic.log 2>&1 || { cat build/log/$$cell.magic.log; exit 1; }; \
+		test -s build/gds/$$cell.gds || { echo "error: magic wrote no build/gds/$$cell.gds"; exit 1; }; \
+	done
 
 patches: build/views.stamp
 	$(PYTHON) tests/faults/make_patches.py
+
+# GUARD RINGS AROUND THE TAGGED DEVICES
+RING_GDS = build/gds
+RING_TAGS = build/tags
+
+check-rings: layouts
+	@test -x "$(PYTHON_EXE)" || (echo "error: PYTHON_EXE does not name a Python with the klayout module"; exit 1)
+	@test -n "$(RINGED)" || (echo "error: no cell holds a guard ring"; exit 1)
+	@status=0; for cell in $(RINGED); do \
+		echo "== ring check $$cell"; \
+		$(PYTHON_EXE) -m locan.checks.rings $(RING_GDS)/$$cell.gds $(RING_TAGS)/$$cell.json || status=1; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 $(VENV)/ready:
@@ -44,6 +68,7 @@ $(VENV)/ready:
 
 test: all $(VENV)/ready
 	$(TEST_PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check-rings
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -92,9 +92,15 @@ it. None of these tests exists yet, except the LVS faults of finding 5.
        are written anyway and listed as misses.
      - Built. The [[fault]] entries of the primitive configuration hold, for
        each primitive kind, the generated width patch and a patch that swaps
-       two pin labels in the layout. For the p-tap and n-well guard rings
-       both cases are listed as misses in the pending list, because a ring
-       holds no device and one net.
+       two pin labels in the layout. For the matched pair and the mirror the
+       width patch widens every unit of one side (side 1 of a pair, the
+       diode of a mirror), which LVS merges into one device, and the
+       composed cells with a guard ring carry the same two cases on the
+       placed matched cell and on the top cell's labels. For the p-tap and
+       n-well guard rings alone both cases are listed as misses in the
+       pending list, because a ring holds no device and one net. A ring that
+       is left out of a composed cell is caught by the ring check instead, in
+       a command fault of each composed cell.
    * - 6
      - TC agreement at the trimmed ratio. At the chosen N both temperature
        slopes are close to zero, so their signs are noise and their ratio

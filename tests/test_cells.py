@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from locan.primitives import cells, mos, ring
+from locan.primitives import cells, composed, matched, mos, ring
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 5                    # nm
 NAMES = [params.name for params in cells.CELLS]
 TCL_COMMANDS = {"box", "paint", "label", "port", "drc", "snap", "load", "select", "cd", "save", "gds", "quit",
-                "property", "if"}
+                "property", "if", "addpath", "getcell", "identify"}
+PAIR = matched.PairParams("pair", "nfet_01v8", w=1, l=1, ratio=2)
 
 
 @pytest.fixture(scope="module")
@@ -60,7 +61,12 @@ def test_cli_writes_every_cell(views):
 def test_cli_lists_cells():
     result = subprocess.run([sys.executable, "-m", "locan.primitives.cells", "--list"],
                             cwd=ROOT, capture_output=True, text=True, check=True)
-    assert result.stdout.split() == NAMES
+    built = result.stdout.split()
+    assert built == list(cells.every_cell())
+    assert set(NAMES) <= set(built)
+    for params in cells.CELLS:
+        for part in cells.parts(params):
+            assert built.index(part.name) < built.index(params.name)
 
 
 def test_cli_unknown_cell_writes_nothing(tmp_path):
@@ -72,7 +78,12 @@ def test_cli_unknown_cell_writes_nothing(tmp_path):
                                  mos.MosParams("bad_l", "pfet_01v8_lvt", w=1, l=0.345),
                                  mos.MosParams("bad_stack", "nfet_01v8", w=1, l=1, stack=0),
                                  mos.MosParams("bad_kit", "nokit_fet", w=1, l=1),
-                                 ring.RingParams("bad_ring", "ptap", inner_w=0.995, inner_h=2)],
+                                 ring.RingParams("bad_ring", "ptap", inner_w=0.995, inner_h=2),
+                                 matched.PairParams("bad_ratio", "nfet_01v8", w=1, l=1, ratio=0),
+                                 matched.PairParams("bad_pair_kit", "nokit_fet", w=1, l=1, ratio=2),
+                                 matched.MirrorParams("bad_counts", "pfet_01v8", w=1, l=1, counts=(1,)),
+                                 matched.MirrorParams("bad_zero", "pfet_01v8", w=1, l=1, counts=(1, 0)),
+                                 composed.RingedParams("bad_guard", PAIR, "nwell")],
                          ids=lambda params: params.name)
 def test_cli_bad_parameters_write_nothing(tmp_path, monkeypatch, bad):
     # the bad cell comes last, so nothing may be written before it is checked
@@ -100,6 +111,8 @@ def test_tcl_draws_only_boxes_on_grid(views, name):
         if not fields or fields[0].startswith("#"):
             continue
         assert fields[0] in TCL_COMMANDS, line
+        if fields[0] == "getcell":
+            assert fields[1] in cells.every_cell(), line
         if fields[0] == "box":
             assert fields[1] == "values" and len(fields) == 6, line
             assert all(nm(value) % GRID == 0 for value in fields[2:]), line

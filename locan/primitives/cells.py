@@ -1,10 +1,15 @@
 import argparse
 import sys
 
-from locan.primitives import mos, ring
+from locan.primitives import composed, matched, mos, ring
 from locan.primitives.layout import ParameterError
 
-# CELLS BUILT BY MAKE
+PAIR_MV = matched.PairParams("locan_pair_nfet_g5v0d10v5_w2_l2_n8_d", "nfet_g5v0d10v5", w=2, l=2,
+                             ratio=8, dummies=True)
+MIRROR_P7 = matched.MirrorParams("locan_mirror_pfet_01v8_w1_l10_11111", "pfet_01v8", w=1, l=10,
+                                 counts=(1, 1, 1, 1, 1))
+
+# CELLS LISTED FOR SIGN-OFF
 CELLS = [
     mos.MosParams("locan_nfet_01v8_w1_l12_s8", "nfet_01v8", w=1, l=12, stack=8),
     mos.MosParams("locan_nfet_g5v0d10v5_w4_l4_f2", "nfet_g5v0d10v5", w=4, l=4, fingers=2),
@@ -15,32 +20,73 @@ CELLS = [
     mos.MosParams("locan_nfet_g5v0d10v5_w0p42_l0p5_f3_d", "nfet_g5v0d10v5", w=0.42, l=0.5, fingers=3, dummies=True),
     ring.RingParams("locan_ptap_ring_10x6", "ptap", inner_w=10, inner_h=6),
     ring.RingParams("locan_nwell_ring_10x6", "nwell", inner_w=10, inner_h=6),
+    PAIR_MV,
+    matched.PairParams("locan_pair_nfet_01v8_w1_l12_s8_n4", "nfet_01v8", w=1, l=12, stack=8, ratio=4),
+    MIRROR_P7,
+    matched.MirrorParams("locan_mirror_pfet_01v8_lvt_w1_l4_11_c", "pfet_01v8_lvt", w=1, l=4,
+                         counts=(1, 1), cascode=True),
+    composed.RingedParams(f"{PAIR_MV.name}_ptap", PAIR_MV, "ptap"),
+    composed.RingedParams(f"{MIRROR_P7.name}_nwell", MIRROR_P7, "nwell"),
 ]
+
+MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
+           matched.PairParams: (matched, matched.draw_array), matched.MirrorParams: (matched, matched.draw_array),
+           composed.RingedParams: (composed, composed.draw_ringed)}
 
 
 def module_of(params):
-    return mos if isinstance(params, mos.MosParams) else ring
+    return MODULES[type(params)][0]
 
 
 def draw(params):
-    if isinstance(params, mos.MosParams):
-        return mos.draw_mos(params)
-    return ring.draw_ring(params)
+    return MODULES[type(params)][1](params)
 
 
 def build(params, root="build"):
     return module_of(params).build(params, root)
 
 
+def parts(params):
+    return params.parts() if hasattr(params, "parts") else []
+
+
+def every_cell():
+    """Listed cells and the parts they place, each once, parts first."""
+    cells = {}
+    for params in CELLS:
+        for part in parts(params):
+            cells.setdefault(part.name, part)
+        cells[params.name] = params
+    return cells
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write Magic Tcl, SPICE and sidecar views of primitive cells.")
     parser.add_argument("--root", default="build")
-    parser.add_argument("--list", action="store_true", help="print the cell names and stop")
+    parser.add_argument("--list", action="store_true", help="print every cell that make builds and stop")
+    parser.add_argument("--parts", metavar="CELL", help="print the cells that CELL places and stop")
+    parser.add_argument("--ringed", action="store_true", help="print the cells that hold a guard ring and stop")
+    parser.add_argument("--deps", action="store_true", help="print make rules for the layouts that place parts")
     parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
     args = parser.parse_args(argv)
-    by_name = {cell.name: cell for cell in CELLS}
+    by_name = every_cell()
     if args.list:
         print(" ".join(by_name))
+        return 0
+    if args.deps:
+        for params in by_name.values():
+            if parts(params):
+                needs = " ".join(f"build/gds/{part.name}.gds" for part in parts(params))
+                print(f"build/gds/{params.name}.gds: {needs}")
+        return 0
+    if args.ringed:
+        print(" ".join(params.name for params in CELLS if isinstance(params, composed.RingedParams)))
+        return 0
+    if args.parts is not None:
+        if args.parts not in by_name:
+            print(f"error: unknown cell {args.parts}", file=sys.stderr)
+            return 2
+        print(" ".join(part.name for part in parts(by_name[args.parts])))
         return 0
     unknown = [name for name in args.cells if name not in by_name]
     if unknown:

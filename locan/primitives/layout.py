@@ -23,6 +23,7 @@ class Layout:
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     hints: list = field(default_factory=list)
+    uses: list = field(default_factory=list)
 
     def on_grid(self, *values):
         for value in values:
@@ -39,6 +40,10 @@ class Layout:
         self.on_grid(x0, y0, x1, y1)
         self.hints.append((mask, x0, y0, x1, y1))
 
+    def use(self, cell, instance, x, y):
+        self.on_grid(x, y)
+        self.uses.append((cell, instance, x, y))
+
     def port(self, name, layer, x0, y0, x1, y1):
         self.ports.append((name, layer, x0, y0, x1, y1))
 
@@ -52,7 +57,16 @@ class Layout:
 
     def tcl(self, mag_dir="build/mag", gds_dir="../gds"):
         lines = [f"# {self.cell}: written by locan.primitives, do not edit",
-                 "drc off", "snap internal", f"load {self.cell}", ""]
+                 "drc off", "snap internal"]
+        if self.uses:
+            lines.append(f"addpath {mag_dir}")
+        lines += [f"load {self.cell}", ""]
+        for cell, instance, x, y in self.uses:
+            lines.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
+            lines.append(f"getcell {cell} child 0 0")
+            lines.append(f"identify {instance}")
+        if self.uses:
+            lines.append("")
         for layer, x0, y0, x1, y1 in self.shapes:
             lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
             lines.append(f"paint {layer}")

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from locan.primitives import cells, mos, ring  # noqa: E402
+from locan.primitives import cells, composed, matched, mos, ring  # noqa: E402
 from locan.primitives.layout import GRID  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -44,6 +44,46 @@ def wider_units(params):
     header = [f"Every unit of {params.name} is drawn {wider / 1000:g} um wide instead of {params.w:g} um,",
               f"so the merged W is {merged_wider / 1000:g} um in the layout against {merged / 1000:g} um in the netlist."]
     return tcl_of(drawn), header
+
+
+def wider_side(params):
+    """Every unit of the first side (pair side 1, mirror diode) drawn wider, diffusion and gate only."""
+    layout = matched.draw_array(params)
+    array = layout.array
+    side = next(iter(array.units))[0]
+    boxes = [layout.boxes[unit.name] for key, unit in array.units.items() if key[0] == side]
+    gate_type, diff = matched.DEVICES[params.device][:2]
+    w = array.w
+    wider = grow(w)
+    if (wider - w) * 100 < STEP * w:
+        raise SystemExit(f"error: {params.name} merged W moves by less than {STEP} % after snapping")
+    moved = 0
+    shapes = []
+    for layer, x0, y0, x1, y1 in layout.shapes:
+        inside = any(bx0 <= x0 and x1 <= bx1 and (by0, by1) == (y0, y1) for bx0, by0, bx1, by1 in boxes)
+        if layer in (gate_type, diff) and inside:
+            y1 = y0 + wider
+            moved += 1
+        shapes.append((layer, x0, y0, x1, y1))
+    if not moved:
+        raise SystemExit(f"error: no unit of side {side} found in {params.name}")
+    layout.shapes = shapes
+    units = f"{len(boxes)} unit" + ("s" if len(boxes) > 1 else "")
+    header = [f"Every unit of side {side} of {params.name} ({units}) is drawn {wider / 1000:g} um wide",
+              f"instead of {w / 1000:g} um, so that side's merged W moves by {(wider - w) * 100 / w:.1f} % "
+              "in the layout only."]
+    return layout.tcl(), header
+
+
+def deleted_ring(params, text):
+    lines = text.splitlines(keepends=True)
+    at = [index for index, line in enumerate(lines) if line.startswith("identify XRING")]
+    if len(at) != 1 or not lines[at[0] - 1].startswith("getcell ") or not lines[at[0] - 2].startswith("box "):
+        raise SystemExit(f"error: no single guard ring placement found in the {params.name} script")
+    del lines[at[0] - 2:at[0] + 1]
+    header = [f"The guard ring of {params.name} is not placed, so its tagged devices lie in no ring.",
+              "The ring holds no device, so this fault is aimed at the ring check and not at LVS."]
+    return "".join(lines), header
 
 
 def swapped_labels(text, first, second):
@@ -90,7 +130,26 @@ def main(argv=None):
     for params in cells.CELLS:
         layout = cells.draw(params)
         original = layout.tcl()
-        if isinstance(params, mos.MosParams):
+        target = params.name
+        if isinstance(params, composed.RingedParams):
+            # the wider units are drawn in the placed cell, the swapped labels in the top cell
+            target = params.inner.name
+            before = cells.draw(params.inner).tcl()
+            wider, header = wider_side(params.inner)
+            first, second = layout.port_names()[:2]
+            swapped = swapped_labels(original, first, second)
+            swap_header = [f"The {first} and {second} port labels of {params.name} trade places in the top cell."]
+            write(out, written, f"{params.name}_w_plus3", patch_text(target, before, wider, header))
+            write(out, written, f"{params.name}_pin_swap", patch_text(params.name, original, swapped, swap_header))
+            without, lines = deleted_ring(params, original)
+            write(out, written, f"{params.name}_ring_deleted", patch_text(params.name, original, without, lines))
+            continue
+        if isinstance(params, (matched.PairParams, matched.MirrorParams)):
+            wider, header = wider_side(params)
+            first, second = layout.port_names()[:2]
+            swapped = swapped_labels(original, first, second)
+            swap_header = [f"The {first} and {second} port labels of {params.name} trade places in the layout."]
+        elif isinstance(params, mos.MosParams):
             wider, header = wider_units(params)
             swapped = swapped_labels(original, "G", "D")
             swap_header = [f"The G and D port labels of {params.name} trade places in the layout."]
@@ -100,10 +159,14 @@ def main(argv=None):
             swap_header = [f"{params.name} has one pin, so there is no second label to swap with.",
                            "The B label moves to the opposite corner of the same ring, and this fault is a listed miss."]
         for suffix, text, lines in (("w_plus3", wider, header), ("pin_swap", swapped, swap_header)):
-            path = out / f"{params.name}_{suffix}.patch"
-            path.write_text(patch_text(params.name, original, text, lines))
-            written.append(path.name)
+            write(out, written, f"{params.name}_{suffix}", patch_text(params.name, original, text, lines))
     print("\n".join(written))
+
+
+def write(out, written, name, text):
+    path = out / f"{name}.patch"
+    path.write_text(text)
+    written.append(path.name)
 
 
 if __name__ == "__main__":

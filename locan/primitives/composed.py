@@ -1,0 +1,114 @@
+from dataclasses import dataclass
+
+from locan.primitives import matched, ring
+from locan.primitives.layout import Layout, ParameterError, write_views
+
+# space from the inner cell's outline to the ring's opening (nm)
+MARGIN = {"ptap": 1000, "nwell": 1300}     # n-well: 1.27 um between the two wells
+
+
+@dataclass
+class RingedParams:
+    name: str
+    inner: object           # matched.PairParams or matched.MirrorParams
+    kind: str               # ring kind
+
+    def check(self):
+        if self.kind not in ring.KINDS:
+            raise ParameterError(f"{self.name}: unknown ring {self.kind!r}, expected one of {', '.join(ring.KINDS)}")
+        if not isinstance(self.inner, (matched.PairParams, matched.MirrorParams)):
+            raise ParameterError(f"{self.name}: a ring holds a matched pair or mirror")
+        self.inner.check()
+        pmos = matched.DEVICES[self.inner.device][5] is not None
+        if pmos != (self.kind == "nwell"):
+            raise ParameterError(f"{self.name}: a {self.kind} ring does not guard {self.inner.device}")
+
+    def ring(self):
+        x0, y0, x1, y1 = outline(matched.draw_array(self.inner))
+        margin = MARGIN[self.kind]
+        w, h = x1 - x0 + 2 * margin, y1 - y0 + 2 * margin
+        return ring.RingParams(f"locan_{self.kind}_ring_{size(w)}x{size(h)}", self.kind,
+                               inner_w=w / 1000, inner_h=h / 1000)
+
+    def parts(self):
+        return [self.inner, self.ring()]
+
+
+def size(nm):
+    return f"{nm / 1000:g}".replace(".", "p")
+
+
+def outline(layout):
+    x0, y0, x1, y1 = layout.extent()
+    for _, hx0, hy0, hx1, hy1 in layout.hints:
+        x0, y0, x1, y1 = min(x0, hx0), min(y0, hy0), max(x1, hx1), max(y1, hy1)
+    return x0, y0, x1, y1
+
+
+def shift(box, dx, dy):
+    x0, y0, x1, y1 = box
+    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
+
+
+def draw_ringed(params):
+    params.check()
+    inner = matched.draw_array(params.inner)
+    guard = params.ring()
+    guard_layout = ring.draw_ring(guard)
+    layout = Layout(params.name)
+    margin = MARGIN[params.kind]
+    x0, y0, _, _ = outline(inner)
+    dx, dy = margin - x0, margin - y0
+    layout.use(guard.name, "XRING", 0, 0)
+    layout.use(params.inner.name, "XCORE", dx, dy)
+
+    # BODY STRAP FROM THE RING TO THE BOTTOM BODY BUS
+    left_bar = [shape for shape in guard_layout.shapes if shape[0] == "metal1"][2]
+    ports = {port[0]: port[2:] for port in inner.ports}
+    bx0, by0, bx1, by1 = shift(ports["B"], dx, dy)
+    layout.paint("metal1", left_bar[1], by0, bx1, by1)
+
+    # PORTS LABELLED IN THE TOP CELL
+    for name, layer, *box in inner.ports:
+        px0, py0, px1, py1 = shift(box, dx, dy)
+        layout.paint(layer, px0, py0, px1, py1)
+        layout.port(name, layer, px0, py0, px1, py1)
+    layout.inner, layout.offset, layout.guard = inner, (dx, dy), guard_layout
+    return layout
+
+
+def netlist(params):
+    inner = matched.netlist(params.inner)
+    ports = " ".join(matched.build_array(params.inner).ports)
+    return "\n".join([f"* {params.name}: written by locan.primitives.composed, do not edit",
+                      inner.rstrip("\n"), "",
+                      f".subckt {params.name} {ports}",
+                      f"XCORE {ports} {params.inner.name}",
+                      ".ends", ""])
+
+
+def sidecar(params, layout):
+    inner = matched.sidecar(params.inner, layout.inner)
+    dx, dy = layout.offset
+    devices = []
+    for device in inner["devices"]:
+        box = [round(value * 1000) for value in device["bbox_um"]]
+        moved = dict(device, name=f"XCORE/{device['name']}",
+                     bbox_um=[value / 1000 for value in shift(box, dx, dy)])
+        devices.append(moved)
+    guard = params.ring()
+    well = ring.WELL_ENCLOSURE if ring.KINDS[params.kind][2] else 0
+    w, h = round(guard.inner_w * 1000), round(guard.inner_h * 1000)
+    hole = (-well, -well, w + well, h + well)
+    outer = (hole[0] - ring.TAP_WIDTH, hole[1] - ring.TAP_WIDTH, hole[2] + ring.TAP_WIDTH, hole[3] + ring.TAP_WIDTH)
+    return {"cell": params.name, "kind": "ringed", "inner": params.inner.name, "ring": guard.name,
+            "ports": list(matched.build_array(params.inner).ports), "devices": devices,
+            "rings": [{"name": "XRING", "kind": params.kind, "cell": guard.name,
+                       "outer_um": [value / 1000 for value in outer],
+                       "hole_um": [value / 1000 for value in hole]}]}
+
+
+def build(params, root="build"):
+    layout = draw_ringed(params)
+    return write_views(layout, netlist(params), sidecar(params, layout), root)
+

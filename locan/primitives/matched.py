@@ -1,0 +1,438 @@
+import itertools
+from dataclasses import dataclass, field
+
+from locan.primitives import mos
+from locan.primitives.layout import Layout, ParameterError, snap, write_views
+from locan.primitives.mos import (CONTACT, DEVICES, DIFF_ENCLOSURE, GATE_TO_CONTACT, LI_ENCLOSURE, LI_GAP,
+                                  LI_SPACE, MARKER_ENCLOSURE, METAL_ENCLOSURE, METAL_SPACE, METAL_WIDTH,
+                                  MV_WELL_ENCLOSURE, POLY_ENCLOSURE, POLY_ENDCAP, POLY_SPACE, TAP_END,
+                                  TAP_HEIGHT, WELL_ENCLOSURE)
+
+# ARRAY RULES (nm)
+ISLAND_GAP = 400            # diffusion to diffusion between units, thick oxide included
+ROW_GAP = 400
+TRUNK_CLEAR = 400           # from the first diffusion to the nearest trunk
+TRUNK_PITCH = CONTACT + LI_SPACE
+PAD = CONTACT + 2 * POLY_ENCLOSURE
+SEARCH_SLOTS = 8            # extra grid slots tried beyond the unit count
+MAX_UNITS = 64
+
+
+@dataclass
+class Unit:
+    name: str
+    drain: str              # net of the drain column
+    gates: list             # [(gate net, gate count)], source side first
+
+
+@dataclass
+class Array:
+    """Units placed on a grid, with None for a dummy slot."""
+    cell: str
+    device: str
+    w: int                  # nm
+    l: int
+    segments: list          # [(gate net, gate count)] of every unit
+    drains: list            # drain buses from the diffusion up
+    gates: list             # gate buses from the gate contacts up
+    ports: list
+    grid: list
+    units: dict = field(default_factory=dict)
+
+
+# PARAMETERS
+
+def check_device(params):
+    probe = mos.MosParams(params.name, params.device, w=params.w, l=params.l, stack=params.stack)
+    probe.check()
+
+
+@dataclass
+class PairParams:
+    name: str
+    device: str
+    w: float                # um, one unit
+    l: float                # um, one gate of a unit
+    stack: int = 1
+    ratio: int = 1          # units of the large side over the small side
+    dummies: bool = False
+
+    def check(self):
+        check_device(self)
+        if not isinstance(self.ratio, int) or isinstance(self.ratio, bool) or self.ratio < 1:
+            raise ParameterError(f"{self.name}: ratio = {self.ratio!r}, must be a whole number of at least 1")
+        small = self.small_units
+        if small * (1 + self.ratio) > MAX_UNITS:
+            raise ParameterError(f"{self.name}: ratio {self.ratio} needs more than {MAX_UNITS} units")
+
+    @property
+    def small_units(self):
+        # an odd ratio has no centre-symmetric pattern with one small unit
+        return 1 if self.ratio % 2 == 0 else 2
+
+
+@dataclass
+class MirrorParams:
+    name: str
+    device: str
+    w: float
+    l: float
+    counts: tuple = (1, 1)  # diode first, then one entry per output
+    stack: int = 1
+    cascode: bool = False
+
+    def check(self):
+        check_device(self)
+        counts = list(self.counts)
+        if len(counts) < 2:
+            raise ParameterError(f"{self.name}: counts = {counts}, needs the diode and at least one output")
+        for count in counts:
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise ParameterError(f"{self.name}: unit count {count!r}, must be a whole number of at least 1")
+        if sum(counts) > MAX_UNITS:
+            raise ParameterError(f"{self.name}: {sum(counts)} units, more than {MAX_UNITS}")
+        if self.cascode and snap(self.l * 1000) * self.stack < PAD:
+            raise ParameterError(f"{self.name}: a cascode needs stack times L of at least {PAD / 1000} um "
+                                 "so the two gate contacts of a unit stay apart")
+
+
+# PLACEMENT
+
+def centroid(slots):
+    return (sum(r for r, _ in slots) / len(slots), sum(c for _, c in slots) / len(slots))
+
+
+def deal(groups, rows, cols):
+    """Give each group its slots, nearest the centre first and in mirrored pairs."""
+    middle = ((rows - 1) / 2, (cols - 1) / 2)
+    order = sorted(itertools.product(range(rows), range(cols)),
+                   key=lambda p: ((p[0] - middle[0]) ** 2 + (p[1] - middle[1]) ** 2, p))
+    free = list(order)
+    placed = {}
+    for group, count in groups:
+        slots = []
+        if count % 2:
+            slots.append(free.pop(0))
+        while len(slots) < count:
+            if not free:
+                return None
+            first = free.pop(0)
+            mirror = (rows - 1 - first[0], cols - 1 - first[1])
+            slots.append(first)
+            if len(slots) < count and mirror in free:
+                free.remove(mirror)
+                slots.append(mirror)
+        placed[group] = slots
+    return placed
+
+
+def distance(a, b):
+    return ((a[0] - b[0]) ** 2 + (a[1] - b[1]) ** 2) ** 0.5
+
+
+def pair_fits(placed):
+    centres = [centroid(slots) for slots in placed.values()]
+    return all(distance(centre, centres[0]) < 1e-9 for centre in centres)
+
+
+def mirror_fits(placed):
+    groups = list(placed.values())
+    diode = centroid(groups[0])
+    return all(distance(centroid(slots), diode) <= 1 + 1e-9 for slots in groups[1:])
+
+
+def place(name, groups, fits):
+    total = sum(count for _, count in groups)
+    for area in range(total, total + SEARCH_SLOTS + 1):
+        shapes = sorted(((rows, area // rows) for rows in range(1, area + 1)
+                         if area % rows == 0 and rows <= area // rows), key=lambda s: s[1] - s[0])
+        for rows, cols in shapes:
+            placed = deal(groups, rows, cols)
+            if placed and fits(placed):
+                return rows, cols, placed
+    raise ParameterError(f"{name}: no grid up to {total + SEARCH_SLOTS} slots keeps the centroids together")
+
+
+def fill(rows, cols, placed, border):
+    grid = [[None] * cols for _ in range(rows)]
+    for group, slots in placed.items():
+        for index, (row, col) in enumerate(slots, start=1):
+            grid[row][col] = (group, index)
+    if border:
+        grid = [[None] * (cols + 2)] + [[None] + line + [None] for line in grid] + [[None] * (cols + 2)]
+    return grid
+
+
+# ARRAYS OF THE TWO KINDS
+
+def pair_array(params):
+    params.check()
+    small = params.small_units
+    groups = [("1", small), ("2", small * params.ratio)]
+    rows, cols, placed = place(params.name, groups, pair_fits)
+    array = Array(params.name, params.device, mos_w(params), mos_l(params), [("G", params.stack)],
+                  drains=["D1", "D2"], gates=["G1", "G2"], ports=["D1", "G1", "D2", "G2", "S", "B"],
+                  grid=fill(rows, cols, placed, params.dummies))
+    for side in ("1", "2"):
+        for index in range(1, len(placed[side]) + 1):
+            name = f"M{side}_{index}"
+            array.units[(side, index)] = Unit(name, f"D{side}", [(f"G{side}", params.stack)])
+    return array
+
+
+def mirror_array(params):
+    params.check()
+    counts = list(params.counts)
+    groups = [(str(index), count) for index, count in enumerate(counts)]
+    rows, cols, placed = place(params.name, groups, mirror_fits)
+    segments = [("G", params.stack)] + ([("GC", params.stack)] if params.cascode else [])
+    outputs = [f"D{index}" for index in range(1, len(counts))]
+    gates = ["G"] + (["GC"] if params.cascode else [])
+    array = Array(params.name, params.device, mos_w(params), mos_l(params), segments,
+                  drains=outputs, gates=gates, ports=["G", *outputs, *gates[1:], "S", "B"],
+                  grid=fill(rows, cols, placed, border=True))
+    for group, slots in placed.items():
+        drain = "G" if group == "0" else f"D{group}"
+        for index in range(1, len(slots) + 1):
+            array.units[(group, index)] = Unit(f"M{group}_{index}", drain, list(segments))
+    return array
+
+
+def mos_w(params):
+    return snap(params.w * 1000)
+
+
+def mos_l(params):
+    return snap(params.l * 1000)
+
+
+# NETLIST
+
+def unit_lines(unit, model, body, w, l):
+    gates = [net for net, count in unit.gates for _ in range(count)]
+    nodes = ["S"] + [f"{unit.name}_n{k}" for k in range(1, len(gates))] + [unit.drain]
+    lines = []
+    for k, gate in enumerate(gates, start=1):
+        lines.append(f"X{unit.name}_{k} {nodes[k]} {gate} {nodes[k - 1]} {body} {model} w={w} l={l}")
+    return lines
+
+
+def dummy_unit(array, row, col):
+    count = sum(count for _, count in array.segments)
+    return Unit(f"DUMMY_{row}_{col}", "S", [("B", count)])
+
+
+def netlist(params):
+    array = build_array(params)
+    model = mos.model(array.device)
+    w, l = f"{params.w:g}", f"{params.l:g}"
+    lines = [f"* {params.name}: written by locan.primitives.matched, do not edit",
+             f".subckt {params.name} {' '.join(array.ports)}"]
+    for row, col, unit in walk(array):
+        lines += unit_lines(unit, model, "B", w, l)
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def walk(array):
+    """Every slot with its unit, real or dummy, bottom row first."""
+    for row, line in enumerate(array.grid):
+        for col, slot in enumerate(line):
+            unit = array.units[slot] if slot else dummy_unit(array, row, col)
+            yield row, col, unit
+
+
+def build_array(params):
+    return pair_array(params) if isinstance(params, PairParams) else mirror_array(params)
+
+
+# LAYOUT
+
+def island_width(array):
+    gates = sum(count for _, count in array.segments)
+    return (2 * (DIFF_ENCLOSURE + CONTACT + GATE_TO_CONTACT) + gates * array.l + (gates - 1) * POLY_SPACE)
+
+
+def levels(array):
+    """Heights inside one row, with the diffusion from 0 to W."""
+    w = array.w
+    level = {}
+    y = w + LI_GAP
+    strap_top = w
+    for net in array.drains:
+        level[net] = y
+        strap_top = y + METAL_ENCLOSURE + CONTACT + LI_ENCLOSURE
+        y += METAL_WIDTH + METAL_SPACE
+    gate_contact_y0 = max(strap_top, w + POLY_ENDCAP) + LI_SPACE + LI_ENCLOSURE
+    y = gate_contact_y0 + CONTACT + LI_GAP - METAL_ENCLOSURE
+    for net in array.gates:
+        level[net] = y
+        y += METAL_WIDTH + METAL_SPACE
+    source_bus_y1 = -POLY_ENDCAP - METAL_SPACE
+    level["S"] = source_bus_y1 - METAL_WIDTH
+    source_strap_foot = level["S"] + METAL_ENCLOSURE - LI_ENCLOSURE
+    dummy_contact_y1 = source_strap_foot - LI_SPACE - LI_ENCLOSURE
+    dummy_contact_y0 = dummy_contact_y1 - CONTACT
+    level["B"] = dummy_contact_y0 - LI_GAP - METAL_WIDTH
+    tap_y1 = level["B"] + METAL_ENCLOSURE - LI_GAP
+    return level, gate_contact_y0, dummy_contact_y0, tap_y1
+
+
+def draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dummy_contact_y0, tap_y1):
+    gate_type, diff, diff_contact = DEVICES[array.device][:3]
+    w, l = array.w, array.l
+    right = x + island_width(array)
+    layout.paint(diff, x, base, right, base + w)
+
+    # gates along x, one segment per gate net
+    segments = []
+    gx = x + DIFF_ENCLOSURE + CONTACT + GATE_TO_CONTACT
+    for net, count in unit.gates:
+        xs = []
+        for _ in range(count):
+            xs.append(gx)
+            gx += l + POLY_SPACE
+        segments.append((net, xs))
+    dummy_y1 = dummy_contact_y0 + CONTACT
+    for net, xs in segments:
+        for x0 in xs:
+            if real:
+                layout.paint("poly", x0, base - POLY_ENDCAP, x0 + l, base + gate_contact_y0)
+            else:
+                layout.paint("poly", x0, base + dummy_y1, x0 + l, base + w + POLY_ENDCAP)
+            layout.paint(gate_type, x0, base, x0 + l, base + w)
+
+    # gate contacts above for a unit, one below to the body for a dummy
+    if real:
+        for net, xs in segments:
+            middle = snap((xs[0] + xs[-1] + l) / 2)
+            bar_y0 = base + gate_contact_y0 - POLY_ENCLOSURE
+            layout.paint("poly", min(xs[0], middle - PAD // 2), bar_y0,
+                         max(xs[-1] + l, middle + PAD // 2), bar_y0 + PAD)
+            cx0 = middle - CONTACT // 2
+            mcon_y0 = base + level[net] + METAL_ENCLOSURE
+            layout.paint("pc", cx0, base + gate_contact_y0, cx0 + CONTACT, base + gate_contact_y0 + CONTACT)
+            layout.paint("locali", cx0, base + gate_contact_y0 - LI_ENCLOSURE, cx0 + CONTACT,
+                         mcon_y0 + CONTACT + LI_ENCLOSURE)
+            layout.paint("mcon", cx0, mcon_y0, cx0 + CONTACT, mcon_y0 + CONTACT)
+    else:
+        first, last = segments[0][1][0], segments[-1][1][-1] + l
+        middle = snap((first + last) / 2)
+        bar_y0 = base + dummy_contact_y0 - POLY_ENCLOSURE
+        layout.paint("poly", min(first, middle - PAD // 2), bar_y0, max(last, middle + PAD // 2), bar_y0 + PAD)
+        cx0 = middle - CONTACT // 2
+        layout.paint("pc", cx0, base + dummy_contact_y0, cx0 + CONTACT, base + dummy_y1)
+        layout.paint("locali", cx0, base + tap_y1 - LI_ENCLOSURE, cx0 + CONTACT, base + dummy_y1 + LI_ENCLOSURE)
+
+    # source column on the left, drain column on the right
+    for cx0, net in ((x + DIFF_ENCLOSURE, "S"), (right - DIFF_ENCLOSURE - CONTACT, unit.drain)):
+        layout.paint(diff_contact, cx0, base + DIFF_ENCLOSURE, cx0 + CONTACT, base + w - DIFF_ENCLOSURE)
+        mcon_y0 = base + level[net] + METAL_ENCLOSURE
+        if net == "S":
+            layout.paint("locali", cx0, mcon_y0 - LI_ENCLOSURE, cx0 + CONTACT,
+                         base + w - DIFF_ENCLOSURE + LI_ENCLOSURE)
+        else:
+            layout.paint("locali", cx0, base + DIFF_ENCLOSURE - LI_ENCLOSURE, cx0 + CONTACT,
+                         mcon_y0 + CONTACT + LI_ENCLOSURE)
+        layout.paint("mcon", cx0, mcon_y0, cx0 + CONTACT, mcon_y0 + CONTACT)
+    return right
+
+
+def draw_array(params):
+    array = build_array(params)
+    gate_type, diff, diff_contact, tap, tap_contact, well, _ = DEVICES[array.device]
+    layout = Layout(params.name)
+    level, gate_contact_y0, dummy_contact_y0, tap_y1 = levels(array)
+    tap_y0 = tap_y1 - TAP_HEIGHT
+    nets = ["B", "S", *array.drains, *array.gates]
+    rows, cols = len(array.grid), len(array.grid[0])
+    pitch_x = island_width(array) + ISLAND_GAP
+    top = max(level[net] for net in nets) + METAL_WIDTH
+    top = max(top, level[array.gates[-1]] + METAL_ENCLOSURE + CONTACT + LI_ENCLOSURE)
+    bottom = tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE
+    pitch_y = top - bottom + ROW_GAP
+    right = cols * pitch_x - ISLAND_GAP
+    trunks = {net: -(TRUNK_CLEAR + index * TRUNK_PITCH) - CONTACT for index, net in enumerate(nets)} \
+        if rows > 1 else {}
+    left = min(trunks.values()) - METAL_ENCLOSURE if trunks else 0
+
+    # UNITS ROW BY ROW
+    boxes = {}
+    for row, col, unit in walk(array):
+        x, base = col * pitch_x, row * pitch_y
+        real = array.grid[row][col] is not None
+        draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dummy_contact_y0, tap_y1)
+        if real:
+            boxes[unit.name] = (x, base, x + island_width(array), base + array.w)
+
+    # BODY TAP AND BUSES OF EACH ROW
+    for row in range(rows):
+        base = row * pitch_y
+        layout.paint(tap, 0, base + tap_y0, right, base + tap_y1)
+        layout.paint(tap_contact, TAP_END, base + tap_y0 + DIFF_ENCLOSURE, right - TAP_END,
+                     base + tap_y1 - DIFF_ENCLOSURE)
+        mcon_y0 = base + level["B"] + METAL_ENCLOSURE
+        layout.paint("locali", TAP_END - LI_ENCLOSURE, base + tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
+                     right - TAP_END + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
+        layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
+        for net in nets:
+            layout.paint("metal1", left, base + level[net], right, base + level[net] + METAL_WIDTH)
+
+    # TRUNKS JOIN THE ROWS ON LOCAL INTERCONNECT
+    for net, x0 in trunks.items():
+        first = level[net] + METAL_ENCLOSURE
+        last = (rows - 1) * pitch_y + first
+        layout.paint("locali", x0, first - LI_ENCLOSURE, x0 + CONTACT, last + CONTACT + LI_ENCLOSURE)
+        for row in range(rows):
+            y0 = row * pitch_y + first
+            layout.paint("mcon", x0, y0, x0 + CONTACT, y0 + CONTACT)
+
+    # PORTS ON THE BOTTOM ROW
+    for net in array.ports:
+        y0 = level[net]
+        layout.port(net, "metal1", left, y0, left + METAL_WIDTH, y0 + METAL_WIDTH)
+
+    mv = gate_type.startswith("mv")
+    if mv:
+        x0, y0, x1, y1 = layout.extent()
+        layout.hint("HVI", x0 - MARKER_ENCLOSURE, y0 - MARKER_ENCLOSURE,
+                    x1 + MARKER_ENCLOSURE, y1 + MARKER_ENCLOSURE)
+    if well:
+        margin = MV_WELL_ENCLOSURE if mv else WELL_ENCLOSURE[well]
+        layout.paint(well, -margin, tap_y0 - margin, right + margin, (rows - 1) * pitch_y + array.w + margin)
+    layout.array = array
+    layout.boxes = boxes
+    layout.pitch = (pitch_x, pitch_y)
+    return layout
+
+
+# SIDECAR
+
+def sidecar(params, layout):
+    array = layout.array
+    kind = "pmos" if DEVICES[array.device][5] else "nmos"
+    devices = []
+    for row, col, unit in walk(array):
+        if array.grid[row][col] is None:
+            continue
+        gates = sum(count for _, count in unit.gates)
+        devices.append({"name": unit.name, "type": kind, "sensitive": True,
+                        "bbox_um": [value / 1000 for value in layout.boxes[unit.name]],
+                        "slot": [row, col], "drain": unit.drain,
+                        "netlist": [f"X{unit.name}_{k}" for k in range(1, gates + 1)]})
+    info = {"cell": params.name, "kind": "pair" if isinstance(params, PairParams) else "mirror",
+            "device": array.device, "model": mos.model(array.device), "ports": list(array.ports),
+            "w_um": params.w, "l_um": params.l, "stack": params.stack,
+            "pitch_um": [value / 1000 for value in layout.pitch],
+            "grid": [["." if slot is None else f"{slot[0]}" for slot in line] for line in array.grid],
+            "devices": devices, "rings": []}
+    if isinstance(params, PairParams):
+        info.update(ratio=params.ratio, dummies=params.dummies)
+    else:
+        info.update(counts=list(params.counts), cascode=params.cascode)
+    return info
+
+
+def build(params, root="build"):
+    layout = draw_array(params)
+    return write_views(layout, netlist(params), sidecar(params, layout), root)

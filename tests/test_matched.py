@@ -1,0 +1,179 @@
+from collections import Counter
+
+import pytest
+
+from locan.primitives import cells, composed, matched
+from locan.primitives.layout import ParameterError
+from locan.primitives.matched import MirrorParams, PairParams
+from test_mos import L_MIN, W_MIN, below, parse_netlist
+
+PAIRS = [params for params in cells.CELLS if isinstance(params, PairParams)]
+MIRRORS = [params for params in cells.CELLS if isinstance(params, MirrorParams)]
+
+
+def centres(info, key):
+    groups = {}
+    for device in info["devices"]:
+        x0, y0, x1, y1 = device["bbox_um"]
+        groups.setdefault(key(device), []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+    return {group: (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+            for group, points in groups.items()}
+
+
+def sidecar_of(params):
+    return matched.sidecar(params, matched.draw_array(params))
+
+
+def side_of(device):
+    return device["name"].split("_")[0]
+
+
+# PARAMETER CHECKS
+
+@pytest.mark.parametrize("device", L_MIN)
+def test_smallest_unit_passes_and_one_step_below_fails(device):
+    PairParams("t", device, w=W_MIN, l=L_MIN[device]).check()
+    MirrorParams("t", device, w=W_MIN, l=L_MIN[device]).check()
+    for kind in (PairParams, MirrorParams):
+        with pytest.raises(ParameterError):
+            kind("t", device, w=below(W_MIN), l=L_MIN[device]).check()
+        with pytest.raises(ParameterError):
+            kind("t", device, w=W_MIN, l=below(L_MIN[device])).check()
+
+
+def test_ratio_and_stack_limits():
+    PairParams("t", "nfet_01v8", w=1, l=1, ratio=1).check()
+    PairParams("t", "nfet_01v8", w=1, l=1, ratio=62).check()        # 63 units, the most is 64
+    for bad in ({"ratio": 0}, {"stack": 0}, {"ratio": 1.5}, {"ratio": 64}):
+        with pytest.raises(ParameterError):
+            PairParams("t", "nfet_01v8", w=1, l=1, **bad).check()
+
+
+def test_unit_counts():
+    MirrorParams("t", "pfet_01v8", w=1, l=1, counts=(1, 1)).check()
+    MirrorParams("t", "pfet_01v8", w=1, l=1, counts=(32, 32)).check()
+    for counts in ((1,), (1, 0), (0, 1), (1, True), (32, 33)):
+        with pytest.raises(ParameterError):
+            MirrorParams("t", "pfet_01v8", w=1, l=1, counts=counts).check()
+
+
+def test_cascode_needs_room_for_two_gate_contacts():
+    MirrorParams("t", "pfet_01v8_lvt", w=1, l=0.35, cascode=True).check()
+    MirrorParams("t", "nfet_01v8", w=1, l=0.15, stack=3, cascode=True).check()
+    with pytest.raises(ParameterError):
+        MirrorParams("t", "nfet_01v8", w=1, l=0.15, stack=2, cascode=True).check()
+
+
+def test_ring_must_fit_the_device_type():
+    pair = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2)
+    mirror = MirrorParams("m", "pfet_01v8", w=1, l=1)
+    composed.RingedParams("ok", pair, "ptap").check()
+    composed.RingedParams("ok", mirror, "nwell").check()
+    for inner, kind in ((pair, "nwell"), (mirror, "ptap"), (pair, "nokit")):
+        with pytest.raises(ParameterError):
+            composed.RingedParams("bad", inner, kind).check()
+
+
+# PATTERNS
+
+@pytest.mark.parametrize("ratio", range(1, 9))
+def test_pair_sides_share_one_centroid(ratio):
+    params = PairParams("t", "nfet_g5v0d10v5", w=2, l=2, ratio=ratio)
+    info = sidecar_of(params)
+    counts = Counter(side_of(device) for device in info["devices"])
+    assert counts["M2"] == ratio * counts["M1"]
+    centre = centres(info, side_of)
+    assert centre["M1"] == pytest.approx(centre["M2"], abs=1e-6)
+
+
+def test_pair_of_ratio_one_is_cross_coupled():
+    params = PairParams("t", "nfet_01v8", w=1, l=1, ratio=1)
+    assert matched.pair_array(params).grid == [[("1", 1), ("2", 1)], [("2", 2), ("1", 2)]]
+
+
+def test_small_side_sits_at_the_centre():
+    for params in PAIRS:
+        grid = matched.build_array(params).grid
+        middle = grid[len(grid) // 2][len(grid[0]) // 2]
+        assert middle is not None and middle[0] == "1", params.name
+
+
+@pytest.mark.parametrize("params", MIRRORS + [MirrorParams("t", "pfet_01v8", w=1, l=4, counts=(2, 1, 3)),
+                                              MirrorParams("u", "pfet_01v8", w=1, l=4, counts=(1, 4, 4))],
+                         ids=lambda params: params.name)
+def test_mirror_outputs_within_one_pitch_of_the_diode(params):
+    info = sidecar_of(params)
+    pitch_x, pitch_y = info["pitch_um"]
+    centre = centres(info, side_of)
+    diode = centre["M0"]
+    assert len(centre) == len(params.counts)
+    for group, (x, y) in centre.items():
+        assert ((x - diode[0]) / pitch_x) ** 2 + ((y - diode[1]) / pitch_y) ** 2 <= 1 + 1e-9, group
+
+
+@pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
+def test_mirror_has_dummies_on_every_edge(params):
+    grid = matched.build_array(params).grid
+    edge = grid[0] + grid[-1] + [line[0] for line in grid] + [line[-1] for line in grid]
+    assert all(slot is None for slot in edge)
+
+
+def test_pair_dummies_option():
+    plain = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2)
+    framed = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2, dummies=True)
+    rows, cols = len(matched.build_array(plain).grid), len(matched.build_array(plain).grid[0])
+    assert (len(matched.build_array(framed).grid), len(matched.build_array(framed).grid[0])) == (rows + 2, cols + 2)
+
+
+# NETLIST
+
+@pytest.mark.parametrize("params", PAIRS + MIRRORS, ids=lambda params: params.name)
+def test_netlist_holds_each_unit_as_its_own_devices(params):
+    text = matched.netlist(params)
+    assert " m=" not in text.lower()
+    (name, ports), instances = parse_netlist(text)
+    array = matched.build_array(params)
+    assert name == params.name and ports == array.ports
+    gates = params.stack * (2 if getattr(params, "cascode", False) else 1)
+    slots = sum(len(line) for line in array.grid)
+    assert len(instances) == slots * gates
+    for instance in instances:
+        assert instance.model == f"sky130_fd_pr__{params.device}"
+        assert float(instance.params["w"]) == params.w and float(instance.params["l"]) == params.l
+    units = Counter(instance.name.rsplit("_", 1)[0] for instance in instances if "DUMMY" not in instance.name)
+    assert sum(units.values()) == len(array.units) * gates
+    dummies = [instance for instance in instances if "DUMMY" in instance.name]
+    assert all(instance.nodes[1] == "B" and instance.nodes[3] == "B" for instance in dummies)
+
+
+def test_pair_netlist_sides():
+    params = PairParams("t", "nfet_01v8", w=1, l=2, ratio=4)
+    _, instances = parse_netlist(matched.netlist(params))
+    by_side = Counter((instance.nodes[0], instance.nodes[1], instance.nodes[2]) for instance in instances)
+    assert by_side == {("D1", "G1", "S"): 1, ("D2", "G2", "S"): 4}
+
+
+def test_mirror_diode_drain_is_its_gate():
+    params = MirrorParams("t", "pfet_01v8", w=1, l=2, counts=(2, 1), cascode=True)
+    _, instances = parse_netlist(matched.netlist(params))
+    tops = [instance for instance in instances if instance.name.startswith("XM0_")
+            and instance.nodes[1] == "GC"]
+    assert len(tops) == 2 and all(instance.nodes[0] == "G" for instance in tops)
+    bottoms = [instance for instance in instances if instance.name.startswith("XM") and instance.nodes[1] == "G"]
+    assert all(instance.nodes[2] == "S" for instance in bottoms)
+
+
+# SIDECAR
+
+@pytest.mark.parametrize("params", PAIRS + MIRRORS, ids=lambda params: params.name)
+def test_sidecar_tags_every_unit_inside_the_cell(params):
+    layout = matched.draw_array(params)
+    info = matched.sidecar(params, layout)
+    x0, y0, x1, y1 = [value / 1000 for value in layout.extent()]
+    assert len(info["devices"]) == len(layout.array.units)
+    kind = "pmos" if params.device.startswith("pfet") else "nmos"
+    for device in info["devices"]:
+        assert device["sensitive"] and device["type"] == kind
+        bx0, by0, bx1, by1 = device["bbox_um"]
+        assert x0 <= bx0 < bx1 <= x1 and y0 <= by0 < by1 <= y1
+        assert by1 - by0 == pytest.approx(params.w)
