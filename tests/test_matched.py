@@ -98,6 +98,19 @@ def test_small_side_sits_at_the_centre():
         assert middle is not None and middle[0] == "1", params.name
 
 
+@pytest.mark.parametrize("ratio", range(2, 9))
+def test_no_large_unit_is_nearer_the_centre_than_a_small_one(ratio):
+    grid = matched.build_array(PairParams("t", "nfet_01v8", w=1, l=1, ratio=ratio)).grid
+    rows, cols = len(grid), len(grid[0])
+
+    def reach(row, col):
+        return (row - (rows - 1) / 2) ** 2 + (col - (cols - 1) / 2) ** 2
+
+    small = [reach(r, c) for r in range(rows) for c in range(cols) if grid[r][c] and grid[r][c][0] == "1"]
+    large = [reach(r, c) for r in range(rows) for c in range(cols) if grid[r][c] and grid[r][c][0] == "2"]
+    assert max(small) <= min(large)
+
+
 @pytest.mark.parametrize("params", MIRRORS + [MirrorParams("t", "pfet_01v8", w=1, l=4, counts=(2, 1, 3)),
                                               MirrorParams("u", "pfet_01v8", w=1, l=4, counts=(1, 4, 4))],
                          ids=lambda params: params.name)
