@@ -30,6 +30,7 @@ build/deps.mk: $(wildcard locan/primitives/*.py)
 
 build/gds/%.gds: build/views.stamp
 	@mkdir -p build/mag build/gds build/log
+	@rm -f build/mag/$*.mag
 	$(MAGIC) build/tcl/$*.tcl > build/log/$*.magic.log 2>&1 || (cat build/log/$*.magic.log; exit 1)
 	@test -s $@ || (echo "error: magic wrote no $@"; cat build/log/$*.magic.log; exit 1)
 

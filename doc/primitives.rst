@@ -166,7 +166,10 @@ drain on G, and GC is biased from outside. Both gate groups of a unit need a
 poly contact of their own, so stack × L must be at least 0.33 um.
 
 Each row has metal1 buses for every net, the drains and S below, and the
-gates above the gate contacts. In a cell with more than one row, the buses of
+gates above the gate contacts. The diode of a mirror has a drain bus of its
+own, which a short li tie at the left of the array joins to the G bus in
+every row. A strap from the diode's drain column straight up to G would pass
+the gate contacts, which short gates leave no room for. In a cell with more than one row, the buses of
 a net are joined by a vertical li trunk at the left of the array, with one
 mcon on each of that net's buses. li is slow but carries only nanoamperes
 here.
@@ -299,12 +302,12 @@ in ``make test`` on 2026-12-24 (the bounding box of the streamed layout, implant
      - mirror [1, 1, 1, 1, 1], pfet_01v8
      - 1 / 10
      - 1, 3 × 3 grid, dummies on
-     - 1721.1
+     - 1887.0
    * - locan_mirror_pfet_01v8_lvt_w1_l4_11_c
      - mirror [1, 1] with cascode, pfet_01v8_lvt
      - 1 / 4
      - 1 and 1 cascode, 1 × 2 grid, dummies on
-     - 565.2
+     - 633.2
    * - locan_pair_nfet_g5v0d10v5_w2_l2_n8_d_ptap
      - the N = 8 pair in a p-tap ring
      - 2 / 2
@@ -314,20 +317,37 @@ in ``make test`` on 2026-12-24 (the bounding box of the streamed layout, implant
      - the [1, 1, 1, 1, 1] mirror in an n-well ring
      - 1 / 10
      - as the mirror
-     - 2113.3
+     - 2292.3
+   * - locan_pair_nfet_01v8_w0p42_l0p15_n1_d
+     - pair, nfet_01v8, N = 1
+     - 0.42 / 0.15
+     - 1, 2 × 2 grid, dummies on
+     - 127.7
+   * - locan_mirror_nfet_01v8_w0p42_l0p15_11
+     - mirror [1, 1], nfet_01v8
+     - 0.42 / 0.15
+     - 1, 1 × 2 grid, dummies on
+     - 80.3
+   * - locan_mirror_pfet_01v8_lvt_w0p42_l0p35_11_c
+     - mirror [1, 1] with cascode, pfet_01v8_lvt
+     - 0.42 / 0.35
+     - 1 and 1 cascode, 1 × 2 grid, dummies on
+     - 140.7
 
-The three cells at the minimum W and L are there to keep the short-gate
-geometry under sign-off. They are not yet used by a block. The grids of the
+The six cells at the minimum W and L are there to keep the short-gate
+geometry under sign-off. They are not yet used by a block. The two short
+mirrors were added after a first version, in which the diode's drain strap
+ran up through the gate contact row, failed li.3 and mcon.2 at these sizes. The grids of the
 matched cells are the core grids, before the border of dummies. The rings of
 the two composed cells (``locan_ptap_ring_19p2x34p52`` and
-``locan_nwell_ring_59p95x32p61``) are built as parts and are not listed on
+``locan_nwell_ring_60p29x35p31``) are built as parts and are not listed on
 their own.
 
 Checks and faults
 -----------------
 
 Sign-off runs DRC, LVS and extraction on every listed cell. In the run named
-above, all fifteen cells are clean in DRC, and the thirteen cells that hold
+above, all eighteen cells are clean in DRC, and the sixteen cells that hold
 devices pass LVS. LVS refuses the two guard rings, because their netlist
 holds no device. That item is open in the pending list with a ``tool:``
 reason, and our own ring netlist check stands in for it. That check runs
@@ -353,7 +373,7 @@ A composed cell has a third fault that leaves its ring out. LVS has no
 reason to fail there, so that fault runs ``make check-rings``, which must
 fail and print OUTSIDE. A fault of one more kind cuts the space between
 stacked gates from 210 nm to 200 nm in the generator, which the DRC of the
-8-stack must catch. In the run named above, all 29 faults of the cells that
+8-stack must catch. In the run named above, all 35 faults of the cells that
 hold devices, including the two ring deletions and the spacing fault, were
 caught. The four ring faults cannot be caught, because a ring has no device
 and one net (a wider strip leaves LVS nothing to compare, and there is no

@@ -118,3 +118,11 @@ def test_tcl_draws_only_boxes_on_grid(views, name):
             assert all(nm(value) % GRID == 0 for value in fields[2:]), line
             boxes += 1
     assert boxes
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_old_copy_of_a_cell_is_never_loaded(views, name):
+    lines = (views / "tcl" / f"{name}.tcl").read_text().splitlines()
+    load = lines.index(f"load {name}")
+    paths = [index for index, line in enumerate(lines) if line.startswith("addpath")]
+    assert all(index > load for index in paths)

@@ -25,6 +25,11 @@ CELLS = [
     MIRROR_P7,
     matched.MirrorParams("locan_mirror_pfet_01v8_lvt_w1_l4_11_c", "pfet_01v8_lvt", w=1, l=4,
                          counts=(1, 1), cascode=True),
+    matched.PairParams("locan_pair_nfet_01v8_w0p42_l0p15_n1_d", "nfet_01v8", w=0.42, l=0.15, ratio=1,
+                       dummies=True),
+    matched.MirrorParams("locan_mirror_nfet_01v8_w0p42_l0p15_11", "nfet_01v8", w=0.42, l=0.15, counts=(1, 1)),
+    matched.MirrorParams("locan_mirror_pfet_01v8_lvt_w0p42_l0p35_11_c", "pfet_01v8_lvt", w=0.42, l=0.35,
+                         counts=(1, 1), cascode=True),
     composed.RingedParams(f"{PAIR_MV.name}_ptap", PAIR_MV, "ptap"),
     composed.RingedParams(f"{MIRROR_P7.name}_nwell", MIRROR_P7, "nwell"),
 ]

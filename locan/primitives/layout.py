@@ -58,9 +58,11 @@ class Layout:
     def tcl(self, mag_dir="build/mag", gds_dir="../gds"):
         lines = [f"# {self.cell}: written by locan.primitives, do not edit",
                  "drc off", "snap internal"]
+        # the search path is added after load, so that an old copy of this cell is never read back
+        lines.append(f"load {self.cell}")
         if self.uses:
             lines.append(f"addpath {mag_dir}")
-        lines += [f"load {self.cell}", ""]
+        lines.append("")
         for cell, instance, x, y in self.uses:
             lines.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
             lines.append(f"getcell {cell} child 0 0")

@@ -15,6 +15,7 @@ TRUNK_CLEAR = 400           # from the first diffusion to the nearest trunk
 TRUNK_PITCH = CONTACT + LI_SPACE
 PAD = CONTACT + 2 * POLY_ENCLOSURE
 SEARCH_SLOTS = 8            # extra grid slots tried beyond the unit count
+DIODE_BUS = "G_DIODE"
 MAX_UNITS = 64
 
 
@@ -38,6 +39,7 @@ class Array:
     ports: list
     grid: list
     units: dict = field(default_factory=dict)
+    ties: dict = field(default_factory=dict)   # drain net: its own bus below the gate contacts
 
 
 # PARAMETERS
@@ -189,8 +191,8 @@ def mirror_array(params):
     outputs = [f"D{index}" for index in range(1, len(counts))]
     gates = ["G"] + (["GC"] if params.cascode else [])
     array = Array(params.name, params.device, mos_w(params), mos_l(params), segments,
-                  drains=outputs, gates=gates, ports=["G", *outputs, *gates[1:], "S", "B"],
-                  grid=fill(rows, cols, placed, border=True))
+                  drains=[DIODE_BUS, *outputs], gates=gates, ports=["G", *outputs, *gates[1:], "S", "B"],
+                  grid=fill(rows, cols, placed, border=True), ties={"G": DIODE_BUS})
     for group, slots in placed.items():
         drain = "G" if group == "0" else f"D{group}"
         for index in range(1, len(slots) + 1):
@@ -327,7 +329,7 @@ def draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dumm
     # source column on the left, drain column on the right
     for cx0, net in ((x + DIFF_ENCLOSURE, "S"), (right - DIFF_ENCLOSURE - CONTACT, unit.drain)):
         layout.paint(diff_contact, cx0, base + DIFF_ENCLOSURE, cx0 + CONTACT, base + w - DIFF_ENCLOSURE)
-        mcon_y0 = base + level[net] + METAL_ENCLOSURE
+        mcon_y0 = base + level[array.ties.get(net, net)] + METAL_ENCLOSURE
         if net == "S":
             layout.paint("locali", cx0, mcon_y0 - LI_ENCLOSURE, cx0 + CONTACT,
                          base + w - DIFF_ENCLOSURE + LI_ENCLOSURE)
@@ -352,9 +354,13 @@ def draw_array(params):
     bottom = tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE
     pitch_y = top - bottom + ROW_GAP
     right = cols * pitch_x - ISLAND_GAP
-    trunks = {net: -(TRUNK_CLEAR + index * TRUNK_PITCH) - CONTACT for index, net in enumerate(nets)} \
-        if rows > 1 else {}
-    left = min(trunks.values()) - METAL_ENCLOSURE if trunks else 0
+    # A diode drain reaches G through a tie left of the array, because a strap
+    # through the gate contact row would collide with short gates.
+    slots = [-(TRUNK_CLEAR + index * TRUNK_PITCH) - CONTACT for index in range(len(nets) + 1)]
+    ties = {net: slots.pop(0) for net in array.ties}
+    joined = [net for net in nets if net not in array.ties.values()]
+    trunks = {net: slots.pop(0) for net in joined} if rows > 1 else {}
+    left = min([*ties.values(), *trunks.values()], default=METAL_ENCLOSURE) - METAL_ENCLOSURE
 
     # UNITS ROW BY ROW
     boxes = {}
@@ -377,6 +383,15 @@ def draw_array(params):
         layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
         for net in nets:
             layout.paint("metal1", left, base + level[net], right, base + level[net] + METAL_WIDTH)
+
+    # DIODE TIES IN EVERY ROW
+    for net, x0 in ties.items():
+        low, high = sorted((level[array.ties[net]], level[net]))
+        for row in range(rows):
+            y0, y1 = row * pitch_y + low + METAL_ENCLOSURE, row * pitch_y + high + METAL_ENCLOSURE
+            layout.paint("locali", x0, y0 - LI_ENCLOSURE, x0 + CONTACT, y1 + CONTACT + LI_ENCLOSURE)
+            layout.paint("mcon", x0, y0, x0 + CONTACT, y0 + CONTACT)
+            layout.paint("mcon", x0, y1, x0 + CONTACT, y1 + CONTACT)
 
     # TRUNKS JOIN THE ROWS ON LOCAL INTERCONNECT
     for net, x0 in trunks.items():
