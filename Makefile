@@ -28,23 +28,22 @@ build/deps.mk: $(wildcard locan/primitives/*.py)
 	@mkdir -p build
 	$(PYTHON) -m locan.primitives.cells --deps > $@
 
+# Draws $$cell from its Tcl. An old .mag is removed first, so that Magic never adds to it.
+DRAW_CELL = echo "magic build/tcl/$$cell.tcl"; \
+	rm -f build/gds/$$cell.gds build/mag/$$cell.mag; \
+	$(MAGIC) build/tcl/$$cell.tcl > build/log/$$cell.magic.log 2>&1 || { cat build/log/$$cell.magic.log; exit 1; }; \
+	test -s build/gds/$$cell.gds || { echo "error: magic wrote no build/gds/$$cell.gds"; cat build/log/$$cell.magic.log; exit 1; }
+
 build/gds/%.gds: build/views.stamp
 	@mkdir -p build/mag build/gds build/log
-	@rm -f build/mag/$*.mag
-	$(MAGIC) build/tcl/$*.tcl > build/log/$*.magic.log 2>&1 || (cat build/log/$*.magic.log; exit 1)
-	@test -s $@ || (echo "error: magic wrote no $@"; cat build/log/$*.magic.log; exit 1)
+	@cell=$*; $(DRAW_CELL)
 
 # Runs Magic on the Tcl as it stands, parts first, so a patched script is drawn as patched.
 relayout:
 	@test -n "$(CELL)" || (echo "error: give CELL=name"; exit 1)
 	@mkdir -p build/mag build/gds build/log
 	@parts=$$($(PYTHON) -m locan.primitives.cells --parts $(CELL)) || exit 1; \
-	for cell in $$parts $(CELL); do \
-		echo "magic build/tcl/$$cell.tcl"; \
-		rm -f build/gds/$$cell.gds build/mag/$$cell.mag; \
-		$(MAGIC) build/tcl/$$cell.tcl > build/log/$$cell.magic.log 2>&1 || { cat build/log/$$cell.magic.log; exit 1; }; \
-		test -s build/gds/$$cell.gds || { echo "error: magic wrote no build/gds/$$cell.gds"; exit 1; }; \
-	done
+	for cell in $$parts $(CELL); do $(DRAW_CELL); done
 
 patches: build/views.stamp
 	$(PYTHON) tests/faults/make_patches.py

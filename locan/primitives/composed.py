@@ -23,8 +23,9 @@ class RingedParams:
         if pmos != (self.kind == "nwell"):
             raise ParameterError(f"{self.name}: a {self.kind} ring does not guard {self.inner.device}")
 
-    def ring(self):
-        x0, y0, x1, y1 = outline(matched.draw_array(self.inner))
+    def ring(self, inner=None):
+        """The ring around the inner cell, drawn here unless its layout is given."""
+        x0, y0, x1, y1 = outline(inner or matched.draw_array(self.inner))
         margin = MARGIN[self.kind]
         w, h = x1 - x0 + 2 * margin, y1 - y0 + 2 * margin
         return ring.RingParams(f"locan_{self.kind}_ring_{size(w)}x{size(h)}", self.kind,
@@ -53,7 +54,7 @@ def shift(box, dx, dy):
 def draw_ringed(params):
     params.check()
     inner = matched.draw_array(params.inner)
-    guard = params.ring()
+    guard = params.ring(inner)
     guard_layout = ring.draw_ring(guard)
     layout = Layout(params.name)
     margin = MARGIN[params.kind]
@@ -73,7 +74,7 @@ def draw_ringed(params):
         px0, py0, px1, py1 = shift(box, dx, dy)
         layout.paint(layer, px0, py0, px1, py1)
         layout.port(name, layer, px0, py0, px1, py1)
-    layout.inner, layout.offset, layout.guard = inner, (dx, dy), guard_layout
+    layout.inner, layout.offset, layout.guard = inner, (dx, dy), guard
     return layout
 
 
@@ -92,17 +93,12 @@ def sidecar(params, layout):
     dx, dy = layout.offset
     devices = []
     for device in inner["devices"]:
-        box = [round(value * 1000) for value in device["bbox_um"]]
-        moved = dict(device, name=f"XCORE/{device['name']}",
-                     bbox_um=[value / 1000 for value in shift(box, dx, dy)])
-        devices.append(moved)
-    guard = params.ring()
-    well = ring.WELL_ENCLOSURE if ring.KINDS[params.kind][2] else 0
-    w, h = round(guard.inner_w * 1000), round(guard.inner_h * 1000)
-    hole = (-well, -well, w + well, h + well)
-    outer = (hole[0] - ring.TAP_WIDTH, hole[1] - ring.TAP_WIDTH, hole[2] + ring.TAP_WIDTH, hole[3] + ring.TAP_WIDTH)
+        box = shift(layout.inner.boxes[device["name"]], dx, dy)
+        devices.append(dict(device, name=f"XCORE/{device['name']}", bbox_um=[value / 1000 for value in box]))
+    guard = layout.guard
+    outer, hole = ring.tap_edges(guard)
     return {"cell": params.name, "kind": "ringed", "inner": params.inner.name, "ring": guard.name,
-            "ports": list(matched.build_array(params.inner).ports), "devices": devices,
+            "ports": list(layout.inner.array.ports), "devices": devices,
             "rings": [{"name": "XRING", "kind": params.kind, "cell": guard.name,
                        "outer_um": [value / 1000 for value in outer],
                        "hole_um": [value / 1000 for value in hole]}]}

@@ -4,9 +4,8 @@ from dataclasses import dataclass, field
 from locan.primitives import mos
 from locan.primitives.layout import Layout, ParameterError, snap, write_views
 from locan.primitives.mos import (CONTACT, DEVICES, DIFF_ENCLOSURE, GATE_TO_CONTACT, LI_ENCLOSURE, LI_GAP,
-                                  LI_SPACE, MARKER_ENCLOSURE, METAL_ENCLOSURE, METAL_SPACE, METAL_WIDTH,
-                                  MV_WELL_ENCLOSURE, POLY_ENCLOSURE, POLY_ENDCAP, POLY_SPACE, TAP_END,
-                                  TAP_HEIGHT, WELL_ENCLOSURE)
+                                  LI_SPACE, METAL_ENCLOSURE, METAL_SPACE, METAL_WIDTH, POLY_ENCLOSURE,
+                                  POLY_ENDCAP, POLY_SPACE, TAP_HEIGHT)
 
 # ARRAY RULES (nm)
 ISLAND_GAP = 400            # diffusion to diffusion between units, thick oxide included
@@ -342,7 +341,6 @@ def draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dumm
 
 def draw_array(params):
     array = build_array(params)
-    gate_type, diff, diff_contact, tap, tap_contact, well, _ = DEVICES[array.device]
     layout = Layout(params.name)
     level, gate_contact_y0, dummy_contact_y0, tap_y1 = levels(array)
     tap_y0 = tap_y1 - TAP_HEIGHT
@@ -374,13 +372,7 @@ def draw_array(params):
     # BODY TAP AND BUSES OF EACH ROW
     for row in range(rows):
         base = row * pitch_y
-        layout.paint(tap, 0, base + tap_y0, right, base + tap_y1)
-        layout.paint(tap_contact, TAP_END, base + tap_y0 + DIFF_ENCLOSURE, right - TAP_END,
-                     base + tap_y1 - DIFF_ENCLOSURE)
-        mcon_y0 = base + level["B"] + METAL_ENCLOSURE
-        layout.paint("locali", TAP_END - LI_ENCLOSURE, base + tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
-                     right - TAP_END + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
-        layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
+        mos.body_tap(layout, array.device, right, base + tap_y0, base + level["B"])
         for net in nets:
             layout.paint("metal1", left, base + level[net], right, base + level[net] + METAL_WIDTH)
 
@@ -407,14 +399,7 @@ def draw_array(params):
         y0 = level[net]
         layout.port(net, "metal1", left, y0, left + METAL_WIDTH, y0 + METAL_WIDTH)
 
-    mv = gate_type.startswith("mv")
-    if mv:
-        x0, y0, x1, y1 = layout.extent()
-        layout.hint("HVI", x0 - MARKER_ENCLOSURE, y0 - MARKER_ENCLOSURE,
-                    x1 + MARKER_ENCLOSURE, y1 + MARKER_ENCLOSURE)
-    if well:
-        margin = MV_WELL_ENCLOSURE if mv else WELL_ENCLOSURE[well]
-        layout.paint(well, -margin, tap_y0 - margin, right + margin, (rows - 1) * pitch_y + array.w + margin)
+    mos.marker_and_well(layout, array.device, right, tap_y0, (rows - 1) * pitch_y + array.w)
     layout.array = array
     layout.boxes = boxes
     layout.pitch = (pitch_x, pitch_y)

@@ -121,8 +121,7 @@ def sidecar(params, layout=None):
 
 def draw_mos(params):
     params.check()
-    gate_type, diff, diff_contact, tap, tap_contact, well, _ = DEVICES[params.device]
-    mv = gate_type.startswith("mv")
+    gate_type, diff, diff_contact = DEVICES[params.device][:3]
     w, l = params.w_nm, params.l_nm
     layout = Layout(params.name)
 
@@ -216,12 +215,7 @@ def draw_mos(params):
         layout.paint("mcon", x0, mcon_y0, x0 + CONTACT, mcon_y0 + CONTACT)
 
     # BODY TAP
-    layout.paint(tap, 0, tap_y0, right, tap_y1)
-    layout.paint(tap_contact, TAP_END, tap_y0 + DIFF_ENCLOSURE, right - TAP_END, tap_y1 - DIFF_ENCLOSURE)
-    mcon_y0 = body_bus_y0 + METAL_ENCLOSURE
-    layout.paint("locali", TAP_END - LI_ENCLOSURE, tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
-                 right - TAP_END + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
-    layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
+    body_tap(layout, params.device, right, tap_y0, body_bus_y0)
 
     # METAL BUSES AND PORTS
     buses = {"D": drain_bus_y0, "G": gate_bus_y0, "S": source_bus_y0, "B": body_bus_y0}
@@ -231,17 +225,33 @@ def draw_mos(params):
         y0 = buses[net]
         layout.port(net, "metal1", 0, y0, METAL_WIDTH, y0 + METAL_WIDTH)
 
-    # THICK-OXIDE MARKER OVER THE WHOLE CELL
+    marker_and_well(layout, params.device, right, tap_y0, w)
+    return layout
+
+
+def body_tap(layout, device, right, tap_y0, bus_y0):
+    """Tap strip from x = 0 to right, contacted up to the body bus at bus_y0."""
+    tap, tap_contact = DEVICES[device][3:5]
+    tap_y1 = tap_y0 + TAP_HEIGHT
+    layout.paint(tap, 0, tap_y0, right, tap_y1)
+    layout.paint(tap_contact, TAP_END, tap_y0 + DIFF_ENCLOSURE, right - TAP_END, tap_y1 - DIFF_ENCLOSURE)
+    mcon_y0 = bus_y0 + METAL_ENCLOSURE
+    layout.paint("locali", TAP_END - LI_ENCLOSURE, tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
+                 right - TAP_END + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
+    layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
+
+
+def marker_and_well(layout, device, right, bottom, top):
+    """Thick-oxide marker over everything drawn so far, then the well around x 0 to right, bottom to top."""
+    gate_type, well = DEVICES[device][0], DEVICES[device][5]
+    mv = gate_type.startswith("mv")
     if mv:
         x0, y0, x1, y1 = layout.extent()
         layout.hint("HVI", x0 - MARKER_ENCLOSURE, y0 - MARKER_ENCLOSURE,
                     x1 + MARKER_ENCLOSURE, y1 + MARKER_ENCLOSURE)
-
-    # WELL
     if well:
         margin = MV_WELL_ENCLOSURE if mv else WELL_ENCLOSURE[well]
-        layout.paint(well, -margin, tap_y0 - margin, right + margin, w + margin)
-    return layout
+        layout.paint(well, -margin, bottom - margin, right + margin, top + margin)
 
 
 def build(params, root="build"):

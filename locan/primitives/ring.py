@@ -46,16 +46,21 @@ def frame(layout, layer, x0, y0, x1, y1, width):
     layout.paint(layer, x1 - width, y0 + width, x1, y1 - width)
 
 
+def tap_edges(params):
+    """Outer and inner edge of the tap band, with the opening from (0, 0) to (w, h)."""
+    margin = WELL_ENCLOSURE if KINDS[params.kind][2] else 0
+    w, h = round(params.inner_w * 1000), round(params.inner_h * 1000)
+    hole = (-margin, -margin, w + margin, h + margin)
+    outer = (hole[0] - TAP_WIDTH, hole[1] - TAP_WIDTH, hole[2] + TAP_WIDTH, hole[3] + TAP_WIDTH)
+    return outer, hole
+
+
 def draw_ring(params):
     params.check()
     tap, tap_contact, well, _ = KINDS[params.kind]
     layout = Layout(params.name)
     margin = WELL_ENCLOSURE if well else 0
-
-    # the opening runs from (0, 0) to (w, h); the ring lies outside it
-    w, h = round(params.inner_w * 1000), round(params.inner_h * 1000)
-    x0, y0 = -margin - TAP_WIDTH, -margin - TAP_WIDTH
-    x1, y1 = w + margin + TAP_WIDTH, h + margin + TAP_WIDTH
+    (x0, y0, x1, y1), _ = tap_edges(params)
     inset = TAP_ENCLOSURE
 
     frame(layout, tap, x0, y0, x1, y1, TAP_WIDTH)
