@@ -57,7 +57,7 @@ check-rings: layouts
 	@test -n "$(RINGED)" || (echo "error: no cell holds a guard ring"; exit 1)
 	@status=0; for cell in $(RINGED); do \
 		echo "== ring check $$cell"; \
-		$(PYTHON_EXE) -m locan.checks.rings $(RING_GDS)/$$cell.gds $(RING_TAGS)/$$cell.json || status=1; \
+		$(PYTHON_EXE) -m locan.checks.ring_enclosure $(RING_GDS)/$$cell.gds $(RING_TAGS)/$$cell.json || status=1; \
 	done; exit $$status
 
 # TESTS AND SIGN-OFF

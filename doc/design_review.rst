@@ -211,10 +211,13 @@ under its own ``locan:review:`` key until its bench or check exists.
      - The startup and enable benches also run at 1.4 and 1.95 V and at −40
        and 85 °C in all five corners. Each run compares its settling with
        200 us and VREF with its expected running value.
-     - Not built yet. The rule is placed in the block description (section
-       Benches), and the case is listed as pending.
-     - The startup and enable benches at the supply and temperature limits
-       come with the benches, outside the gated rows.
+     - Not built yet. The specification table now holds the rows
+       startup_ramp_limits and startup_enable_limits (1.4 and 1.95 V, −40
+       and 85 °C, 2 pF on VREF), which are pending until their benches
+       exist.
+     - The rows startup_ramp_limits and startup_enable_limits of the
+       specification table, at every corner, once the startup and enable
+       benches are built.
    * - 2.4
      - The IBIAS current is never measured, limited or handed on. The plan
        gives it no nominal value, range or compliance voltage.
@@ -245,7 +248,9 @@ under its own ``locan:review:`` key until its bench or check exists.
      - medium
      - The port table sets a maximum load of 2 pF on VREF. The startup and
        enable benches use it, and the datasheet prints it.
-     - Not built yet. The rule is placed in the block description (section
-       Ports), and the case is listed as pending.
-     - The startup and enable benches with 2 pF on VREF come with the
-       benches. The limit enters the datasheet with the block's views.
+     - Not built yet. The six settling rows of the specification table
+       now load VREF with 2 pF through the bench parameter cload, and stay
+       pending until their benches exist.
+     - The rows startup_ramp, startup_enable, their _cold and _limits
+       rows, each with cload = 2p. The limit enters the datasheet with the
+       block's views.

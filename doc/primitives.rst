@@ -214,12 +214,12 @@ into the top cell and the ring with its hole (the inner edge of the tap).
 Guard-ring check
 ----------------
 
-``locan/checks/rings.py`` checks that every device tagged sensitive lies
+``locan/checks/ring_enclosure.py`` checks that every device tagged sensitive lies
 inside the hole of a closed guard ring of the right kind: a p-tap ring for
 nMOS and an n-well ring for pMOS. It is KLayout Python and runs in the
 interpreter that ``PYTHON_EXE`` names::
 
-    $PYTHON_EXE -m locan.checks.rings build/gds/CELL.gds build/tags/CELL.json
+    $PYTHON_EXE -m locan.checks.ring_enclosure build/gds/CELL.gds build/tags/CELL.json
 
 It flattens the streamed layout, takes every merged tap shape with a hole as
 a closed ring, and prints one line for each tagged device with the ring that
@@ -354,7 +354,7 @@ reason, and our own ring netlist check stands in for it. That check runs
 Magic's extraction on the streamed ring and passes only when the cell has one
 port, one net carrying that port's name and no device. For the p-tap ring,
 Magic folds the net into the substrate, which the check then counts as the
-net. The check is ``python -m locan.primitives.ringcheck GDS CELL``, and
+net. The check is ``python -m locan.checks.ring_net GDS CELL``, and
 pytest runs it on both rings. In a composed cell the ring sits next to
 devices, so LVS runs there as usual.
 

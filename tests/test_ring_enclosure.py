@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from locan.checks import rings
+from locan.checks import ring_enclosure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -25,7 +25,7 @@ def run(command, cwd=ROOT):
 
 
 def run_check(gds, sidecar):
-    result = run([python_exe(), "-m", "locan.checks.rings", str(gds), str(sidecar)])
+    result = run([python_exe(), "-m", "locan.checks.ring_enclosure", str(gds), str(sidecar)])
     result.lines = result.stdout.splitlines()
     return result
 
@@ -34,7 +34,7 @@ def verdicts(text):
     found = {}
     for line in text.splitlines():
         fields = line.split("  ")
-        if len(fields) >= 3 and fields[1] in rings.RING_FOR:
+        if len(fields) >= 3 and fields[1] in ring_enclosure.RING_FOR:
             found[fields[0]] = fields[2].split(" ")[0].rstrip(":").lower()
     return found
 
@@ -73,7 +73,7 @@ NOTCHED = [(0, 0), (0, 100), (40, 100), (40, 30), (60, 30), (60, 100), (100, 100
     (NOTCHED, (0, 0, 100, 30), True),
 ], ids=["whole", "within", "left", "right", "apart", "beside notch", "notch", "across notch", "below notch"])
 def test_box_inside_polygon(points, box, inside):
-    assert rings.box_inside(box, points) == inside
+    assert ring_enclosure.box_inside(box, points) == inside
 
 
 # ENCLOSURE
@@ -155,14 +155,14 @@ def test_bad_input_is_an_error(cases, gds, sidecar, message):
 def test_without_klayout_is_an_error(cases):
     # Blocking the module in sys.modules makes its import fail in any Python.
     script = ("import runpy, sys; sys.modules['klayout'] = None; "
-              "runpy.run_module('locan.checks.rings', run_name='__main__')")
+              "runpy.run_module('locan.checks.ring_enclosure', run_name='__main__')")
     result = run([python_exe(), "-c", script, str(cases / "nmos_in_ptap.gds"), str(cases / "nmos_in_ptap.json")])
     assert result.returncode == 2, result.stdout + result.stderr
     assert result.stdout.startswith("error: klayout is not importable")
 
 
 def test_runs_as_a_script(cases, tmp_path):
-    result = run([python_exe(), str(ROOT / "locan" / "checks" / "rings.py"),
+    result = run([python_exe(), str(ROOT / "locan" / "checks" / "ring_enclosure.py"),
                   str(cases / "pmos_in_nwell.gds"), str(cases / "pmos_in_nwell.json")], cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "ring check: PASS (1 device)"

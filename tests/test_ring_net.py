@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from locan.primitives import cells, ring, ringcheck
-from locan.primitives.ringcheck import RingCheckError
+from locan.checks import ring_net
+from locan.checks.ring_net import RingCheckError
+from locan.primitives import cells, ring
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -37,7 +38,7 @@ def ext_files(tmp_path_factory):
 @pytest.mark.parametrize("case, where", [("node_on_port", "isolated node"),
                                          ("substrate_on_port", "substrate")])
 def test_one_net_on_port_passes(ext_files, case, where):
-    assert where in ringcheck.check_ext(ext_files[case])
+    assert where in ring_net.check_ext(ext_files[case])
 
 
 @pytest.mark.parametrize("case, message", [
@@ -55,17 +56,17 @@ def test_one_net_on_port_passes(ext_files, case, where):
 ])
 def test_bad_extraction_fails(ext_files, case, message):
     with pytest.raises(RingCheckError, match=message):
-        ringcheck.check_ext(ext_files[case])
+        ring_net.check_ext(ext_files[case])
 
 
 def test_missing_ext_fails(tmp_path):
     with pytest.raises(RingCheckError, match="no extraction file"):
-        ringcheck.check_ext(tmp_path / "absent.ext")
+        ring_net.check_ext(tmp_path / "absent.ext")
 
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(RingCheckError, match="no GDS"):
-        ringcheck.check_gds(tmp_path / "absent.gds", "absent")
+        ring_net.check_gds(tmp_path / "absent.gds", "absent")
 
 
 # STAND-IN MAGIC
@@ -85,7 +86,7 @@ def test_magic_failure_fails(tmp_path, monkeypatch, body, message):
     gds = tmp_path / "ring.gds"
     gds.write_bytes(b"\0" * 16)
     with pytest.raises(RingCheckError, match=message):
-        ringcheck.check_gds(gds, "ring")
+        ring_net.check_gds(gds, "ring")
 
 
 def test_missing_magic_fails(tmp_path, monkeypatch):
@@ -93,7 +94,7 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
     gds = tmp_path / "ring.gds"
     gds.write_bytes(b"\0" * 16)
     with pytest.raises(RingCheckError, match="not on PATH"):
-        ringcheck.check_gds(gds, "ring")
+        ring_net.check_gds(gds, "ring")
 
 
 # MAGIC ON THE BUILT RINGS
@@ -101,7 +102,7 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("params", RINGS, ids=[params.name for params in RINGS])
 def test_built_ring_passes(params):
     require_magic()
-    summary = ringcheck.check_gds(real_gds(params.name), params.name)
+    summary = ring_net.check_gds(real_gds(params.name), params.name)
     where = "the substrate" if params.kind == "ptap" else "an isolated node"
     assert summary == f"one net B on {where}, no device"
 
@@ -110,7 +111,7 @@ def test_cli_reports_pass_and_fail():
     require_magic()
     params = RINGS[0]
     gds = real_gds(params.name)
-    command = [sys.executable, "-m", "locan.primitives.ringcheck"]
+    command = [sys.executable, "-m", "locan.checks.ring_net"]
     passed = subprocess.run(command + [str(gds), params.name], cwd=ROOT, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stdout + passed.stderr
     assert passed.stdout.startswith(f"PASS {params.name}")
@@ -130,7 +131,7 @@ def test_ptap_ring_without_contacts_fails(tmp_path):
     text = "\n".join(line for line in text.splitlines() if line != "paint psc")
     script = tmp_path / "draw.tcl"
     script.write_text(text)
-    subprocess.run(ringcheck.magic_command(script), cwd=tmp_path, stdin=subprocess.DEVNULL,
-                   capture_output=True, timeout=ringcheck.MAGIC_TIMEOUT, check=True)
+    subprocess.run(ring_net.magic_command(script), cwd=tmp_path, stdin=subprocess.DEVNULL,
+                   capture_output=True, timeout=ring_net.MAGIC_TIMEOUT, check=True)
     with pytest.raises(RingCheckError, match="2 nets"):
-        ringcheck.check_gds(tmp_path / "gds" / "open_ptap.gds", "open_ptap")
+        ring_net.check_gds(tmp_path / "gds" / "open_ptap.gds", "open_ptap")

@@ -119,7 +119,7 @@ def check_gds(gds, cell):
     if any(character in str(gds) for character in "{}\\\n"):
         raise RingCheckError(f"the GDS path {gds} cannot be quoted for Magic")
 
-    with tempfile.TemporaryDirectory(prefix="ringcheck_") as run:
+    with tempfile.TemporaryDirectory(prefix="ring_net_") as run:
         run = Path(run)
         script = run / "script.tcl"
         script.write_text(f"gds read {{{gds}}}\nload {cell}\nextract all\nquit -noprompt\n")

@@ -21,7 +21,7 @@ LAYERS = {
 }
 RING_FOR = {"nmos": "ptap", "pmos": "nwell"}
 RING_KINDS = ("ptap", "nwell")
-USAGE = "usage: rings.py GDS SIDECAR"
+USAGE = "usage: ring_enclosure.py GDS SIDECAR"
 
 
 class SetupError(Exception):

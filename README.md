@@ -33,7 +33,7 @@ CI runs .ci/run. It checks the tools and the PDK and calls `make test` under an 
 | Folder | Contents |
 | --- | --- |
 | locan/primitives | Generators of the primitive cells |
-| locan/checks | Our own layout checks (the guard-ring check, run by `make check-rings`) |
+| locan/checks | Our own layout checks: `ring_enclosure` (tagged devices inside a closed guard ring, run by `make check-rings`) and `ring_net` (a lone guard ring extracts to one net and no device, run under pytest) |
 | signoff | Sign-off configurations, limits and the pending list |
 | tests | pytest tests of the generators and blocks |
 | tests/cases | Test inputs that we write, and the scripts that generate them at test time |
