@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from locan.primitives import composed, matched, mos, ring
+from locan.primitives import composed, matched, mos, res, ring
 from locan.primitives.layout import ParameterError
 
 PAIR_MV = matched.PairParams("locan_pair_nfet_g5v0d10v5_w2_l2_n8_d", "nfet_g5v0d10v5", w=2, l=2,
@@ -32,11 +32,13 @@ CELLS = [
                          counts=(1, 1), cascode=True),
     composed.RingedParams(f"{PAIR_MV.name}_ptap", PAIR_MV, "ptap"),
     composed.RingedParams(f"{MIRROR_P7.name}_nwell", MIRROR_P7, "nwell"),
+    res.ResParams("locan_res_xhigh_w0p35_l13p5_s10", "res_xhigh_po", w=0.35, l=13.5, segments=10),
+    res.ResParams("locan_res_xhigh_w1p41_l10_s6_t2_4", "res_xhigh_po", w=1.41, l=10, segments=6, taps=(2, 4)),
 ]
 
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
            matched.PairParams: (matched, matched.draw_array), matched.MirrorParams: (matched, matched.draw_array),
-           composed.RingedParams: (composed, composed.draw_ringed)}
+           composed.RingedParams: (composed, composed.draw_ringed), res.ResParams: (res, res.draw_string)}
 
 
 def module_of(params):

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from locan.primitives import cells, composed, matched, mos, ring  # noqa: E402
+from locan.primitives import cells, composed, matched, mos, res, ring  # noqa: E402
 from locan.primitives.layout import GRID  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -73,6 +73,32 @@ def wider_side(params):
               f"instead of {w / 1000:g} um, so that side's merged W moves by {(wider - w) * 100 / w:.1f} % "
               "in the layout only."]
     return layout.tcl(), header
+
+
+def wider_string(params):
+    """Every segment, the dummies too, drawn wider: body and heads only, in the layout only."""
+    layout = res.draw_string(params)
+    w = params.w_nm
+    wider = grow(w)
+    if (wider - w) * 100 < STEP * w:
+        raise SystemExit(f"error: {params.name} W moves by less than {STEP} % after snapping")
+    shapes = []
+    for layer, x0, y0, x1, y1 in layout.shapes:
+        if layer in ("uhrpoly", "xpc"):
+            x1 = x0 + wider
+        shapes.append((layer, x0, y0, x1, y1))
+    layout.shapes = shapes
+    header = [f"Every segment of {params.name}, the two dummies included, is drawn {wider / 1000:g} um wide",
+              f"instead of {w / 1000:g} um, body and heads, in the layout only."]
+    return layout.tcl(), header
+
+
+def string_swap(params, where):
+    """R0 and B, because the two ends of a string without taps are a symmetry that LVS cannot see."""
+    header = [f"The R0 and B port labels of {params.name} trade places {where}.",
+              "R0 and R1 are not swapped: the two ends of a string are interchangeable to LVS",
+              "when the taps sit symmetrically or there are none."]
+    return "R0", "B", header
 
 
 def deleted_ring(params, text):
@@ -144,7 +170,11 @@ def main(argv=None):
             without, lines = deleted_ring(params, original)
             write(out, written, f"{params.name}_ring_deleted", patch_text(params.name, original, without, lines))
             continue
-        if isinstance(params, (matched.PairParams, matched.MirrorParams)):
+        if isinstance(params, res.ResParams):
+            wider, header = wider_string(params)
+            first, second, swap_header = string_swap(params, "in the layout")
+            swapped = swapped_labels(original, first, second)
+        elif isinstance(params, (matched.PairParams, matched.MirrorParams)):
             wider, header = wider_side(params)
             first, second = layout.port_names()[:2]
             swapped = swapped_labels(original, first, second)
