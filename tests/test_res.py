@@ -3,7 +3,7 @@ from decimal import Decimal
 
 import pytest
 
-from locan.primitives import cells, res
+from locan.primitives import cells, composed, res
 from locan.primitives.layout import ParameterError
 from locan.primitives.res import ResParams
 from test_mos import parse_netlist
@@ -220,3 +220,59 @@ def test_one_li_bridge_per_junction(params):
         top = junction % 2 == 1
         y0, y1 = (params.l_nm, params.l_nm + HEAD) if top else (-HEAD, 0)
         assert (junction * pitch, y0, (junction + 1) * pitch + params.w_nm, y1) in li, junction
+
+
+# STRING IN A GUARD RING
+
+RINGED = [params for params in cells.CELLS
+          if isinstance(params, composed.RingedParams) and isinstance(params.inner, ResParams)]
+
+
+def test_one_ringed_string_is_listed():
+    assert [params.inner for params in RINGED] == [STRINGS[0]]
+    assert RINGED[0].name == f"{STRINGS[0].name}_ptap"
+
+
+@pytest.mark.parametrize("kind, passes", [("ptap", True), ("nwell", False), ("nokit", False)])
+def test_only_a_ptap_ring_guards_a_string(kind, passes):
+    params = composed.RingedParams("ringed", string(), kind)
+    if passes:
+        params.check()
+    else:
+        with pytest.raises(ParameterError):
+            params.check()
+
+
+def test_ringed_string_refuses_a_bad_string():
+    with pytest.raises(ParameterError, match="not a width"):
+        composed.RingedParams("ringed", string(w=0.5), "ptap").check()
+
+
+@pytest.mark.parametrize("params", RINGED, ids=lambda params: params.name)
+def test_ringed_sidecar_tags_every_segment(params):
+    layout = composed.draw_ringed(params)
+    info = composed.sidecar(params, layout)
+    inner = res.sidecar(params.inner, res.draw_string(params.inner))
+    dx, dy = layout.offset
+    assert info["ports"] == inner["ports"] == layout.port_names()
+    assert len(info["devices"]) == params.inner.segments
+    for device, own in zip(info["devices"], inner["devices"]):
+        assert device["name"] == f"XCORE/{own['name']}"
+        assert device["type"] == "resistor" and device["sensitive"] is True
+        moved = [own["bbox_um"][0] + dx / 1000, own["bbox_um"][1] + dy / 1000,
+                 own["bbox_um"][2] + dx / 1000, own["bbox_um"][3] + dy / 1000]
+        assert device["bbox_um"] == pytest.approx(moved, abs=1e-9)
+    ring = info["rings"][0]
+    assert ring["kind"] == "ptap"
+    hole = ring["hole_um"]
+    for device in info["devices"]:
+        x0, y0, x1, y1 = device["bbox_um"]
+        assert hole[0] < x0 and hole[1] < y0 and x1 < hole[2] and y1 < hole[3]
+
+
+@pytest.mark.parametrize("params", RINGED, ids=lambda params: params.name)
+def test_ringed_netlist_places_the_string(params):
+    text = composed.netlist(params)
+    assert res.netlist(params.inner).rstrip("\n") in text
+    assert f"XCORE R0 R1 B {params.inner.name}" in text
+    assert f".subckt {params.name} R0 R1 B" in text

@@ -6,10 +6,12 @@ from pathlib import Path
 import pytest
 
 from locan.checks import ring_enclosure
+from locan.primitives import cells, composed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 REAL = "locan_pair_nfet_g5v0d10v5_w2_l2_n8_d_ptap"
+REAL_STRING = "locan_res_xhigh_w0p35_l13p5_s10_ptap"
 TIMEOUT = 120           # s
 
 
@@ -47,9 +49,9 @@ def cases(tmp_path_factory):
     return outdir
 
 
-def real_views():
-    gds = ROOT / "build" / "gds" / f"{REAL}.gds"
-    sidecar = ROOT / "build" / "tags" / f"{REAL}.json"
+def real_views(cell=REAL):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    sidecar = ROOT / "build" / "tags" / f"{cell}.json"
     for path in (gds, sidecar):
         assert path.is_file(), f"{path} is missing, run make first"
     return gds, sidecar
@@ -124,9 +126,46 @@ def test_second_nmos_outside_fails(cases, sidecar):
     assert result.lines[-1] == "ring check: FAIL (XM2 outside)"
 
 
+# RESISTORS
+
+def test_resistors_are_guarded_by_ptap():
+    assert ring_enclosure.RING_FOR["resistor"] == "ptap"
+
+
+def test_resistor_in_ptap_ring_passes(cases):
+    result = run_check(cases / "resistor_in_ptap.gds", cases / "resistor_in_ptap.json")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "XR1  resistor  inside ptap ring XRING" in result.lines
+    assert result.lines[-1] == "ring check: PASS (1 device)"
+
+
+def test_resistor_outside_ptap_ring_fails(cases):
+    result = run_check(cases / "resistor_outside_ptap.gds", cases / "resistor_outside_ptap.json")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "XR1  resistor  OUTSIDE: no closed ptap ring holds it" in result.lines
+    assert result.lines[-1] == "ring check: FAIL (XR1 outside)"
+
+
+def test_resistor_in_nwell_ring_only_fails(cases):
+    result = run_check(cases / "resistor_in_nwell.gds", cases / "resistor_in_nwell.json")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert ("XR1  resistor  OUTSIDE: no closed ptap ring holds it (it sits only in nwell ring XNRING)"
+            in result.lines)
+
+
+def test_resistor_missing_from_gds_fails(cases):
+    result = run_check(cases / "resistor_in_ptap.gds", cases / "ghost_resistor.json")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "XR1  resistor  inside ptap ring XRING" in result.lines
+    missing = [line for line in result.lines if "MISSING" in line]
+    assert len(missing) == 1 and missing[0].startswith("XGHOST  resistor  MISSING"), result.stdout
+    assert "no resistor body lies inside" in missing[0]
+    assert result.lines[-1] == "ring check: FAIL (XGHOST missing from the GDS)"
+
+
 # BAD INPUT
 
-@pytest.mark.parametrize("device", ["ghost_device", "pmos_tag_on_nmos"])
+@pytest.mark.parametrize("device", ["ghost_device", "pmos_tag_on_nmos", "resistor_tag_on_nmos"])
 def test_device_missing_from_gds_fails(cases, device):
     result = run_check(cases / "nmos_in_ptap.gds", cases / f"{device}.json")
     assert result.returncode == 1, result.stdout + result.stderr
@@ -190,6 +229,8 @@ def compare(gds, sidecar):
     ("nmos_on_ptap", "nmos_on_ptap", {"XM1"}),
     ("two_nmos", "two_nmos_inside_first", {"XM2"}),
     ("two_nmos", "two_nmos_outside_first", {"XM2"}),
+    ("resistor_in_ptap", "resistor_in_ptap", set()),
+    ("resistor_outside_ptap", "resistor_outside_ptap", {"XR1"}),
 ])
 def test_region_boolean_agrees_on_cases(cases, gds, sidecar, outside):
     found = compare(cases / f"{gds}.gds", cases / f"{sidecar}.json")
@@ -199,6 +240,12 @@ def test_region_boolean_agrees_on_cases(cases, gds, sidecar, outside):
 def test_region_boolean_agrees_on_built_pair():
     gds, sidecar = real_views()
     compare(gds, sidecar)
+
+
+def test_region_boolean_agrees_on_built_string():
+    gds, sidecar = real_views(REAL_STRING)
+    found = compare(gds, sidecar)
+    assert found and set(found.values()) == {"inside"}
 
 
 def test_region_boolean_agrees_on_built_pair_with_device_on_ring(tmp_path):
@@ -223,9 +270,11 @@ def make_check_rings(cells, folder):
 
 
 def test_make_target_passes_on_the_composed_cells():
+    ringed = [params for params in cells.CELLS if isinstance(params, composed.RingedParams)]
+    assert len(ringed) == 3
     result = run(["make", "--no-print-directory", "check-rings"])
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.count("ring check: PASS") == 2
+    assert result.stdout.count("ring check: PASS") == len(ringed)
 
 
 def test_make_target_passes_a_device_just_inside(cases):
@@ -233,7 +282,8 @@ def test_make_target_passes_a_device_just_inside(cases):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("name", ["nmos_on_ptap", "ptap_gap", "nmos_in_nwell", "no_such_case"])
+@pytest.mark.parametrize("name", ["nmos_on_ptap", "ptap_gap", "nmos_in_nwell", "resistor_outside_ptap",
+                                  "no_such_case"])
 def test_make_target_fails_on_planted_cases(cases, name):
     result = make_check_rings(["nmos_in_ptap", name], cases)
     assert result.returncode != 0

@@ -18,8 +18,9 @@ LAYERS = {
     "nwell": (64, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "polyres": (66, 13),        # poly resistor marker
 }
-RING_FOR = {"nmos": "ptap", "pmos": "nwell"}
+RING_FOR = {"nmos": "ptap", "pmos": "nwell", "resistor": "ptap"}
 RING_KINDS = ("ptap", "nwell")
 USAGE = "usage: ring_enclosure.py GDS SIDECAR"
 
@@ -226,10 +227,12 @@ def listed_ring_kind(ring, layers, dbu):
     return "open"
 
 
-def gates(layers):
+def device_regions(layers):
+    """Where each device type is drawn: MOS gates, and resistor bodies under the resistor marker."""
     gate = layers["diff"] & layers["poly"]
     return {"nmos": (gate & layers["nsdm"]) - layers["nwell"],
-            "pmos": gate & layers["psdm"] & layers["nwell"]}
+            "pmos": gate & layers["psdm"] & layers["nwell"],
+            "resistor": layers["poly"] & layers["polyres"]}
 
 
 def to_dbu(box_um, dbu):
@@ -272,14 +275,15 @@ def check(gds, sidecar):
             failures.append(f"ring {ring['name']} of the wrong kind")
 
     # sensitive devices
-    gate = gates(layers)
+    drawn = device_regions(layers)
     for device in tags["devices"]:
         name, kind = device["name"], device["type"]
         box = to_dbu(device["bbox"], dbu)
         wanted = RING_FOR[kind]
-        if (gate[kind] & db.Region(db.Box(*box))).is_empty():
+        if (drawn[kind] & db.Region(db.Box(*box))).is_empty():
+            what = "resistor body" if kind == "resistor" else f"{kind} gate"
             lines.append(f"{name}  {kind}  MISSING: the GDS lacks this device, "
-                         f"no {kind} gate lies inside {um_text(box, dbu)}")
+                         f"no {what} lies inside {um_text(box, dbu)}")
             failures.append(f"{name} missing from the GDS")
             continue
 

@@ -8,6 +8,7 @@ PAIR_MV = matched.PairParams("locan_pair_nfet_g5v0d10v5_w2_l2_n8_d", "nfet_g5v0d
                              ratio=8, dummies=True)
 MIRROR_P7 = matched.MirrorParams("locan_mirror_pfet_01v8_w1_l10_11111", "pfet_01v8", w=1, l=10,
                                  counts=(1, 1, 1, 1, 1))
+RES_1M = res.ResParams("locan_res_xhigh_w0p35_l13p5_s10", "res_xhigh_po", w=0.35, l=13.5, segments=10)
 
 # CELLS LISTED FOR SIGN-OFF
 CELLS = [
@@ -32,8 +33,9 @@ CELLS = [
                          counts=(1, 1), cascode=True),
     composed.RingedParams(f"{PAIR_MV.name}_ptap", PAIR_MV, "ptap"),
     composed.RingedParams(f"{MIRROR_P7.name}_nwell", MIRROR_P7, "nwell"),
-    res.ResParams("locan_res_xhigh_w0p35_l13p5_s10", "res_xhigh_po", w=0.35, l=13.5, segments=10),
+    RES_1M,
     res.ResParams("locan_res_xhigh_w1p41_l10_s6_t2_4", "res_xhigh_po", w=1.41, l=10, segments=6, taps=(2, 4)),
+    composed.RingedParams(f"{RES_1M.name}_ptap", RES_1M, "ptap"),
 ]
 
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from locan.primitives import matched, ring
+from locan.primitives import matched, res, ring
 from locan.primitives.layout import Layout, ParameterError, write_views
 
 # space from the inner cell's outline to the ring's opening (nm)
@@ -10,22 +10,21 @@ MARGIN = {"ptap": 1000, "nwell": 1300}     # n-well: 1.27 um between the two wel
 @dataclass
 class RingedParams:
     name: str
-    inner: object           # matched.PairParams or matched.MirrorParams
+    inner: object           # matched.PairParams, matched.MirrorParams or res.ResParams
     kind: str               # ring kind
 
     def check(self):
         if self.kind not in ring.KINDS:
             raise ParameterError(f"{self.name}: unknown ring {self.kind!r}, expected one of {', '.join(ring.KINDS)}")
-        if not isinstance(self.inner, (matched.PairParams, matched.MirrorParams)):
-            raise ParameterError(f"{self.name}: a ring holds a matched pair or mirror")
+        if not isinstance(self.inner, tuple(INNER)):
+            raise ParameterError(f"{self.name}: a ring holds a matched pair, a mirror or a resistor string")
         self.inner.check()
-        pmos = matched.DEVICES[self.inner.device][5] is not None
-        if pmos != (self.kind == "nwell"):
+        if guard_kind(self.inner) != self.kind:
             raise ParameterError(f"{self.name}: a {self.kind} ring does not guard {self.inner.device}")
 
     def ring(self, inner=None):
         """The ring around the inner cell, drawn here unless its layout is given."""
-        x0, y0, x1, y1 = outline(inner or matched.draw_array(self.inner))
+        x0, y0, x1, y1 = outline(inner or draw_inner(self.inner))
         margin = MARGIN[self.kind]
         w, h = x1 - x0 + 2 * margin, y1 - y0 + 2 * margin
         return ring.RingParams(f"locan_{self.kind}_ring_{size(w)}x{size(h)}", self.kind,
@@ -33,6 +32,27 @@ class RingedParams:
 
     def parts(self):
         return [self.inner, self.ring()]
+
+
+# INNER CELLS
+
+INNER = {matched.PairParams: (matched, matched.draw_array), matched.MirrorParams: (matched, matched.draw_array),
+         res.ResParams: (res, res.draw_string)}
+
+
+def inner_module(params):
+    return INNER[type(params)][0]
+
+
+def draw_inner(params):
+    return INNER[type(params)][1](params)
+
+
+def guard_kind(params):
+    """Ring kind that guards the inner cell: an n-well ring for pMOS, a p-tap ring otherwise."""
+    if isinstance(params, res.ResParams):
+        return "ptap"
+    return "nwell" if matched.DEVICES[params.device][5] else "ptap"
 
 
 def size(nm):
@@ -53,7 +73,7 @@ def shift(box, dx, dy):
 
 def draw_ringed(params):
     params.check()
-    inner = matched.draw_array(params.inner)
+    inner = draw_inner(params.inner)
     guard = params.ring(inner)
     guard_layout = ring.draw_ring(guard)
     layout = Layout(params.name)
@@ -79,8 +99,8 @@ def draw_ringed(params):
 
 
 def netlist(params):
-    inner = matched.netlist(params.inner)
-    ports = " ".join(matched.build_array(params.inner).ports)
+    inner = inner_module(params.inner).netlist(params.inner)
+    ports = " ".join(draw_inner(params.inner).port_names())
     return "\n".join([f"* {params.name}: written by locan.primitives.composed, do not edit",
                       inner.rstrip("\n"), "",
                       f".subckt {params.name} {ports}",
@@ -89,7 +109,7 @@ def netlist(params):
 
 
 def sidecar(params, layout):
-    inner = matched.sidecar(params.inner, layout.inner)
+    inner = inner_module(params.inner).sidecar(params.inner, layout.inner)
     dx, dy = layout.offset
     devices = []
     for device in inner["devices"]:
@@ -98,7 +118,7 @@ def sidecar(params, layout):
     guard = layout.guard
     outer, hole = ring.tap_edges(guard)
     return {"cell": params.name, "kind": "ringed", "inner": params.inner.name, "ring": guard.name,
-            "ports": list(layout.inner.array.ports), "devices": devices,
+            "ports": layout.inner.port_names(), "devices": devices,
             "rings": [{"name": "XRING", "kind": params.kind, "cell": guard.name,
                        "outer_um": [value / 1000 for value in outer],
                        "hole_um": [value / 1000 for value in hole]}]}

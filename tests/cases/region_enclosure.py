@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-RING_FOR = {"nmos": "ptap", "pmos": "nwell"}
+RING_FOR = {"nmos": "ptap", "pmos": "nwell", "resistor": "ptap"}
 
 
 def flat(layout, top, layer, datatype):

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "nwell": (64, 20),
-          "nsdm": (93, 44), "psdm": (94, 20)}
+          "nsdm": (93, 44), "psdm": (94, 20), "polyres": (66, 13), "urpm": (79, 20)}
 DBU = 0.001             # um
 
 # DRAWING (nm)
@@ -16,6 +16,8 @@ HOLE = (4000, 3000)
 DEVICE = (2000, 1000)
 POLY_WIDTH = 500
 DIFF_INSET = 130
+RESISTOR_WIDTH = 350
+RESISTOR_HEAD = 400
 
 
 def um(value):
@@ -60,9 +62,18 @@ def ring_cell(layout, kind, gap=0, filled_well=False):
 
 
 def device_cell(layout, kind):
-    """Diffusion across the box, poly gate down its middle, implant over all."""
+    """Diffusion across the box, poly gate down its middle, implant over all.
+
+    A resistor is a poly strip along the box with the marker on its body, between plain poly heads."""
     cell = layout.create_cell(kind)
     w, h = DEVICE
+    if kind == "resistor":
+        y0 = (h - RESISTOR_WIDTH) // 2
+        paint(layout, cell, "poly", 0, y0, w, y0 + RESISTOR_WIDTH)
+        paint(layout, cell, "polyres", RESISTOR_HEAD, y0, w - RESISTOR_HEAD, y0 + RESISTOR_WIDTH)
+        paint(layout, cell, "urpm", 0, 0, w, h)
+        paint(layout, cell, "psdm", 0, 0, w, h)
+        return cell
     paint(layout, cell, "diff", 0, DIFF_INSET, w, h - DIFF_INSET)
     paint(layout, cell, "poly", (w - POLY_WIDTH) // 2, 0, (w + POLY_WIDTH) // 2, h)
     paint(layout, cell, "nsdm" if kind == "nmos" else "psdm", 0, 0, w, h)
@@ -122,6 +133,9 @@ def write(outdir):
     case("nmos_in_nwell", "nwell", [("XM1", "nmos", 1000, 1000)])
     case("pmos_in_nwell", "nwell", [("XP1", "pmos", 1000, 1000)], filled_well=True)
     case("two_nmos", "ptap", [("XM1", "nmos", 1000, 1000), ("XM2", "nmos", 6000, 1000)])
+    case("resistor_in_ptap", "ptap", [("XR1", "resistor", 1000, 1000)])
+    case("resistor_outside_ptap", "ptap", [("XR1", "resistor", 6000, 1000)])
+    case("resistor_in_nwell", "nwell", [("XR1", "resistor", 1000, 1000)])
 
     # sidecars over the geometry above
     two = sidecars.pop("two_nmos")
@@ -130,6 +144,10 @@ def write(outdir):
     good = sidecars["nmos_in_ptap"]
     sidecars["ghost_device"] = dict(good, devices=good["devices"] + [device_tag("XGHOST", "nmos", 2000, 1500)])
     sidecars["pmos_tag_on_nmos"] = dict(good, devices=[dict(good["devices"][0], type="pmos")])
+    sidecars["resistor_tag_on_nmos"] = dict(good, devices=[dict(good["devices"][0], type="resistor")])
+    resistor = sidecars["resistor_in_ptap"]
+    sidecars["ghost_resistor"] = dict(resistor, devices=resistor["devices"]
+                                      + [device_tag("XGHOST", "resistor", 1000, 0)])
     sidecars["no_rings_key"] = {key: value for key, value in good.items() if key != "rings"}
     sidecars["sensitive_not_bool"] = dict(good, devices=[dict(good["devices"][0], sensitive="yes")])
     sidecars["no_devices"] = dict(good, devices=[])

@@ -161,10 +161,14 @@ def main(argv=None):
             # the wider units are drawn in the placed cell, the swapped labels in the top cell
             target = params.inner.name
             before = cells.draw(params.inner).tcl()
-            wider, header = wider_side(params.inner)
-            first, second = layout.port_names()[:2]
+            if isinstance(params.inner, res.ResParams):
+                wider, header = wider_string(params.inner)
+                first, second, swap_header = string_swap(params, "in the top cell")
+            else:
+                wider, header = wider_side(params.inner)
+                first, second = layout.port_names()[:2]
+                swap_header = [f"The {first} and {second} port labels of {params.name} trade places in the top cell."]
             swapped = swapped_labels(original, first, second)
-            swap_header = [f"The {first} and {second} port labels of {params.name} trade places in the top cell."]
             write(out, written, f"{params.name}_w_plus3", patch_text(target, before, wider, header))
             write(out, written, f"{params.name}_pin_swap", patch_text(params.name, original, swapped, swap_header))
             without, lines = deleted_ring(params, original)
