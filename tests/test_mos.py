@@ -89,11 +89,27 @@ def test_off_grid_fails(key, value):
         smallest("nfet_01v8", **{key: value}).check()
 
 
+@pytest.mark.parametrize("key, value", [("w", float("nan")), ("w", "1"), ("w", None), ("w", True),
+                                        ("w", float("inf")), ("l", float("nan")), ("l", "0.15"), ("l", False)])
+def test_garbled_size_fails(key, value):
+    with pytest.raises(ParameterError, match=f"{key.upper()} = "):
+        smallest("nfet_01v8", **{key: value}).check()
+
+
+@pytest.mark.parametrize("key", ["stack", "fingers"])
+@pytest.mark.parametrize("value", [float("nan"), "2", True, 2.0])
+def test_garbled_count_fails(key, value):
+    with pytest.raises(ParameterError, match=key):
+        smallest("nfet_01v8", **{key: value}).check()
+
+
 BAD = [smallest("nfet_01v8", w=below(W_MIN)),
        smallest("pfet_01v8_lvt", l=below(0.35)),
        smallest("nfet_g5v0d10v5", l=below(0.5)),
        smallest("pfet_01v8", stack=0),
        smallest("nfet_01v8_lvt", fingers=0),
+       smallest("nfet_01v8", w=float("nan")),
+       smallest("pfet_01v8", w="1"),
        MosParams("t", "nokit_fet", w=1, l=1)]
 
 

@@ -1,4 +1,4 @@
-import argparse
+import math
 from dataclasses import dataclass
 
 from locan.primitives.layout import Layout, ParameterError, snap, write_views
@@ -50,6 +50,10 @@ class MosParams:
         if self.device not in DEVICES:
             raise ParameterError(f"{self.name}: unknown device {self.device!r}, "
                                  f"expected one of {', '.join(DEVICES)}")
+        for key in ("w", "l"):
+            value = getattr(self, key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ParameterError(f"{self.name}: {key.upper()} = {value!r}, must be a finite number of um")
         l_min = DEVICES[self.device][6]
         w_nm, l_nm = self.w_nm, self.l_nm
         if w_nm < W_MIN or w_nm > W_MAX:
