@@ -149,12 +149,13 @@ def test_netlist_holds_each_unit_as_its_own_devices(params):
     assert name == params.name and ports == array.ports
     gates = params.stack * (2 if getattr(params, "cascode", False) else 1)
     slots = sum(len(line) for line in array.grid)
-    assert len(instances) == slots * gates
+    assert len(instances) == slots * gates * array.bands
     for instance in instances:
         assert instance.model == f"sky130_fd_pr__{params.device}"
-        assert float(instance.params["w"]) == params.w and float(instance.params["l"]) == params.l
+        assert float(instance.params["w"]) * array.bands == pytest.approx(params.w, abs=1e-9)
+        assert float(instance.params["l"]) == params.l
     units = Counter(instance.name.rsplit("_", 1)[0] for instance in instances if "DUMMY" not in instance.name)
-    assert sum(units.values()) == len(array.units) * gates
+    assert sum(units.values()) == len(array.units) * gates * array.bands
     dummies = [instance for instance in instances if "DUMMY" in instance.name]
     assert all(instance.nodes[1] == "B" and instance.nodes[3] == "B" for instance in dummies)
 
@@ -185,8 +186,12 @@ def test_sidecar_tags_every_unit_inside_the_cell(params):
     x0, y0, x1, y1 = [value / 1000 for value in layout.extent()]
     assert len(info["devices"]) == len(layout.array.units)
     kind = "pmos" if params.device.startswith("pfet") else "nmos"
+    count = layout.array.bands
+    band = params.w / count
+    assert info.get("bands", {"count": 1, "w_um": params.w}) == {"count": count, "w_um": pytest.approx(band)}
     for device in info["devices"]:
         assert device["sensitive"] and device["type"] == kind
         bx0, by0, bx1, by1 = device["bbox_um"]
         assert x0 <= bx0 < bx1 <= x1 and y0 <= by0 < by1 <= y1
-        assert by1 - by0 == pytest.approx(params.w)
+        # the box of a banded unit spans its bands and the taps between them
+        assert by1 - by0 == pytest.approx((count - 1) * info["pitch_um"][1] + band)

@@ -39,6 +39,7 @@ class Array:
     grid: list
     units: dict = field(default_factory=dict)
     ties: dict = field(default_factory=dict)   # drain net: its own bus below the gate contacts
+    bands: int = 1          # parallel rows of width w that make up one unit
 
 
 # PARAMETERS
@@ -171,9 +172,10 @@ def pair_array(params):
     small = params.small_units
     groups = [("1", small), ("2", small * params.ratio)]
     rows, cols, placed = place(params.name, groups, pair_fits)
-    array = Array(params.name, params.device, mos_w(params), mos_l(params), [("G", params.stack)],
+    count, band = mos.bands(params.name, mos_w(params))
+    array = Array(params.name, params.device, band, mos_l(params), [("G", params.stack)],
                   drains=["D1", "D2"], gates=["G1", "G2"], ports=["D1", "G1", "D2", "G2", "S", "B"],
-                  grid=fill(rows, cols, placed, params.dummies))
+                  grid=fill(rows, cols, placed, params.dummies), bands=count)
     for side in ("1", "2"):
         for index in range(1, len(placed[side]) + 1):
             name = f"M{side}_{index}"
@@ -189,9 +191,10 @@ def mirror_array(params):
     segments = [("G", params.stack)] + ([("GC", params.stack)] if params.cascode else [])
     outputs = [f"D{index}" for index in range(1, len(counts))]
     gates = ["G"] + (["GC"] if params.cascode else [])
-    array = Array(params.name, params.device, mos_w(params), mos_l(params), segments,
+    count, band = mos.bands(params.name, mos_w(params))
+    array = Array(params.name, params.device, band, mos_l(params), segments,
                   drains=[DIODE_BUS, *outputs], gates=gates, ports=["G", *outputs, *gates[1:], "S", "B"],
-                  grid=fill(rows, cols, placed, border=True), ties={"G": DIODE_BUS})
+                  grid=fill(rows, cols, placed, border=True), ties={"G": DIODE_BUS}, bands=count)
     for group, slots in placed.items():
         drain = "G" if group == "0" else f"D{group}"
         for index in range(1, len(slots) + 1):
@@ -209,12 +212,12 @@ def mos_l(params):
 
 # NETLIST
 
-def unit_lines(unit, model, body, w, l):
+def unit_lines(unit, model, body, w, l, band=""):
     gates = [net for net, count in unit.gates for _ in range(count)]
-    nodes = ["S"] + [f"{unit.name}_n{k}" for k in range(1, len(gates))] + [unit.drain]
+    nodes = ["S"] + [f"{unit.name}_{band}n{k}" for k in range(1, len(gates))] + [unit.drain]
     lines = []
     for k, gate in enumerate(gates, start=1):
-        lines.append(f"X{unit.name}_{k} {nodes[k]} {gate} {nodes[k - 1]} {body} {model} w={w} l={l}")
+        lines.append(f"X{unit.name}_{band}{k} {nodes[k]} {gate} {nodes[k - 1]} {body} {model} w={w} l={l}")
     return lines
 
 
@@ -226,11 +229,13 @@ def dummy_unit(array, row, col):
 def netlist(params):
     array = build_array(params)
     model = mos.model(array.device)
-    w, l = f"{params.w:g}", f"{params.l:g}"
+    w = f"{params.w:g}" if array.bands == 1 else f"{array.w / 1000:g}"
+    l = f"{params.l:g}"
     lines = [f"* {params.name}: written by locan.primitives.matched, do not edit",
              f".subckt {params.name} {' '.join(array.ports)}"]
     for row, col, unit in walk(array):
-        lines += unit_lines(unit, model, "B", w, l)
+        for band in mos.band_prefixes(array.bands):
+            lines += unit_lines(unit, model, "B", w, l, band)
     lines += [".ends", ""]
     return "\n".join(lines)
 
@@ -346,6 +351,7 @@ def draw_array(params):
     tap_y0 = tap_y1 - TAP_HEIGHT
     nets = ["B", "S", *array.drains, *array.gates]
     rows, cols = len(array.grid), len(array.grid[0])
+    drawn_rows = rows * array.bands
     pitch_x = island_width(array) + ISLAND_GAP
     top = max(level[net] for net in nets) + METAL_WIDTH
     top = max(top, level[array.gates[-1]] + METAL_ENCLOSURE + CONTACT + LI_ENCLOSURE)
@@ -357,20 +363,28 @@ def draw_array(params):
     slots = [-(TRUNK_CLEAR + index * TRUNK_PITCH) - CONTACT for index in range(len(nets) + 1)]
     ties = {net: slots.pop(0) for net in array.ties}
     joined = [net for net in nets if net not in array.ties.values()]
-    trunks = {net: slots.pop(0) for net in joined} if rows > 1 else {}
+    trunks = {net: slots.pop(0) for net in joined} if rows > 1 and array.bands == 1 else {}
     left = min([*ties.values(), *trunks.values()], default=METAL_ENCLOSURE) - METAL_ENCLOSURE
+    if array.bands > 1:
+        edge = min(ties.values(), default=0) - TRUNK_CLEAR
+        left = edge - mos.trunk_span(len(joined))
 
-    # UNITS ROW BY ROW
-    boxes = {}
+    # UNITS ROW BY ROW, EACH UNIT IN ITS OWN BANDS
+    boxes, bands = {}, {}
     for row, col, unit in walk(array):
-        x, base = col * pitch_x, row * pitch_y
+        x = col * pitch_x
         real = array.grid[row][col] is not None
-        draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dummy_contact_y0, tap_y1)
+        for band in range(array.bands):
+            base = (row * array.bands + band) * pitch_y
+            draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dummy_contact_y0, tap_y1)
+            if real:
+                bands.setdefault(unit.name, []).append((x, base, x + island_width(array), base + array.w))
         if real:
-            boxes[unit.name] = (x, base, x + island_width(array), base + array.w)
+            first, last = bands[unit.name][0], bands[unit.name][-1]
+            boxes[unit.name] = (first[0], first[1], last[2], last[3])
 
     # BODY TAP AND BUSES OF EACH ROW
-    for row in range(rows):
+    for row in range(drawn_rows):
         base = row * pitch_y
         mos.body_tap(layout, array.device, right, base + tap_y0, base + level["B"])
         for net in nets:
@@ -379,13 +393,13 @@ def draw_array(params):
     # DIODE TIES IN EVERY ROW
     for net, x0 in ties.items():
         low, high = sorted((level[array.ties[net]], level[net]))
-        for row in range(rows):
+        for row in range(drawn_rows):
             y0, y1 = row * pitch_y + low + METAL_ENCLOSURE, row * pitch_y + high + METAL_ENCLOSURE
             layout.paint("locali", x0, y0 - LI_ENCLOSURE, x0 + CONTACT, y1 + CONTACT + LI_ENCLOSURE)
             layout.paint("mcon", x0, y0, x0 + CONTACT, y0 + CONTACT)
             layout.paint("mcon", x0, y1, x0 + CONTACT, y1 + CONTACT)
 
-    # TRUNKS JOIN THE ROWS ON LOCAL INTERCONNECT
+    # TRUNKS JOIN THE ROWS ON LOCAL INTERCONNECT, OR ON METAL2 FOR BANDED UNITS
     for net, x0 in trunks.items():
         first = level[net] + METAL_ENCLOSURE
         last = (rows - 1) * pitch_y + first
@@ -393,15 +407,18 @@ def draw_array(params):
         for row in range(rows):
             y0 = row * pitch_y + first
             layout.paint("mcon", x0, y0, x0 + CONTACT, y0 + CONTACT)
+    if array.bands > 1:
+        mos.metal2_trunks(layout, [level[net] for net in joined], edge, pitch_y, drawn_rows)
 
     # PORTS ON THE BOTTOM ROW
     for net in array.ports:
         y0 = level[net]
         layout.port(net, "metal1", left, y0, left + METAL_WIDTH, y0 + METAL_WIDTH)
 
-    mos.marker_and_well(layout, array.device, right, tap_y0, (rows - 1) * pitch_y + array.w)
+    mos.marker_and_well(layout, array.device, right, tap_y0, (drawn_rows - 1) * pitch_y + array.w)
     layout.array = array
     layout.boxes = boxes
+    layout.bands = bands
     layout.pitch = (pitch_x, pitch_y)
     return layout
 
@@ -419,7 +436,8 @@ def sidecar(params, layout):
         devices.append({"name": unit.name, "type": kind, "sensitive": True,
                         "bbox_um": [value / 1000 for value in layout.boxes[unit.name]],
                         "slot": [row, col], "drain": unit.drain,
-                        "netlist": [f"X{unit.name}_{k}" for k in range(1, gates + 1)]})
+                        "netlist": [f"X{unit.name}_{band}{k}" for band in mos.band_prefixes(array.bands)
+                                    for k in range(1, gates + 1)]})
     info = {"cell": params.name, "kind": "pair" if isinstance(params, PairParams) else "mirror",
             "device": array.device, "model": mos.model(array.device), "ports": list(array.ports),
             "w_um": params.w, "l_um": params.l, "stack": params.stack,
@@ -430,6 +448,8 @@ def sidecar(params, layout):
         info.update(ratio=params.ratio, dummies=params.dummies)
     else:
         info.update(counts=list(params.counts), cascode=params.cascode)
+    if array.bands > 1:
+        info["bands"] = {"count": array.bands, "w_um": array.w / 1000}
     return info
 
 

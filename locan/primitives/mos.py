@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from locan.primitives.layout import Layout, ParameterError, snap, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, snap, write_views
 
 # name: gate, diffusion, diffusion contact, tap, tap contact, well, L min (nm)
 DEVICES = {
@@ -34,6 +34,16 @@ TAP_END = 120
 WELL_ENCLOSURE = {"nwell": 180}
 MV_WELL_ENCLOSURE = 330
 MARKER_ENCLOSURE = 185
+ROW_GAP = 400
+
+# LATCH-UP AND BANDS (nm)
+# The rule is 15 um from a tap contact's centre, which Magic grows from the contact's edge.
+LATCH_UP_REACH = 14_915
+MAX_BANDS = 16
+VIA = 260                   # via1 with its metal enclosure
+VIA_SURROUND = 30           # metal past the via along one axis
+METAL2_SPACE = 140
+TRUNK_EDGE = -400           # right edge of the first trunk, left of the diffusion
 
 
 @dataclass
@@ -68,6 +78,7 @@ class MosParams:
                 raise ParameterError(f"{self.name}: {key} = {value!r}, must be a whole number of at least 1")
         if snap(self.w * 1000) != round(self.w * 1000, 6) or snap(self.l * 1000) != round(self.l * 1000, 6):
             raise ParameterError(f"{self.name}: W and L must lie on the 5 nm grid")
+        bands(self.name, w_nm)
 
     @property
     def w_nm(self):
@@ -88,26 +99,35 @@ def column_net(index):
 
 def netlist(params):
     params.check()
-    w, l = f"{params.w:g}", f"{params.l:g}"
+    count, band = bands(params.name, params.w_nm)
+    w, l = (f"{params.w:g}" if count == 1 else f"{band / 1000:g}"), f"{params.l:g}"
     lines = [f"* {params.name}: written by locan.primitives.mos, do not edit",
              f".subckt {params.name} {' '.join(PORTS)}"]
-    for finger in range(1, params.fingers + 1):
-        left, right = column_net(finger - 1), column_net(finger)
-        nodes = [left] + [f"n{finger}_{k}" for k in range(1, params.stack)] + [right]
-        for k in range(1, params.stack + 1):
-            a, b = nodes[k - 1], nodes[k]
-            drain, source = (b, a) if right == "D" else (a, b)
-            lines.append(f"X{finger}_{k} {drain} G {source} B {model(params.device)} w={w} l={l}")
-    if params.dummies:
-        last = column_net(params.fingers)
-        lines.append(f"XDUMMY_L S B S B {model(params.device)} w={w} l={l}")
-        lines.append(f"XDUMMY_R {last} B {last} B {model(params.device)} w={w} l={l}")
+    for prefix in band_prefixes(count):
+        for finger in range(1, params.fingers + 1):
+            left, right = column_net(finger - 1), column_net(finger)
+            nodes = [left] + [f"{prefix.lower()}n{finger}_{k}" for k in range(1, params.stack)] + [right]
+            for k in range(1, params.stack + 1):
+                a, b = nodes[k - 1], nodes[k]
+                drain, source = (b, a) if right == "D" else (a, b)
+                lines.append(f"X{prefix}{finger}_{k} {drain} G {source} B {model(params.device)} w={w} l={l}")
+        if params.dummies:
+            last = column_net(params.fingers)
+            lines.append(f"X{prefix}DUMMY_L S B S B {model(params.device)} w={w} l={l}")
+            lines.append(f"X{prefix}DUMMY_R {last} B {last} B {model(params.device)} w={w} l={l}")
     lines += [".ends", ""]
     return "\n".join(lines)
 
 
+def band_prefixes(count):
+    """Name prefix of each band's devices, none for a unit drawn as one band."""
+    return [""] if count == 1 else [f"B{band}_" for band in range(1, count + 1)]
+
+
 def sidecar(params, layout=None):
-    units = [f"X{finger}_{k}" for finger in range(1, params.fingers + 1)
+    count, band = bands(params.name, params.w_nm)
+    prefixes = band_prefixes(count)
+    units = [f"X{prefix}{finger}_{k}" for prefix in prefixes for finger in range(1, params.fingers + 1)
              for k in range(1, params.stack + 1)]
     info = {"cell": params.name, "kind": "mos", "device": params.device,
             "model": model(params.device), "ports": list(PORTS),
@@ -115,8 +135,11 @@ def sidecar(params, layout=None):
             "fingers": params.fingers, "dummies": params.dummies,
             "merged": {"w_um": round(params.w * params.fingers, 6), "l_um": params.l,
                        "units": units},
-            "shorted_dummies": ["XDUMMY_L", "XDUMMY_R"] if params.dummies else [],
+            "shorted_dummies": ([f"X{prefix}DUMMY_{end}" for prefix in prefixes for end in "LR"]
+                                if params.dummies else []),
             "bbox_um": None}
+    if count > 1:
+        info["bands"] = {"count": count, "w_um": band / 1000}
     if layout is not None:
         diff = DEVICES[params.device][1]
         info["bbox_um"] = [value / 1000 for value in layout.extent([diff])]
@@ -125,8 +148,39 @@ def sidecar(params, layout=None):
 
 def draw_mos(params):
     params.check()
+    count, band = bands(params.name, params.w_nm)
+    return draw_bands(params, band, count)
+
+
+def draw_bands(params, w, count):
+    """The unit as count rows of width w, each with its own body tap, joined by trunks at the left."""
+    layout = Layout(params.name)
+    left = 0 if count == 1 else TRUNK_EDGE - trunk_span(len(PORTS))
+    row, buses, right, tap_y0, top = draw_row(params, w, left)
+    pitch = top - (tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE) + ROW_GAP
+
+    # ROWS
+    for band in range(count):
+        base = band * pitch
+        for layer, x0, y0, x1, y1 in row.shapes:
+            layout.paint(layer, x0, base + y0, x1, base + y1)
+    if count > 1:
+        metal2_trunks(layout, [buses[net] for net in PORTS], TRUNK_EDGE, pitch, count)
+
+    # PORTS ON THE BOTTOM ROW
+    for net in PORTS:
+        y0 = buses[net]
+        layout.port(net, "metal1", left, y0, left + METAL_WIDTH, y0 + METAL_WIDTH)
+
+    marker_and_well(layout, params.device, right, tap_y0, (count - 1) * pitch + w)
+    layout.bands = [(0, band * pitch, right, band * pitch + w) for band in range(count)]
+    return layout
+
+
+def draw_row(params, w, left):
+    """One row of the unit with the diffusion from y = 0 to w and the buses from x = left."""
     gate_type, diff, diff_contact = DEVICES[params.device][:3]
-    w, l = params.w_nm, params.l_nm
+    l = params.l_nm
     layout = Layout(params.name)
 
     # COLUMNS AND GATES ALONG X
@@ -161,15 +215,9 @@ def draw_mos(params):
     gate_contact_y0 = drain_strap_top + LI_SPACE + LI_ENCLOSURE
     gate_mcon_y0 = gate_contact_y0 + CONTACT + LI_GAP
     gate_bus_y0 = gate_mcon_y0 - METAL_ENCLOSURE
-    source_bus_y1 = -POLY_ENDCAP - METAL_SPACE
-    source_bus_y0 = source_bus_y1 - METAL_WIDTH
-    source_strap_foot = source_bus_y0 + METAL_ENCLOSURE - LI_ENCLOSURE
-    dummy_contact_y1 = source_strap_foot - LI_SPACE - LI_ENCLOSURE
-    dummy_contact_y0 = dummy_contact_y1 - CONTACT
-    body_bus_y1 = dummy_contact_y0 - LI_GAP
-    body_bus_y0 = body_bus_y1 - METAL_WIDTH
-    tap_y1 = body_bus_y0 + METAL_ENCLOSURE - LI_GAP
-    tap_y0 = tap_y1 - TAP_HEIGHT
+    source_bus_y0, dummy_contact_y0, body_bus_y0, tap_y0 = lower_levels()
+    dummy_contact_y1 = dummy_contact_y0 + CONTACT
+    tap_y1 = tap_y0 + TAP_HEIGHT
 
     # DIFFUSION, GATES AND CHANNELS
     layout.paint(diff, 0, 0, right, w)
@@ -221,16 +269,62 @@ def draw_mos(params):
     # BODY TAP
     body_tap(layout, params.device, right, tap_y0, body_bus_y0)
 
-    # METAL BUSES AND PORTS
+    # METAL BUSES
     buses = {"D": drain_bus_y0, "G": gate_bus_y0, "S": source_bus_y0, "B": body_bus_y0}
     for net, y0 in buses.items():
-        layout.paint("metal1", 0, y0, right, y0 + METAL_WIDTH)
-    for net in PORTS:
-        y0 = buses[net]
-        layout.port(net, "metal1", 0, y0, METAL_WIDTH, y0 + METAL_WIDTH)
+        layout.paint("metal1", left, y0, right, y0 + METAL_WIDTH)
+    top = gate_mcon_y0 + CONTACT + LI_ENCLOSURE
+    return layout, buses, right, tap_y0, top
 
-    marker_and_well(layout, params.device, right, tap_y0, w)
-    return layout
+
+def lower_levels():
+    """Source bus, dummy contact, body bus and tap below a diffusion whose foot is at y = 0."""
+    source_bus_y1 = -POLY_ENDCAP - METAL_SPACE
+    source_bus_y0 = source_bus_y1 - METAL_WIDTH
+    source_strap_foot = source_bus_y0 + METAL_ENCLOSURE - LI_ENCLOSURE
+    dummy_contact_y1 = source_strap_foot - LI_SPACE - LI_ENCLOSURE
+    dummy_contact_y0 = dummy_contact_y1 - CONTACT
+    body_bus_y1 = dummy_contact_y0 - LI_GAP
+    body_bus_y0 = body_bus_y1 - METAL_WIDTH
+    tap_y1 = body_bus_y0 + METAL_ENCLOSURE - LI_GAP
+    return source_bus_y0, dummy_contact_y0, body_bus_y0, tap_y1 - TAP_HEIGHT
+
+
+def band_limit():
+    """Tallest diffusion that the tap row below it keeps within the latch-up reach."""
+    tap_contact_top = lower_levels()[3] + TAP_HEIGHT - DIFF_ENCLOSURE
+    return LATCH_UP_REACH + tap_contact_top
+
+
+def bands(name, w_nm):
+    """Number of parallel bands and band width (nm) for a unit of width w_nm."""
+    limit = band_limit()
+    for count in range(-(-w_nm // limit), MAX_BANDS + 1):
+        if w_nm % (count * GRID) == 0:
+            return count, w_nm // count
+    raise ParameterError(f"{name}: W = {w_nm / 1000:g} um is taller than the {limit / 1000:g} um that one "
+                         f"body tap row serves, and no split into {MAX_BANDS} bands or fewer gives "
+                         f"bands on the {GRID} nm grid")
+
+
+def trunk_span(count):
+    """Width from the left edge of the buses to TRUNK_EDGE for count metal2 trunks."""
+    return count * VIA + (count - 1) * METAL2_SPACE + VIA_SURROUND
+
+
+def metal2_trunks(layout, levels, edge, pitch, rows):
+    """One metal2 trunk per bus level, right to left from x = edge, with a via1 on its bus in every row."""
+    x1 = edge
+    inset = (METAL_WIDTH - VIA) // 2
+    for level in levels:
+        x0 = x1 - VIA
+        first = level + inset
+        last = (rows - 1) * pitch + first + VIA
+        layout.paint("metal2", x0, first - VIA_SURROUND, x1, last + VIA_SURROUND)
+        for row in range(rows):
+            y0 = row * pitch + first
+            layout.paint("via1", x0, y0, x1, y0 + VIA)
+        x1 = x0 - METAL2_SPACE
 
 
 def body_tap(layout, device, right, tap_y0, bus_y0):

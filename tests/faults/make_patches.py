@@ -35,15 +35,22 @@ def patch_text(cell, before, after, header):
 
 
 def wider_units(params):
-    w = params.w_nm
+    count, w = mos.bands(params.name, params.w_nm)
     wider = grow(w)
-    merged, merged_wider = w * params.fingers, wider * params.fingers
+    merged, merged_wider = w * count * params.fingers, wider * count * params.fingers
     if (merged_wider - merged) * 100 < STEP * merged:
         raise SystemExit(f"error: {params.name} merged W moves by less than {STEP} % after snapping")
-    drawn = dataclasses.replace(params, w=wider / 1000)
-    header = [f"Every unit of {params.name} is drawn {wider / 1000:g} um wide instead of {params.w:g} um,",
-              f"so the merged W is {merged_wider / 1000:g} um in the layout against {merged / 1000:g} um in the netlist."]
-    return tcl_of(drawn), header
+    if count == 1:
+        drawn = tcl_of(dataclasses.replace(params, w=wider / 1000))
+        header = [f"Every unit of {params.name} is drawn {wider / 1000:g} um wide instead of {params.w:g} um,"]
+    else:
+        # the band count is kept, because a wider W would be split again
+        drawn = mos.draw_bands(params, wider, count).tcl()
+        header = [f"Each of the {count} bands of {params.name} is drawn {wider / 1000:g} um wide instead of "
+                  f"{w / 1000:g} um,"]
+    header.append(f"so the merged W is {merged_wider / 1000:g} um in the layout against {merged / 1000:g} um "
+                  "in the netlist.")
+    return drawn, header
 
 
 def wider_side(params):
@@ -51,7 +58,8 @@ def wider_side(params):
     layout = matched.draw_array(params)
     array = layout.array
     side = next(iter(array.units))[0]
-    boxes = [layout.boxes[unit.name] for key, unit in array.units.items() if key[0] == side]
+    units = [unit for key, unit in array.units.items() if key[0] == side]
+    boxes = [box for unit in units for box in layout.bands[unit.name]]
     gate_type, diff = matched.DEVICES[params.device][:2]
     w = array.w
     wider = grow(w)
@@ -68,10 +76,14 @@ def wider_side(params):
     if not moved:
         raise SystemExit(f"error: no unit of side {side} found in {params.name}")
     layout.shapes = shapes
-    units = f"{len(boxes)} unit" + ("s" if len(boxes) > 1 else "")
-    header = [f"Every unit of side {side} of {params.name} ({units}) is drawn {wider / 1000:g} um wide",
-              f"instead of {w / 1000:g} um, so that side's merged W moves by {(wider - w) * 100 / w:.1f} % "
-              "in the layout only."]
+    count = f"{len(units)} unit" + ("s" if len(units) > 1 else "")
+    if array.bands == 1:
+        header = [f"Every unit of side {side} of {params.name} ({count}) is drawn {wider / 1000:g} um wide"]
+    else:
+        header = [f"Every band of every unit of side {side} of {params.name} ({count} of {array.bands} bands) "
+                  f"is drawn {wider / 1000:g} um wide"]
+    header.append(f"instead of {w / 1000:g} um, so that side's merged W moves by {(wider - w) * 100 / w:.1f} % "
+                  "in the layout only.")
     return layout.tcl(), header
 
 
