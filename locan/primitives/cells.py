@@ -32,6 +32,10 @@ CELLS = [
                          counts=(1, 1), cascode=True),
     composed.RingedParams(f"{PAIR_MV.name}_ptap", PAIR_MV, "ptap"),
     composed.RingedParams(f"{MIRROR_P7.name}_nwell", MIRROR_P7, "nwell"),
+    matched.MirrorParams("locan_mirror_pfet_01v8_w100_l3p2_s4_1224", "pfet_01v8", w=100, l=3.2,
+                         counts=(1, 2, 2, 4), stack=4),
+    mos.MosParams("locan_nfet_g5v0d10v5_w100_l20_s5_f3_d", "nfet_g5v0d10v5", w=100, l=20, stack=5, fingers=3,
+                  dummies=True),
 ]
 
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
