@@ -56,8 +56,9 @@ def test_width_patch_moves_merged_width_by_three_percent():
         sys.path.remove(str(FAULTS))
     for cell in cells.CELLS:
         if isinstance(cell, mos.MosParams):
-            wider = make_patches.grow(cell.w_nm)
+            count, band = mos.bands(cell.name, cell.w_nm)
+            wider = make_patches.grow(band)
             assert wider % 5 == 0
-            assert (wider - cell.w_nm) * 100 >= 3 * cell.w_nm
+            assert (wider * count - cell.w_nm) * 100 >= 3 * cell.w_nm
     assert make_patches.grow(420) == 435
     assert make_patches.grow(1000) == 1030

@@ -41,6 +41,13 @@ def test_smallest_unit_passes_and_one_step_below_fails(device):
             kind("t", device, w=W_MIN, l=below(L_MIN[device])).check()
 
 
+@pytest.mark.parametrize("kind", [PairParams, MirrorParams])
+@pytest.mark.parametrize("w", [float("nan"), "1"])
+def test_garbled_unit_width_fails(kind, w):
+    with pytest.raises(ParameterError, match="W = "):
+        kind("t", "nfet_01v8", w=w, l=1).check()
+
+
 def test_ratio_and_stack_limits():
     PairParams("t", "nfet_01v8", w=1, l=1, ratio=1).check()
     PairParams("t", "nfet_01v8", w=1, l=1, ratio=62).check()        # 63 units, the most is 64

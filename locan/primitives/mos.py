@@ -298,13 +298,24 @@ def band_limit():
 
 def bands(name, w_nm):
     """Number of parallel bands and band width (nm) for a unit of width w_nm."""
+    split = band_split(w_nm)
+    if split:
+        return split
     limit = band_limit()
-    for count in range(-(-w_nm // limit), MAX_BANDS + 1):
-        if w_nm % (count * GRID) == 0:
-            return count, w_nm // count
+    lower = next(w for w in range(w_nm - GRID, 0, -GRID) if band_split(w))
+    upper = next(w for w in range(w_nm + GRID, w_nm + limit, GRID) if band_split(w))
     raise ParameterError(f"{name}: W = {w_nm / 1000:g} um is taller than the {limit / 1000:g} um that one "
                          f"body tap row serves, and no split into {MAX_BANDS} bands or fewer gives "
-                         f"bands on the {GRID} nm grid")
+                         f"bands on the {GRID} nm grid (the nearest widths that split are "
+                         f"{lower / 1000:g} and {upper / 1000:g} um)")
+
+
+def band_split(w_nm):
+    limit = band_limit()
+    for count in range(max(1, -(-w_nm // limit)), MAX_BANDS + 1):
+        if w_nm % (count * GRID) == 0:
+            return count, w_nm // count
+    return None
 
 
 def trunk_span(count):
