@@ -211,7 +211,8 @@ def test_banded_matched_unit_box_is_the_union_of_its_bands():
     params = MirrorParams("t", "pfet_01v8", w=30, l=1, counts=(1, 2))
     layout = matched.draw_array(params)
     info = matched.sidecar(params, layout)
-    assert info["bands"] == {"count": 3, "w_um": 10}
+    assert info["bands"] == {"count": 3, "w_um": 10, "pitch_um": layout.band_pitch / 1000}
+    assert info["pitch_um"][1] == 3 * layout.band_pitch / 1000
     for device in info["devices"]:
         bands = layout.bands[device["name"]]
         assert len(bands) == 3

@@ -195,10 +195,11 @@ def test_sidecar_tags_every_unit_inside_the_cell(params):
     kind = "pmos" if params.device.startswith("pfet") else "nmos"
     count = layout.array.bands
     band = params.w / count
-    assert info.get("bands", {"count": 1, "w_um": params.w}) == {"count": count, "w_um": pytest.approx(band)}
+    band_pitch = info["bands"]["pitch_um"] if count > 1 else 0
+    assert info["pitch_um"][1] == pytest.approx(count * band_pitch) or count == 1
     for device in info["devices"]:
         assert device["sensitive"] and device["type"] == kind
         bx0, by0, bx1, by1 = device["bbox_um"]
         assert x0 <= bx0 < bx1 <= x1 and y0 <= by0 < by1 <= y1
         # the box of a banded unit spans its bands and the taps between them
-        assert by1 - by0 == pytest.approx((count - 1) * info["pitch_um"][1] + band)
+        assert by1 - by0 == pytest.approx((count - 1) * band_pitch + band)

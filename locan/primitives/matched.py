@@ -419,7 +419,8 @@ def draw_array(params):
     layout.array = array
     layout.boxes = boxes
     layout.bands = bands
-    layout.pitch = (pitch_x, pitch_y)
+    layout.pitch = (pitch_x, pitch_y * array.bands)     # from unit to unit
+    layout.band_pitch = pitch_y
     return layout
 
 
@@ -449,7 +450,7 @@ def sidecar(params, layout):
     else:
         info.update(counts=list(params.counts), cascode=params.cascode)
     if array.bands > 1:
-        info["bands"] = {"count": array.bands, "w_um": array.w / 1000}
+        info["bands"] = {"count": array.bands, "w_um": array.w / 1000, "pitch_um": layout.band_pitch / 1000}
     return info
 
 
