@@ -36,6 +36,10 @@ CELLS = [
     RES_1M,
     res.ResParams("locan_res_xhigh_w1p41_l10_s6_t2_4", "res_xhigh_po", w=1.41, l=10, segments=6, taps=(2, 4)),
     composed.RingedParams(f"{RES_1M.name}_ptap", RES_1M, "ptap"),
+    matched.MirrorParams("locan_mirror_pfet_01v8_w100_l3p2_s4_1224", "pfet_01v8", w=100, l=3.2,
+                         counts=(1, 2, 2, 4), stack=4),
+    mos.MosParams("locan_nfet_g5v0d10v5_w100_l20_s5_f3_d", "nfet_g5v0d10v5", w=100, l=20, stack=5, fingers=3,
+                  dummies=True),
 ]
 
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
