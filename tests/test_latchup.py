@@ -121,7 +121,8 @@ def test_one_band_one_step_past_the_limit_fails(device):
 @pytest.mark.parametrize("params", cells.CELLS, ids=lambda params: params.name)
 def test_listed_cell_has_every_diffusion_within_reach(params):
     shapes = flat_shapes(params)
-    if not isinstance(params, ring.RingParams):
+    inner = params.inner if isinstance(params, composed.RingedParams) else params
+    if isinstance(inner, (MosParams, PairParams, MirrorParams)):
         assert diffusions(shapes)
     assert latch_up_misses(shapes) == []
 
