@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from locan.primitives import cells, composed, matched, mos, ring
+from locan.primitives import cells, composed, matched, mim, mos, ring
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 5                    # nm
@@ -83,7 +83,11 @@ def test_cli_unknown_cell_writes_nothing(tmp_path):
                                  matched.PairParams("bad_pair_kit", "nokit_fet", w=1, l=1, ratio=2),
                                  matched.MirrorParams("bad_counts", "pfet_01v8", w=1, l=1, counts=(1,)),
                                  matched.MirrorParams("bad_zero", "pfet_01v8", w=1, l=1, counts=(1, 0)),
-                                 composed.RingedParams("bad_guard", PAIR, "nwell")],
+                                 composed.RingedParams("bad_guard", PAIR, "nwell"),
+                                 mim.MimParams("bad_mim_w", "cap_mim_m3_1", w=0.995, l=5),
+                                 mim.MimParams("bad_mim_l", "cap_mim_m3_1", w=5, l=30.005),
+                                 mim.MimParams("bad_mim_counts", "cap_mim_m3_1", w=5, l=5, counts=()),
+                                 mim.MimParams("bad_mim_kit", "nokit", w=5, l=5)],
                          ids=lambda params: params.name)
 def test_cli_bad_parameters_write_nothing(tmp_path, monkeypatch, bad):
     # the bad cell comes last, so nothing may be written before it is checked

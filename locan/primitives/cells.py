@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from locan.primitives import composed, matched, mos, ring
+from locan.primitives import composed, matched, mim, mos, ring
 from locan.primitives.layout import ParameterError
 
 PAIR_MV = matched.PairParams("locan_pair_nfet_g5v0d10v5_w2_l2_n8_d", "nfet_g5v0d10v5", w=2, l=2,
@@ -32,11 +32,14 @@ CELLS = [
                          counts=(1, 1), cascode=True),
     composed.RingedParams(f"{PAIR_MV.name}_ptap", PAIR_MV, "ptap"),
     composed.RingedParams(f"{MIRROR_P7.name}_nwell", MIRROR_P7, "nwell"),
+    mim.MimParams("locan_mim_w5_l5_1", "cap_mim_m3_1", w=5, l=5, counts=(1,)),
+    mim.MimParams("locan_mim_w5_l5_14_d", "cap_mim_m3_1", w=5, l=5, counts=(1, 4), dummies=True),
+    mim.MimParams("locan_mim_w10_l10_18_d", "cap_mim_m3_1", w=10, l=10, counts=(1, 8), dummies=True),
 ]
 
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
            matched.PairParams: (matched, matched.draw_array), matched.MirrorParams: (matched, matched.draw_array),
-           composed.RingedParams: (composed, composed.draw_ringed)}
+           composed.RingedParams: (composed, composed.draw_ringed), mim.MimParams: (mim, mim.draw_mim)}
 
 
 def module_of(params):

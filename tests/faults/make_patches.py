@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from locan.primitives import cells, composed, matched, mos, ring  # noqa: E402
+from locan.primitives import cells, composed, matched, mim, mos, ring  # noqa: E402
 from locan.primitives.layout import GRID  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -72,6 +72,33 @@ def wider_side(params):
     header = [f"Every unit of side {side} of {params.name} ({units}) is drawn {wider / 1000:g} um wide",
               f"instead of {w / 1000:g} um, so that side's merged W moves by {(wider - w) * 100 / w:.1f} % "
               "in the layout only."]
+    return layout.tcl(), header
+
+
+def wider_first_net(params):
+    """Every T1 unit drawn wider in capm, with the plate strips widened by as much for the surround."""
+    layout = mim.draw_mim(params)
+    w = params.w_nm
+    wider = grow(w)
+    if (wider - w) * 100 < STEP * w:
+        raise SystemExit(f"error: {params.name} unit W moves by less than {STEP} % after snapping")
+    extra = wider - w
+    west = extra // 2 // GRID * GRID
+    boxes = [box for name, box in layout.boxes.items() if name.startswith("C1_")]
+    left = -mim.PLATE_ENCLOSURE
+    shapes = []
+    for layer, x0, y0, x1, y1 in layout.shapes:
+        strip = layer == "metal3" and x0 == left
+        if strip or layer == "mimcap" and (x0, y0, x1, y1) in boxes:
+            x0, x1 = x0 - west, x1 + extra - west
+        shapes.append((layer, x0, y0, x1, y1))
+    layout.shapes = shapes
+    units = f"{len(boxes)} unit" + ("s" if len(boxes) > 1 else "")
+    header = [f"Every T1 unit of {params.name} ({units}) has its capm drawn {wider / 1000:g} um wide",
+              f"instead of {w / 1000:g} um, {(wider - w) * 100 / w:.1f} % more, in the layout only.",
+              "The met3 plate strips widen by as much."]
+    if len(layout.grid) * len(layout.grid[0]) > 1:
+        header.append("Each wider capm comes closer to its neighbours than the capm spacing rule allows.")
     return layout.tcl(), header
 
 
@@ -149,6 +176,10 @@ def main(argv=None):
             first, second = layout.port_names()[:2]
             swapped = swapped_labels(original, first, second)
             swap_header = [f"The {first} and {second} port labels of {params.name} trade places in the layout."]
+        elif isinstance(params, mim.MimParams):
+            wider, header = wider_first_net(params)
+            swapped = swapped_labels(original, "T1", "BOT")
+            swap_header = [f"The T1 and BOT port labels of {params.name} trade places in the layout."]
         elif isinstance(params, mos.MosParams):
             wider, header = wider_units(params)
             swapped = swapped_labels(original, "G", "D")
