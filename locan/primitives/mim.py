@@ -23,7 +23,7 @@ VIA4 = 1180
 M5_ENCLOSURE = 120
 M5_WIDTH = 1600
 M5_SPACE = 1600
-TRACK_CLEAR = 300           # from the plate under a dummy's via3 to the lowest track
+TRACK_CLEAR = 300           # from the plate, or from the plate under a dummy's via3, to the lowest track
 STRIP_CLEAR = 700           # from the highest track to the plate strip of the next row
 SPINE = 1000                # met3 that joins the plate strips at the right
 TRUNK_CLEAR = 500           # from the plate to the nearest trunk
@@ -146,7 +146,8 @@ def row_nets(line):
 
 def levels(params, grid):
     """Track centres above the capm top, by place in the row, and the height of a channel."""
-    first = TIE_CLEAR + VIA3 + PLATE_ENCLOSURE + TRACK_CLEAR
+    ties = TIE_CLEAR + VIA3 if any(slot is None for line in grid for slot in line) else 0
+    first = ties + PLATE_ENCLOSURE + TRACK_CLEAR
     if len(params.counts) == 1:
         centres = [first + M4_WIDTH // 2]
         top = first + M4_WIDTH
@@ -172,7 +173,8 @@ def draw_mim(params):
     for row in range(rows):
         y0 = row * pitch_y
         layout.paint("metal3", left, y0 - PLATE_ENCLOSURE, right, y0 + l + PLATE_ENCLOSURE)
-    layout.paint("metal3", right, -PLATE_ENCLOSURE, right + SPINE, (rows - 1) * pitch_y + l + PLATE_ENCLOSURE)
+    if rows > 1:
+        layout.paint("metal3", right, -PLATE_ENCLOSURE, right + SPINE, (rows - 1) * pitch_y + l + PLATE_ENCLOSURE)
 
     # UNITS WITH THEIR TOP-PLATE CONTACT AT THE TOP EDGE
     boxes, stubs = {}, {}
