@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from locan.primitives import composed, matched, mos, res, ring
+from locan.primitives import composed, matched, mim, mos, res, ring
 from locan.primitives.layout import ParameterError
 
 PAIR_MV = matched.PairParams("locan_pair_nfet_g5v0d10v5_w2_l2_n8_d", "nfet_g5v0d10v5", w=2, l=2,
@@ -40,11 +40,15 @@ CELLS = [
                          counts=(1, 2, 2, 4), stack=4),
     mos.MosParams("locan_nfet_g5v0d10v5_w100_l20_s5_f3_d", "nfet_g5v0d10v5", w=100, l=20, stack=5, fingers=3,
                   dummies=True),
+    mim.MimParams("locan_mim_w5_l5_1", "cap_mim_m3_1", w=5, l=5, counts=(1,)),
+    mim.MimParams("locan_mim_w5_l5_14_d", "cap_mim_m3_1", w=5, l=5, counts=(1, 4), dummies=True),
+    mim.MimParams("locan_mim_w10_l10_18_d", "cap_mim_m3_1", w=10, l=10, counts=(1, 8), dummies=True),
 ]
 
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
            matched.PairParams: (matched, matched.draw_array), matched.MirrorParams: (matched, matched.draw_array),
-           composed.RingedParams: (composed, composed.draw_ringed), res.ResParams: (res, res.draw_string)}
+           composed.RingedParams: (composed, composed.draw_ringed), res.ResParams: (res, res.draw_string),
+           mim.MimParams: (mim, mim.draw_mim)}
 
 
 def module_of(params):
