@@ -23,7 +23,11 @@ VIA4 = 1180
 M5_ENCLOSURE = 120
 M5_WIDTH = 1600
 M5_SPACE = 1600
-TRACK_CLEAR = 300           # from the plate, or from the plate under a dummy's via3, to the lowest track
+TRACK_CLEAR = 3000          # from the plate, or from the plate under a dummy's via3, to the lowest track:
+                            # a track's coupling to the plate would add to its net's value by route length and
+                            # not by unit count, so the tracks keep away (at 300 nm a [1, 4] ratio of 5 um units
+                            # came out 0.82 % low in extraction, at 3 um 0.07 % high)
+SINGLE_TRACK_CLEAR = 300    # the same for an array of one net, which has no ratio to keep
 STRIP_CLEAR = 700           # from the highest track to the plate strip of the next row
 SPINE = 1000                # met3 that joins the plate strips at the right
 TRUNK_CLEAR = 500           # from the plate to the nearest trunk
@@ -147,11 +151,12 @@ def row_nets(line):
 def levels(params, grid):
     """Track centres above the capm top, by place in the row, and the height of a channel."""
     ties = TIE_CLEAR + VIA3 if any(slot is None for line in grid for slot in line) else 0
-    first = ties + PLATE_ENCLOSURE + TRACK_CLEAR
     if len(params.counts) == 1:
+        first = ties + PLATE_ENCLOSURE + SINGLE_TRACK_CLEAR
         centres = [first + M4_WIDTH // 2]
         top = first + M4_WIDTH
     else:
+        first = ties + PLATE_ENCLOSURE + TRACK_CLEAR
         most = max(len(row_nets(line)) for line in grid)
         centres = [first + M5_WIDTH // 2 + k * (M5_WIDTH + M5_SPACE) for k in range(most)]
         top = centres[-1] + M5_WIDTH // 2
