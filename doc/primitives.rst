@@ -99,6 +99,28 @@ thick-oxide marker (HVI) covers the whole cell with 185 nm to spare. Magic
 grows its own marker only around thick-oxide diffusion, so the script adds
 the rectangle as a mask hint.
 
+Wide units
+----------
+
+The kit asks for a body tap within 15 um of every point of diffusion
+(latch-up). Magic measures that reach from the edge of the tap contact, so
+the generator allows 14.915 um, and with the tap row below the diffusion a
+unit may be at most 13.315 um tall. A wider unit is drawn as k parallel bands
+of W/k each, k from 2 to 16, the fewest that keep every band within the
+reach and put its width on the 5 nm grid. Every band is a full row with its
+own gates, columns, buses and body tap, and metal2 trunks of 0.26 um at the
+left of the diffusion, one per bus, join the bands with a via1 on each bus.
+The netlist holds one device per band, each of width W/k, so LVS merges them
+back to the unit's W. In a matched array every unit is banded the same way,
+and the sidecar gives the unit pitch and the band pitch apart. A W for which
+no split of 16 bands or fewer lands on the grid is refused with the nearest
+widths that split: of the 17337 grid widths above 13.315 um up to 100 um,
+6471 are refused (counted with ``mos.band_split`` on 2026-12-25). The
+latch-up test grows the reach of every tap contact over the diffusion of
+every listed cell and of several wide units, and planted layouts must fail
+it: a tall diffusion far from its tap, one band one grid step past the
+limit, a tap of the wrong kind, and an n-tap outside the well.
+
 Guard rings
 -----------
 
@@ -172,7 +194,8 @@ every row. A strap from the diode's drain column straight up to G would pass
 the gate contacts, which short gates leave no room for. In a cell with more than one row, the buses of
 a net are joined by a vertical li trunk at the left of the array, with one
 mcon on each of that net's buses. li is slow but carries only nanoamperes
-here.
+here. When the units are banded, metal2 trunks join the buses instead, as in
+a wide unit device.
 
 .. list-table::
    :header-rows: 1
@@ -211,12 +234,198 @@ again in the top cell. The top cell draws no device. Its netlist instantiates
 the matched cell's subcircuit, and its sidecar carries the tagged units moved
 into the top cell and the ring with its hole (the inner edge of the tap).
 
+MIM capacitor array
+-------------------
+
+``locan/primitives/mim.py`` draws an array of sky130_fd_pr__cap_mim_m3_1
+units: capm between a met3 bottom plate and the met4 top plate. The
+parameters are the unit W and L (1 to 30 um each, on the 5 nm grid), the
+unit counts of each top-plate net (T1 first), and dummies on or off. The
+units are dealt by the matched array's own placement code
+(``matched.place`` and ``matched.fill``): an exact common centroid where the
+counts allow one, else every net within one pitch of T1, and with dummies a
+ring of dummy units on all four edges. ``[1, 4]`` gives one row (T2, T2, T1,
+T2, T2) and ``[1, 8]`` a 3 × 3 grid with T1 in the middle.
+
+Every row of units sits on a met3 strip that surrounds each capm by 0.14 um,
+and a met3 spine at the right joins the strips of a grid with more than one
+row. Each unit's top plate is contacted by two via3 cuts at its upper edge,
+and a met4 stub runs up from there into the channel above the row, where
+each net has a track. In an array of one net the track is met4 and runs left
+to a met4 trunk. With more nets the tracks are met5 (1.6 um wide and 1.6 um
+apart), reached by a via4 on each stub, and each net has a met4 trunk at the
+left of the plate that joins its tracks. A dummy's top plate drops through
+one via3 onto a met3 tab of the plate just above it, so every dummy is
+shorted to BOT.
+
+The tracks of a ratioed array keep 3 um from the plate below them. A track's
+capacitance to the plate adds to its net by route length and not by unit
+count, and with 0.3 um (the first version) the [1, 4] ratio of 5 um units
+came out 0.82 % low in Magic's extraction, past the 0.5 % of its row; at
+3 um it comes out 0.07 % high. An array of one net keeps its track 0.3 um
+from the plate. This costs area: the [1, 4] cell grew from 1331.1 to
+1579.0 um² and the [1, 8] cell from 4571.8 to 5211.4 um².
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Function
+   * - T1 to Tn
+     - metal4, lowest end of the net's trunk
+     - top plates of the net's units
+   * - BOT
+     - metal3, lower left corner of the plate
+     - the common bottom plate and every dummy
+
+The netlist holds one instance per unit, top plate first
+(``XC1_1 T1 BOT sky130_fd_pr__cap_mim_m3_1 w=5 l=5``), and every dummy as
+``XDUMMY_row_column`` with both plates on BOT. LVS drops the dummies as
+shorted devices and compares the merged capacitor of each net, which for
+this device is its area, so an error of W that keeps W × L would pass LVS.
+A cell name carries W, L, the counts and ``d`` for dummies
+(``locan_mim_w5_l5_14_d``); when a count exceeds 9, every count is written
+after a ``c``.
+
+Resistor string
+---------------
+
+``locan/primitives/res.py`` draws a string of sky130_fd_pr__res_xhigh_po
+segments. The parameters are the kit width (0.35, 0.69, 1.41, 2.85 or
+5.73 um, the widths that the kit models as sky130_fd_pr__res_xhigh_po_0pXX),
+the drawn body length of one segment (0.35 to 100 um, on the grid), the
+segment count (1 to 64) and an optional list of taps, the junctions after
+the given segments that become ports. Any other width, a shorter body, zero
+segments, taps off the string, and any device name but res_xhigh_po (a test
+feeds it nokit) stop the generator with an error that names the cell and the
+limit.
+
+The segments are parallel uhrpoly bodies 0.48 um apart, each with an xpc
+head of 2.16 um at both ends. Junctions are li bridges across two heads,
+alternately at the top and at the bottom, so the string meanders, and R0 and
+R1 end on metal1 pads over the first and last heads. One dummy segment lies
+at each side, tied on li from both heads down to the body tap. The body tap
+is a p-tap row 0.48 um below the lower heads with a metal1 bus, port B.
+Magic extracts each segment with the drawn body plus 80 nm of each head, so
+the netlist gives l as the drawn length plus 0.16 um
+(``XR1 R0 n1 B sky130_fd_pr__res_xhigh_po_0p35 l=13.66``), the dummies as
+``XDUMMY_L`` and ``XDUMMY_R`` with all three terminals on B. Ports are R0,
+R1, the taps T1 to Tk, then B.
+
+LVS merges the segments in series between ports, drops the dummies, and does
+not compare the body terminal, so a string whose p-tap were missing would
+still pass LVS; the latch-up test asks for diffusion only in cells with
+transistors and so does not look for it either. That is a weakness of the
+checks that this library has today.
+
+Value benches
+-------------
+
+``python3 -m locan.primitives.benches`` writes one plain ngspice deck per
+listed MIM and resistor cell into ``benches/`` and their rows into
+``signoff/primitives.values.toml``, which ``signoff/primitives.toml``
+includes. Sign-off runs each deck on the cell's extracted netlist at tt, ss
+(res and cap high) and ff (res and cap low). A MIM deck drives BOT with an
+ac source of 1 V at 100 kHz, holds every top plate at 0 V through its own
+source and prints ``c_tN``, the capacitance of net TN to BOT from the
+imaginary part of its current, and ``ratio_tN = c_tN / c_t1``. A string
+deck puts 10 mV across R0 and R1 with B at 0 V and prints ``r_end`` in
+kohm.
+
+Each figure has two rows. The first bounds it at every corner between the
+kit's low and high values of the hand calculation, widened by 1 % for the
+wiring that the hand value leaves out (met4 and met5 over the plate, li and
+metal1 at the heads). The second holds the tt value within 5 % of the hand
+value, which catches a factor of 2, a wrong plate or a missed segment. A
+ratioed array has a third row at tt that holds each ratio within 0.5 % of the
+count ratio. The 1 % is our own allowance: the resistor at ff comes out
+0.001 % below the low hand value, and the [1, 4] T2 at ss uses 0.9 % of it.
+
+The hand values come from the kit's combined models
+(``libs.tech/combined/continuous``):
+
+- MIM, subcircuit sky130_fd_pr__cap_mim_m3_1 in ``models_capacitors.spice``:
+  C = ca × (W + dw) × (L + dw), with ca (``sw_cap_mim_ca``) 2.00, 2.23 and
+  1.78 fF/um² and dw (``sw_cap_mim_dw``) 0.150, 0.245 and 0.055 um at the
+  nom, high and low levels (``parameters_cap_nom.spice``, ``_high``,
+  ``_low``). Written as area and perimeter this is 2.00 fF/um² plus
+  0.15 fF/um of perimeter plus 0.045 fF. The older r+c model of the kit
+  (``libs.tech/ngspice/r+c``) documents 2.00 fF/um² and 0.19 fF/um with a
+  bias of −0.025 um, which gives 53.28 fF for a 5 um unit, 0.45 % above the
+  combined model's 53.045 fF; the hand value follows the combined model,
+  which is the one that ngspice runs.
+- Resistor, subcircuit sky130_fd_pr__res_xhigh_po in ``models_resistors.spice``:
+  R = rs × (l − 0.0592) / weff + 2 × 188.2 / (weff + 1.41) × h, with
+  weff = W − 0.056 − 0.0672 × max(0.69 − W, 0), the sheet resistance rs
+  (``sw_sky130_fd_pr__res_xhigh_po_rs``) 2000, 2300 and 1700 ohm and the head
+  factor h (``sw_poly_head_res``) 1, 1.125 and 0.875
+  (``parameters_res_nom.spice``, ``_high``, ``_low``), l being the netlist
+  length.
+
+``tests/test_values.py`` runs the kit's own models in ngspice at tt, hh and
+ll for four strings and three MIM sizes and finds the hand values within
+0.1 %. The kit's model gives the xhigh body a temperature coefficient, but
+ngspice moves R by only 0.02 % between 25 and 85 °C with the combined model
+as it is, so the benches are at 27 °C and no temperature figure is claimed.
+
+.. list-table:: Hand and simulated values (signoff run signoff/primitives.toml -v, 2026-12-25)
+   :header-rows: 1
+
+   * - Cell and figure
+     - Hand low / tt / high
+     - Simulated ff / tt / ss
+   * - locan_mim_w5_l5_1, c_t1 (fF)
+     - 45.484 / 53.045 / 61.347
+     - 45.761 / 53.322 / 61.624
+   * - locan_mim_w5_l5_14_d, c_t1 (fF)
+     - 45.484 / 53.045 / 61.347
+     - 45.989 / 53.550 / 61.852
+   * - locan_mim_w5_l5_14_d, c_t2 (fF)
+     - 181.94 / 212.18 / 245.39
+     - 184.11 / 214.36 / 247.57
+   * - locan_mim_w5_l5_14_d, ratio_t2
+     - 4 (row 3.98 to 4.02)
+     - tt 4.0029
+   * - locan_mim_w10_l10_18_d, c_t1 (fF)
+     - 179.96 / 206.05 / 234.06
+     - 180.58 / 206.67 / 234.68
+   * - locan_mim_w10_l10_18_d, c_t2 (fF)
+     - 1439.7 / 1648.4 / 1872.5
+     - 1444.9 / 1653.6 / 1877.7
+   * - locan_mim_w10_l10_18_d, ratio_t2
+     - 8 (row 7.96 to 8.04)
+     - tt 8.0011
+   * - locan_res_xhigh_w0p35_l13p5_s10, r_end (kohm)
+     - 854.67 / 1005.43 / 1156.18
+     - 854.66 / 1005.42 / 1156.2
+   * - locan_res_xhigh_w1p41_l10_s6_t2_4, r_end (kohm)
+     - 76.807 / 90.337 / 103.867
+     - 76.806 / 90.336 / 103.87
+   * - locan_res_xhigh_w0p35_l13p5_s10_ptap, r_end (kohm)
+     - as the string
+     - 854.66 / 1005.42 / 1156.2
+
+The MIM figures lie above the hand values by the extracted wiring of each
+net (0.28 fF for the single unit, 0.50 and 2.18 fF for the [1, 4] nets, 0.62
+and 5.20 fF for the [1, 8] nets). The [1, 4] ratio is also worked out a
+second way, from the hand unit value and the wiring capacitance that Magic
+extracts (``tests/test_mim_ratio.py``), which gives +0.074 % as the
+simulation does. That test also extracts arrays that are not listed: [1, 2]
+and [1, 4] without dummies of 5 um units and [1, 2] of 20 um units hold
+0.5 %, while the binary sets [1, 1, 2, 4] and [1, 2, 4] of 5 um units miss
+it by about 0.6 % and are a listed miss. Each deck is also run on the
+generator's own netlist at tt, where it must return the hand value within
+0.1 % (``tests/test_benches.py``).
+
 Guard-ring check
 ----------------
 
 ``locan/checks/ring_enclosure.py`` checks that every device tagged sensitive lies
 inside the hole of a closed guard ring of the right kind: a p-tap ring for
-nMOS and an n-well ring for pMOS. It is KLayout Python and runs in the
+nMOS and for resistor bodies, and an n-well ring for pMOS. A MOS device is
+found where poly crosses diffusion, and a resistor body where poly lies under
+the poly resistor marker (layers 66/20 and 66/13). It is KLayout Python and runs in the
 interpreter that ``PYTHON_EXE`` names::
 
     $PYTHON_EXE -m locan.checks.ring_enclosure build/gds/CELL.gds build/tags/CELL.json
@@ -226,14 +435,14 @@ a closed ring, and prints one line for each tagged device with the ring that
 holds it. It fails when a device lies outside, when the layout lacks a device
 that the sidecar names, or when a ring of the sidecar has a gap, and it
 stops with an error on a missing or unreadable layout or sidecar.
-``make check-rings`` runs it on every composed cell, and ``make test`` calls
-that target after pytest.
+``make check-rings`` runs it on every composed cell, the ringed string
+included, and ``make test`` calls that target after pytest.
 
 Cells built
 -----------
 
-The areas below are the figures of ``signoff run signoff/primitives.toml``
-in ``make test`` on 2026-12-24 (the bounding box of the streamed layout, implants included).
+The areas below are the figures of ``signoff run signoff/primitives.toml -v``
+on 2026-12-25 (the bounding box of the streamed layout, implants included).
 
 .. list-table::
    :header-rows: 1
@@ -333,22 +542,64 @@ in ``make test`` on 2026-12-24 (the bounding box of the streamed layout, implant
      - 0.42 / 0.35
      - 1 and 1 cascode, 1 × 2 grid, dummies on
      - 140.7
+   * - locan_mirror_pfet_01v8_w100_l3p2_s4_1224
+     - mirror [1, 2, 2, 4], pfet_01v8, 8 bands of 12.5 um
+     - 100 / 3.2
+     - 4, 3 × 3 grid, dummies on
+     - 52695
+   * - locan_nfet_g5v0d10v5_w100_l20_s5_f3_d
+     - nfet_g5v0d10v5, 8 bands of 12.5 um
+     - 100 / 20
+     - 5, 3, on
+     - 44174
+   * - locan_mim_w5_l5_1
+     - cap_mim_m3_1, [1]
+     - 5 / 5
+     - 1 × 1 grid, dummies off
+     - 35.75
+   * - locan_mim_w5_l5_14_d
+     - cap_mim_m3_1, [1, 4]
+     - 5 / 5
+     - 1 × 5 grid, dummies on
+     - 1579.0
+   * - locan_mim_w10_l10_18_d
+     - cap_mim_m3_1, [1, 8]
+     - 10 / 10
+     - 3 × 3 grid, dummies on
+     - 5211.4
+   * - locan_res_xhigh_w0p35_l13p5_s10
+     - res_xhigh_po string of 10, about 1 Mohm
+     - 0.35 / 13.5 per segment
+     - 10 segments, end dummies
+     - 196.72
+   * - locan_res_xhigh_w1p41_l10_s6_t2_4
+     - res_xhigh_po string of 6, taps after segments 2 and 4
+     - 1.41 / 10 per segment
+     - 6 segments, end dummies
+     - 231.84
+   * - locan_res_xhigh_w0p35_l13p5_s10_ptap
+     - the 0.35 um string in a p-tap ring
+     - as the string
+     - as the string
+     - 272.08
 
 The six cells at the minimum W and L are there to keep the short-gate
 geometry under sign-off. They are not yet used by a block. The two short
 mirrors were added after a first version, in which the diode's drain strap
 ran up through the gate contact row, failed li.3 and mcon.2 at these sizes. The grids of the
 matched cells are the core grids, before the border of dummies. The rings of
-the two composed cells (``locan_ptap_ring_19p2x34p52`` and
-``locan_nwell_ring_60p29x35p31``) are built as parts and are not listed on
-their own.
+the three composed cells (``locan_ptap_ring_19p2x34p52``,
+``locan_nwell_ring_60p29x35p31`` and ``locan_ptap_ring_11p48x20p61``) are
+built as parts and are not listed on their own. The W = 100 um mirror is
+mostly dummies: its 9 units sit in a 5 × 5 grid with 16 dummy units, each as
+large as a unit.
 
 Checks and faults
 -----------------
 
 Sign-off runs DRC, LVS and extraction on every listed cell. In the run named
-above, all eighteen cells are clean in DRC, and the sixteen cells that hold
-devices pass LVS. LVS refuses the two guard rings, because their netlist
+above, all 26 cells are clean in DRC, and the 24 cells that hold devices
+pass LVS. LVS refuses the two guard rings, because their netlist
 holds no device. That item is open in the pending list with a ``tool:``
 reason, and our own ring netlist check stands in for it. That check runs
 Magic's extraction on the streamed ring and passes only when the cell has one
@@ -369,12 +620,22 @@ patches on the cell's Magic script:
 - two port labels trade places (G and D for the unit device, the first two
   ports for the matched and composed cells)
 
+The passive cells follow the same two kinds. For a MIM array every T1 unit
+has its capm drawn 3 % wider, with its met3 strip widened as much, and LVS
+reports the area (25 against 25.75 um² for a 5 um unit). For a string every
+segment, the dummies too, is drawn 3 % wider in body and heads, and LVS
+reports it as a size error of the same device type (res_xhigh_po W = 0.35
+against 0.365 um), not as another device. The label swap trades T1 and BOT
+of a MIM array, and R0 and B of a string, because R0 and R1 of a string
+without taps, or with taps placed symmetrically, are a symmetry that LVS
+cannot see.
+
 A composed cell has a third fault that leaves its ring out. LVS has no
 reason to fail there, so that fault runs ``make check-rings``, which must
 fail and print OUTSIDE. A fault of one more kind cuts the space between
 stacked gates from 210 nm to 200 nm in the generator, which the DRC of the
-8-stack must catch. In the run named above, all 35 faults of the cells that
-hold devices, including the two ring deletions and the spacing fault, were
+8-stack must catch. In the run named above, all 52 faults of the cells that
+hold devices, including the three ring deletions and the spacing fault, were
 caught. The four ring faults cannot be caught, because a ring has no device
 and one net (a wider strip leaves LVS nothing to compare, and there is no
 second label to swap with). They are written anyway and listed as misses in
@@ -386,11 +647,16 @@ inside its ring passes, and the same device one grid step onto the ring, a
 ring with a one-grid gap, an nMOS inside only an n-well ring, two devices of
 which the second lies outside (in both sidecar orders), a sidecar that names
 a device that the layout lacks, and a missing or garbled sidecar all fail.
+For resistors, a body inside a p-tap ring passes, and a body outside it, a
+body inside only an n-well ring, and a sidecar resistor that the layout lacks
+fail.
 The enclosure that the check finds is compared, device by device, with a
 second method that subtracts the ring holes from the device box with
-KLayout's region booleans, on three of those cases and on
-``locan_pair_nfet_g5v0d10v5_w2_l2_n8_d_ptap``. The two methods agree in
-every case.
+KLayout's region booleans, on six of those cases (two of them with a
+resistor), on ``locan_pair_nfet_g5v0d10v5_w2_l2_n8_d_ptap`` with and without
+a unit stretched onto its ring, and on
+``locan_res_xhigh_w0p35_l13p5_s10_ptap``. The two methods agree in every
+case.
 
 The centroid rule of the matched cells is checked twice. The generator
 checks it on the grid, and pytest computes the centroids again from the
@@ -400,7 +666,7 @@ ratio 1 to 8 and for several mirrors.
 Not built yet
 -------------
 
-The cap_mim_m3_1 unit array, the res_xhigh_po string and the xschem symbols of
-the primitives are not built yet. There is no bench of a primitive yet, so
-the primitive configuration has no row of its own in the specification
-table. Each of these is listed in the pending list.
+The xschem symbols of the primitives and the unit device's drain-current
+bench at tt, ss and ff are not built yet; the bench comes with the sizing
+study. Both are listed in the pending list, with the binary MIM sets that
+miss the ratio bound.
