@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +8,11 @@ GRID = 5
 
 class ParameterError(ValueError):
     pass
+
+
+def real(value):
+    """A finite int or float, and not a bool: the only kind of number that a size may be."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def snap(value_nm):

@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass
 
 from locan.primitives import matched
-from locan.primitives.layout import GRID, Layout, ParameterError, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, real, write_views
 
 DEVICES = {"cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
 SIDE_MIN = 1000             # capm.1
@@ -50,7 +49,7 @@ class MimParams:
                                  f"expected one of {', '.join(DEVICES)}")
         for key in ("w", "l"):
             value = getattr(self, key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            if not real(value):
                 raise ParameterError(f"{self.name}: {key.upper()} = {value!r} is not a size in um")
             nm = value * 1000
             if nm < SIDE_MIN or nm > SIDE_MAX:

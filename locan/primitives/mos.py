@@ -1,7 +1,6 @@
-import math
 from dataclasses import dataclass
 
-from locan.primitives.layout import GRID, Layout, ParameterError, snap, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, real, snap, write_views
 
 # name: gate, diffusion, diffusion contact, tap, tap contact, well, L min (nm)
 DEVICES = {
@@ -62,7 +61,7 @@ class MosParams:
                                  f"expected one of {', '.join(DEVICES)}")
         for key in ("w", "l"):
             value = getattr(self, key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            if not real(value):
                 raise ParameterError(f"{self.name}: {key.upper()} = {value!r}, must be a finite number of um")
         l_min = DEVICES[self.device][6]
         w_nm, l_nm = self.w_nm, self.l_nm

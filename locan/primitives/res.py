@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass
 
 from locan.primitives import mos
-from locan.primitives.layout import GRID, Layout, ParameterError, snap, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, real, snap, write_views
 from locan.primitives.mos import CONTACT, METAL_ENCLOSURE, METAL_WIDTH
 
 DEVICE = "res_xhigh_po"
@@ -62,10 +61,6 @@ class ResParams:
     @property
     def l_nm(self):
         return nm(self.l)
-
-
-def real(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def whole(value):
