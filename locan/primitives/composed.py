@@ -84,10 +84,11 @@ def draw_ringed(params):
     layout.use(params.inner.name, "XCORE", dx, dy)
 
     # BODY STRAP FROM THE RING TO THE BOTTOM BODY BUS
-    left_bar = [shape for shape in guard_layout.shapes if shape[0] == "metal1"][2]
+    # the ring's B port sits at the outer edge of its metal1 band, so the strap starts there
+    ring_b = {port[0]: port[2:] for port in guard_layout.ports}["B"]
     ports = {port[0]: port[2:] for port in inner.ports}
     bx0, by0, bx1, by1 = shift(ports["B"], dx, dy)
-    layout.paint("metal1", left_bar[1], by0, bx1, by1)
+    layout.paint("metal1", ring_b[0], by0, bx1, by1)
 
     # PORTS LABELLED IN THE TOP CELL
     for name, layer, *box in inner.ports:
