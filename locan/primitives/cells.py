@@ -45,10 +45,10 @@ CELLS = [
     mim.MimParams("locan_mim_w10_l10_18_d", "cap_mim_m3_1", w=10, l=10, counts=(1, 8), dummies=True),
 ]
 
+# the cells that a ring may hold come from the composed cell's own map
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
-           matched.PairParams: (matched, matched.draw_array), matched.MirrorParams: (matched, matched.draw_array),
-           composed.RingedParams: (composed, composed.draw_ringed), res.ResParams: (res, res.draw_string),
-           mim.MimParams: (mim, mim.draw_mim)}
+           composed.RingedParams: (composed, composed.draw_ringed), mim.MimParams: (mim, mim.draw_mim),
+           **composed.INNER}
 
 
 def module_of(params):
