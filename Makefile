@@ -7,7 +7,7 @@ CELLS := $(shell $(PYTHON) -m locan.primitives.cells --list)
 RINGED := $(shell $(PYTHON) -m locan.primitives.cells --ringed)
 CONFIGS = signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all views layouts relayout patches check-rings test clean
+.PHONY: all views layouts relayout patches check-rings sizing test clean
 
 all: layouts
 
@@ -59,6 +59,11 @@ check-rings: layouts
 		echo "== ring check $$cell"; \
 		$(PYTHON_EXE) -m locan.checks.ring_enclosure $(RING_GDS)/$$cell.gds $(RING_TAGS)/$$cell.json || status=1; \
 	done; exit $$status
+
+# SIZING STUDY
+# Rewrites design/vref.toml, design/sizing.txt and the unit device benches from ngspice runs of the kit.
+sizing: $(VENV)/ready
+	$(TEST_PYTHON) -m locan.sizing.design
 
 # TESTS AND SIGN-OFF
 $(VENV)/ready:

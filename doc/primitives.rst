@@ -418,6 +418,15 @@ it by about 0.6 % and are a listed miss. Each deck is also run on the
 generator's own netlist at tt, where it must return the hand value within
 0.1 % (``tests/test_benches.py``).
 
+The unit devices that the reference core is built from have a bench of
+their own, written by ``make sizing`` (``benches/*_id.sp`` and
+``signoff/primitives.units.toml``). Each deck prints ``id_na``, the drain
+current in nA at the gate drive where the core uses the unit and 0.9 V on
+the drain. One row bounds it at tt, ss and ff between the sizing study's own
+sweeps of the netlist at those corners, widened by 2 %, and a tt row holds
+it within 10 % of the fitted law. The Sizing of the reference core note
+gives the biases and the fits.
+
 Guard-ring check
 ----------------
 
@@ -443,6 +452,9 @@ Cells built
 
 The areas below are the figures of ``signoff run signoff/primitives.toml -v``
 on 2026-12-25 (the bounding box of the streamed layout, implants included).
+The two units of the sizing study, locan_nfet_01v8_w0p5_l12_s8 and
+locan_nfet_g5v0d10v5_w2_l8, were added later that day, and their areas come
+from ``signoff run signoff/primitives.toml --only drc,lvs``.
 
 .. list-table::
    :header-rows: 1
@@ -457,11 +469,21 @@ on 2026-12-25 (the bounding box of the streamed layout, implants included).
      - 1 / 12
      - 8, 1, off
      - 406.5
+   * - locan_nfet_01v8_w0p5_l12_s8
+     - nfet_01v8, the saturation-pair and M9 unit of the reference core (W/L = 1/192)
+     - 0.5 / 12
+     - 8, 1, off
+     - 357.3
    * - locan_nfet_g5v0d10v5_w4_l4_f2
      - nfet_g5v0d10v5
      - 4 / 4
      - 1, 2, off
      - 69.0
+   * - locan_nfet_g5v0d10v5_w2_l8
+     - nfet_g5v0d10v5, the subthreshold-pair unit of the reference core (W/L = 0.25)
+     - 2 / 8
+     - 1, 1, off
+     - 49.0
    * - locan_nfet_01v8_lvt_w1_l4_s4
      - nfet_01v8_lvt
      - 1 / 4
@@ -599,7 +621,8 @@ Checks and faults
 
 Sign-off runs DRC, LVS and extraction on every listed cell. In the run named
 above, all 26 cells are clean in DRC, and the 24 cells that hold devices
-pass LVS. LVS refuses the two guard rings, because their netlist
+pass LVS. The full run of 2026-12-25 after the two units of the sizing study
+were added gives 28 cells clean in DRC and 26 that pass LVS. LVS refuses the two guard rings, because their netlist
 holds no device. That item is open in the pending list with a ``tool:``
 reason, and our own ring netlist check stands in for it. That check runs
 Magic's extraction on the streamed ring and passes only when the cell has one
@@ -636,7 +659,8 @@ fail and print OUTSIDE. A fault of one more kind cuts the space between
 stacked gates from 210 nm to 200 nm in the generator, which the DRC of the
 8-stack must catch. In the run named above, all 52 faults of the cells that
 hold devices, including the three ring deletions and the spacing fault, were
-caught. The four ring faults cannot be caught, because a ring has no device
+caught. With the two units of the sizing study added, the full run of
+2026-12-25 caught 56 of 60 faults. The four ring faults cannot be caught, because a ring has no device
 and one net (a wider strip leaves LVS nothing to compare, and there is no
 second label to swap with). They are written anyway and listed as misses in
 the pending list.
@@ -666,7 +690,6 @@ ratio 1 to 8 and for several mirrors.
 Not built yet
 -------------
 
-The xschem symbols of the primitives and the unit device's drain-current
-bench at tt, ss and ff are not built yet; the bench comes with the sizing
-study. Both are listed in the pending list, with the binary MIM sets that
-miss the ratio bound.
+The xschem symbols of the primitives are not built yet, and six listed unit
+devices that no design uses yet have no drain-current bench. Both are listed
+in the pending list, with the binary MIM sets that miss the ratio bound.

@@ -8,7 +8,9 @@ Voltage Reference Generator" (Sections III to VII). The sensor-node front end
 that uses it wakes for short bursts, so start-up after an enable edge matters
 as much as the static figures. Every device of the block is an instance of a
 LOCAN primitive, and every size is read from ``design/vref.toml``. This note
-describes the block as planned. Nothing of it is built yet.
+describes the block as planned. Its first sizing, with plain mirrors, is
+done (see Sizing of the reference core), and its schematic, layout and
+benches are not built yet.
 
 Design
 ------
@@ -56,10 +58,11 @@ the 100 mV between A and B amplifies every ratio error. The drains of M2, M3
 and every mirror slave are held at voltages that do not follow VDD. The
 sizing study chooses between cascoded pfet_01v8_lvt mirrors with nMOS
 cascodes on M2 and M3 and a local core rail regulated from the reference, by
-simulating the whole loop. It also chooses the device pair (nfet_g5v0d10v5
-with nfet_01v8 is the likely one) and fixes every size. The saturation
-devices are stacks of long unit devices, because saturation at tens of nA
-needs W/L near 1/100.
+simulating the whole loop. Its first part has chosen nfet_g5v0d10v5 for the
+subthreshold pair and nfet_01v8 for the saturation pair and M9, with N = 8,
+K = 4 and k = 1. The saturation devices are stacks of long unit devices
+(eight of W = 0.5 um, L = 12 um), because saturation at tens of nA needs a
+W/L near 1/200.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +166,8 @@ Bias output
 
 P10 sources a copy of the core current at IBIAS. It biases the
 charge-sensitive amplifier of the next release. The nominal IBIAS equals the
-core current, for which the sizing study aims at about 20 nA. The study fixes
+core current, which the first part of the sizing study puts at 20.2 nA at
+tt, 27 °C (sympy model, ``make sizing``). The second part fixes
 the nominal value, its range over corners, VDD and temperature, and the
 compliance voltage of the pin. These three figures are then entered in the
 port table and in the datasheet.

@@ -13,7 +13,9 @@ RES_1M = res.ResParams("locan_res_xhigh_w0p35_l13p5_s10", "res_xhigh_po", w=0.35
 # CELLS LISTED FOR SIGN-OFF
 CELLS = [
     mos.MosParams("locan_nfet_01v8_w1_l12_s8", "nfet_01v8", w=1, l=12, stack=8),
+    mos.MosParams("locan_nfet_01v8_w0p5_l12_s8", "nfet_01v8", w=0.5, l=12, stack=8),
     mos.MosParams("locan_nfet_g5v0d10v5_w4_l4_f2", "nfet_g5v0d10v5", w=4, l=4, fingers=2),
+    mos.MosParams("locan_nfet_g5v0d10v5_w2_l8", "nfet_g5v0d10v5", w=2, l=8),
     mos.MosParams("locan_nfet_01v8_lvt_w1_l4_s4", "nfet_01v8_lvt", w=1, l=4, stack=4),
     mos.MosParams("locan_pfet_01v8_w1_l10_d", "pfet_01v8", w=1, l=10, dummies=True),
     mos.MosParams("locan_nfet_01v8_w0p42_l0p15_f2_d", "nfet_01v8", w=0.42, l=0.15, fingers=2, dummies=True),
