@@ -9,9 +9,11 @@ the core from the primitive generators' netlists and simulates it against
 temperature to check the model. Its result is ``design/vref.toml``, the one
 size file that the schematic and the layout of the block read.
 
-``make sizing`` reruns the whole study. It makes 16 ngspice runs, a fixed
+``make sizing`` reruns the whole study. It makes 20 ngspice runs, a fixed
 count, each with one thread and its own folder under ``build/sizing``: 12
-sweeps (four units at tt, ss and ff) and four runs of the core. It rewrites
+sweeps (four units at tt, ss and ff), three runs of the core against
+temperature at tt (N/2, N and 2N), one against VDD and four more against
+temperature at the other corners. It rewrites
 ``design/vref.toml``, the short report ``design/sizing.txt`` and the unit
 device benches. Every figure below comes from that command, run on
 2026-12-25, unless another command is named.
@@ -81,7 +83,11 @@ leaves out:
 
 The zero-slope N of this model is found by bisection on the least-squares
 slope over −40 to 85 °C, and the design takes the neighbouring whole number
-with the lower predicted box TC.
+with the lower predicted box TC. With the fitted values at 27 °C (K_T of M9, η of M1 and the
+two current factors), the closed form gives N = 6.98, while the full model
+puts the zero slope at N = 8.28. The difference comes from the curvature of
+η and of the thresholds, from the modulation terms and from the separate fits
+of M3, M4 and M9.
 
 Fitted laws
 -----------
@@ -143,9 +149,38 @@ temperature. It only sets V_SG5, which enters through λ.
 Choice of the pair
 ------------------
 
-The constant-current thresholds (100 nA per square, 27 °C) of the units are
-0.771 V for nfet_g5v0d10v5, 0.495 V for nfet_01v8 and 0.406 V for
-nfet_01v8_lvt. A pair is rejected when its thresholds are less than 250 mV
+``python -m locan.sizing.fit`` (in the build venv) prints the
+constant-current threshold of each unit (the gate drive at 100 nA per
+square), its temperature slope and the slope factor 0.1 to 0.25 V below it,
+at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16
+
+   * - Unit
+     - V_T at 27 °C
+     - dV_T/dT
+     - η at 27 °C
+   * - nfet_g5v0d10v5, 2 / 8 um
+     - 0.7705 V
+     - −1.486 mV/K
+     - 2.231
+   * - nfet_01v8, 0.5 / 12 um, 8 in series
+     - 0.4950 V
+     - −0.839 mV/K
+     - 1.530
+   * - nfet_01v8_lvt, 1 / 4 um, 4 in series
+     - 0.4060 V
+     - −0.756 mV/K
+     - 1.308
+   * - pfet_01v8, 1 / 10 um
+     - 0.9563 V
+     - −1.960 mV/K
+     - 2.173
+
+The quadratics in temperature of these thresholds leave at most 0.13 mV. A
+pair is rejected when its thresholds are less than 250 mV
 apart, when no zero-slope design exists, or when the core draws more than
 the 150 nA budget at tt, 27 °C. Of those that remain, the one with the
 highest V_REF is chosen, since every relative budget rests on it.
@@ -324,6 +359,41 @@ At −40 °C the model gives a core current of 17.4 nA and only 1.64 nA in each
 subthreshold branch, nine times less than at 27 °C. A hand estimate of the
 VREF charge-up, (Q_M9 + 2 pF · V_REF) / I_P9, gives 103 us at −40 °C, over
 the 80 us budget. The second part of the study takes these up.
+
+The same core deck at the other corners (1.8 V, IBIAS into its diode) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22
+
+   * - Corner
+     - Box TC, −40 to 85 °C
+     - V_REF at 27 °C
+     - Supply at 27 °C
+   * - tt
+     - 89.9 ppm/°C
+     - 0.7388 V
+     - 107.2 nA
+   * - ss
+     - 74.2 ppm/°C
+     - 0.7584 V
+     - 97.6 nA
+   * - ff
+     - 104.3 ppm/°C
+     - 0.7189 V
+     - 116.8 nA
+   * - sf
+     - 101.5 ppm/°C
+     - 0.6984 V
+     - 111.9 nA
+   * - fs
+     - 86.1 ppm/°C
+     - 0.7792 V
+     - 103.2 nA
+
+The tc row holds at every corner with plain mirrors, by 46 ppm/°C or more.
+The lowest V_REF is 0.698 V at sf, on which the relative budgets of the
+second part rest.
 
 Unit device benches
 -------------------

@@ -464,7 +464,7 @@ def law_rows(laws):
     return rows
 
 
-def report(table, chosen, rows, mirrors):
+def report(table, chosen, rows, mirrors, corners):
     point = chosen.prediction.nominal
     lines = [f"# {GENERATED}", "", "## fitted laws at tt in the core's own region (27 C values)"]
     lines += law_rows(chosen.laws)
@@ -483,7 +483,8 @@ def report(table, chosen, rows, mirrors):
                      + (f"rejected: {reason}" if reason else
                         ("chosen" if figures["sub"] == chosen.sub and figures["sat"] == chosen.sat else "meets the rules")))
     lines += ["", "## chosen core at tt, 27 C",
-              f"N = {chosen.sizes.ratio:g} (zero slope at {chosen.zero_slope_ratio:.3f}), K = {chosen.sizes.pair_ratio}, "
+              f"N = {chosen.sizes.ratio:g} (zero slope at {chosen.zero_slope_ratio:.3f}, closed form "
+              f"{model.ideal_ratio(chosen.laws, chosen.sizes):.3f}), K = {chosen.sizes.pair_ratio}, "
               f"k = {chosen.sizes.output_ratio}",
               f"predicted V_REF {point.vref:.4f} V, V_A {point.va:.4f} V, V_B {point.vb:.4f} V, core current "
               f"{point.current * 1e9:.2f} nA, subthreshold branch {point.subthreshold * 1e9:.2f} nA, supply "
@@ -505,11 +506,16 @@ def report(table, chosen, rows, mirrors):
               f"V_REF within 1 % of its 1.8 V value down to {mirrors['lowest_vdd']:.2f} V",
               f"at -40 C: core current {mirrors['current_cold'] * 1e9:.2f} nA, subthreshold branch "
               f"{mirrors['subthreshold_cold'] * 1e9:.2f} nA, VREF charge-up (Q_M9 + 2 pF V_REF) / I_P9 "
-              f"{mirrors['charge_up_cold'] * 1e6:.0f} us", ""]
+              f"{mirrors['charge_up_cold'] * 1e6:.0f} us",
+              "ngspice at the five corners, 1.8 V: " + ", ".join(
+                  f"{corner} box TC {run.box_tc:.1f} ppm/C, V_REF(27 C) {run.nominal['vref']:.4f} V, supply "
+                  f"{run.nominal['supply'] * 1e9:.1f} nA" + (" (stopped)" if run.stopped else "")
+                  for corner, run in corners.items()), ""]
     return "\n".join(lines)
 
 
 REPORT = ROOT / "design" / "sizing.txt"
+PROCESS_CORNERS = ("ss", "ff", "sf", "fs")
 LIMITS = ROOT / "signoff" / "vref.limits.toml"
 
 
@@ -539,10 +545,14 @@ def main(argv=None):
     try:
         data, table, chosen, rows = study(args.jobs)
         mirrors = plain_mirror_figures(chosen)
+        corners = {"tt": rows[1].simulated}
+        for corner in PROCESS_CORNERS:
+            corners[corner] = simulate(chosen.sizes, chosen.prediction.nominal, corner=corner,
+                                       sub=chosen.sub, sat=chosen.sat)
     except (FitError, tc.CurveError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for path, text in ((args.output, design_text(chosen)), (args.report, report(table, chosen, rows, mirrors))):
+    for path, text in ((args.output, design_text(chosen)), (args.report, report(table, chosen, rows, mirrors, corners))):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
     print(Path(args.report).read_text())

@@ -339,13 +339,18 @@ def constant_current_threshold(curves, temperature, params, density=1e-7):
 # REPORT
 
 def report(data, corner="tt"):
-    lines = [f"{'unit':10} {'cell':34} {'V_T(27C)':>9} {'dV_T/dT':>10} {'eta(27C)':>9}"]
+    """Thresholds, their temperature law and the weak-inversion slope factor of every unit, with residuals."""
+    lines = [f"{'unit':10} {'cell':30} {'V_T(27C)':>9} {'dV_T/dT':>12} {'residual':>9} {'eta(27C)':>9} "
+             f"{'fit error':>10}"]
     for name, params in UNITS.items():
         curves = data[(name, corner)]
         vt = [constant_current_threshold(curves, t, params) for t in TEMPERATURES]
         law = quadratic(TEMPERATURES, vt)
         weak = fit_weak(curves, {t: (vt[i] - 0.25, vt[i] - 0.1) for i, t in enumerate(TEMPERATURES)})
-        lines.append(f"{name:10} {params.name:34} {law(T0):9.4f} {law.a1 * 1e3:8.3f}mV/K {weak.eta(T0):9.3f}")
+        lines.append(f"{name:10} {params.name:30} {law(T0):9.4f} {law.a1 * 1e3:8.3f}mV/K "
+                     f"{law.residual * 1e3:7.2f}mV {weak.eta(T0):9.3f} {weak.error:10.3f}")
+    lines.append("V_T is the gate drive at 100 nA per square, eta is fitted 0.1 to 0.25 V below it, "
+                 "the fit error is the largest |ln I| residual")
     return "\n".join(lines)
 
 

@@ -42,6 +42,15 @@ def zero_tc_ratio():
     return sp.solve(sp.Eq(sp.diff(linear, T), 0), N)
 
 
+def ideal_ratio(laws, sizes):
+    """The closed-form zero-TC N with the fitted K_T of M9, eta of M1 and the region current factors at 27 C."""
+    (ratio,) = zero_tc_ratio()
+    values = {K_T: laws.load.k_t, eta: float(laws.subthreshold.eta(T0)), K: sizes.pair_ratio,
+              k: sizes.output_ratio, S3: float(laws.pair.factor(T0)) * sizes.m3_units,
+              S9: float(laws.load.factor(T0)) * sizes.m9_units, kq: BOLTZMANN_Q}
+    return float(ratio.subs(values))
+
+
 def clm(lam, drain):
     """Current factor of a device at drain voltage drain, against the sweep's fitted drain voltage."""
     return 1 + lam * (drain - vfit)
