@@ -418,11 +418,12 @@ it by about 0.6 % and are a listed miss. Each deck is also run on the
 generator's own netlist at tt, where it must return the hand value within
 0.1 % (``tests/test_benches.py``).
 
-The unit devices that the reference core is built from have a bench of
-their own, written by ``make sizing`` (``benches/*_id.sp`` and
+The four units that the sizing study fits (the three of the reference core
+and the lvt unit of the rejected pair) have a drain-current bench, written
+by ``make sizing`` (``benches/*_id.sp`` and
 ``signoff/primitives.units.toml``). Each deck prints ``id_na``, the drain
-current in nA at the gate drive where the core uses the unit and 0.9 V on
-the drain. One row bounds it at tt, ss and ff between the sizing study's own
+current in nA at the gate drive where the study uses the unit and 0.9 V on
+the drain. One row bounds it at tt, ss and ff between the sizing study's
 sweeps of the netlist at those corners, widened by 2 %, and a tt row holds
 it within 10 % of the fitted law. The Sizing of the reference core note
 gives the biases and the fits.

@@ -54,7 +54,8 @@ Growth from leakage alone takes milliseconds, so the block has its own
 start-up circuit.
 
 Plain mirrors are not enough for the line and supply rejection rows, because
-the 100 mV between A and B amplifies every ratio error. The drains of M2, M3
+the voltage between A and B (about 120 mV in the first sizing) amplifies
+every ratio error. The drains of M2, M3
 and every mirror slave are held at voltages that do not follow VDD. The
 sizing study chooses between cascoded pfet_01v8_lvt mirrors with nMOS
 cascodes on M2 and M3 and a local core rail regulated from the reference, by

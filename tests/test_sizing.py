@@ -345,7 +345,8 @@ def test_unit_rows_bound_the_corners_and_the_fit(study):
     for bias in units.biases(chosen, table):
         name = fit.UNITS[bias.unit].name
         spread = [value * 1e9 for value in units.corner_currents(data, bias).values()]
-        assert rows[f"{name}_id"]["min"] < min(spread) and max(spread) < rows[f"{name}_id"]["max"]
+        assert rows[f"{name}_id"]["min"] == pytest.approx(min(spread) * (1 - units.ALLOWANCE), rel=1e-3)
+        assert rows[f"{name}_id"]["max"] == pytest.approx(max(spread) * (1 + units.ALLOWANCE), rel=1e-3)
         fitted = rows[f"{name}_id_fit"]
         assert fitted["corners"] == ["tt"]
         assert fitted["min"] == pytest.approx(bias.fitted * 1e9 * 0.9, rel=1e-3)

@@ -538,7 +538,7 @@ def study(jobs=None, root=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the reference core from the zero-TC condition.")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core it may use)")
     parser.add_argument("--output", default=str(DESIGN))
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)

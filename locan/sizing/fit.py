@@ -140,7 +140,8 @@ def sweep_all(names=None, corners=CORNERS, root=RUNS, jobs=None):
         raise FitError("PDK_ROOT is not set")
     names = list(names or UNITS)
     tasks = [(name, corner) for name in names for corner in corners]
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    # the cores this process may run on, which taskset or a CI runner can narrow below os.cpu_count()
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         futures = {task: pool.submit(run_unit, *task, root, pdk_root) for task in tasks}
         return {task: future.result() for task, future in futures.items()}
 
@@ -356,7 +357,7 @@ def report(data, corner="tt"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Gate sweeps of the core's candidate units and their fits.")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core it may use)")
     args = parser.parse_args(argv)
     try:
         data = sweep_all(jobs=args.jobs)

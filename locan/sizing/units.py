@@ -6,8 +6,10 @@ from locan.sizing import fit
 ROOT = Path(__file__).resolve().parents[2]
 GENERATED = "written by locan.sizing.units (make sizing), do not edit"
 CONFIG = Path("signoff") / "primitives.units.toml"
-# An extracted unit holds the same device as its netlist, so the corner bounds only allow for
-# the extraction's rounding of W and L. The fitted law is asked to hold within 10 % at tt.
+# The corner bounds come from sweeps of the generator's netlist, widened by 2 %. The extracted
+# unit also carries drain and source areas and perimeters, which moved the pfet unit by +2.5 %
+# at ss and -2.1 % at ff (2026-12-25), both towards the middle of its band.
+# The fitted law is asked to hold within 10 % at tt.
 ALLOWANCE = 0.02
 FIT_AGREEMENT = 0.10
 TYPICAL = "tt"

@@ -35,12 +35,12 @@ CI runs .ci/run. It checks the tools and the PDK and calls `make test` under an 
 | Folder | Contents |
 | --- | --- |
 | locan/primitives | Generators of the primitive cells |
-| locan/sizing | The sizing study of the reference core: device sweeps and fits (`fit`), the core's equations in sympy (`model`), and the choice of pair and sizes with the core's ngspice runs (`design`, run by `make sizing`) |
+| locan/sizing | The sizing study of the reference core: device sweeps and fits (`fit`), the core's equations in sympy (`model`), the choice of pair and sizes with the core's ngspice runs (`design`, run by `make sizing`), and the unit device benches that it writes (`units`) |
 | locan/post | Post-processing of bench results, the box-method TC (`tc`) |
 | design | `vref.toml`, the one size file of the reference, and `sizing.txt`, the study's short report, both written by `make sizing` |
 | locan/checks | Our own layout checks: `ring_enclosure` (tagged devices inside a closed guard ring, run by `make check-rings`) and `ring_net` (a lone guard ring extracts to one net and no device, run under pytest) |
 | signoff | Sign-off configurations, limits and the pending list; primitives.values.toml holds the rows of the value benches, written by `python3 -m locan.primitives.benches`, and primitives.units.toml those of the unit device benches, written by `make sizing` |
-| benches | ngspice decks of the value benches of the passive primitives and of the unit device benches, written by the same generators |
+| benches | ngspice decks of the value benches of the passive primitives (written by `locan.primitives.benches`) and of the unit device benches (written by `make sizing`) |
 | tests | pytest tests of the generators and blocks |
 | tests/cases | Test inputs that we write, and the scripts that generate them at test time |
 | tests/faults | Fault patches of the layouts, which sign-off must catch |
