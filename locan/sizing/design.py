@@ -1,9 +1,7 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -248,24 +246,33 @@ def temp_deck(sizes, point, corner, pdk_root, sub=SUB_UNIT, sat=SAT_UNIT):
     therefore walks a current injected into node A down to zero, starting from the .nodeset,
     so that each point is taken on the running branch.
     """
-    load = fit.UNITS[sat]
     steps = int(round(INJECTED / INJECTION_STEP))
+    nodeset = f" v(pg1)={sizes.vdd - point.vsg5:.4f} v(pg2)={sizes.vdd - point.vsg7:.4f}"
+    return core_deck(f"core of the reference against temperature at {corner}", sizes, point, corner, pdk_root,
+                     sub, sat, nodeset, [
+                         f"dc Iinj {INJECTED:g} 0 -{INJECTION_STEP:g}",
+                         f"print v(vref)[{steps}] v(a)[{steps}] v(b)[{steps}] i(Vdd)[{steps}]",
+                         f"dc Iinj {INJECTED:g} 0 -{INJECTION_STEP:g} temp {model.GRID[0]:g} "
+                         f"{model.GRID[-1]:g} 5",
+                         "wrdata temp.txt v(vref) v(a) v(b) i(Vdd)"])
+
+
+def core_deck(title, sizes, point, corner, pdk_root, sub, sat, more_nodeset, analyses):
+    """The core with IBIAS into a diode of the saturation unit, an idle injector into node A and a
+    .nodeset on the predicted operating point, then the analyses at 27 C."""
+    load = fit.UNITS[sat]
     return "\n".join([
-        f"core of the reference against temperature at {corner}, {GENERATED}",
+        f"{title}, {GENERATED}",
         f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
         core_netlist(sizes, sub, sat).rstrip(),
         "Xcore vdd 0 vref ibias a b pg1 pg2 locan_vref_core",
         f"Xuser ibias ibias 0 0 {load.name}",
         f"Vdd vdd 0 {sizes.vdd}",
         "Iinj vdd a dc 0",
-        f".nodeset v(a)={point.va:.4f} v(b)={point.vb:.4f} v(vref)={point.vref:.4f} "
-        f"v(pg1)={sizes.vdd - point.vsg5:.4f} v(pg2)={sizes.vdd - point.vsg7:.4f}",
+        f".nodeset v(a)={point.va:.4f} v(b)={point.vb:.4f} v(vref)={point.vref:.4f}{more_nodeset}",
         ".option gmin=1e-15",
         ".control", "set wr_singlescale", f"option temp={fit.T0:g}",
-        f"dc Iinj {INJECTED:g} 0 -{INJECTION_STEP:g}",
-        f"print v(vref)[{steps}] v(a)[{steps}] v(b)[{steps}] i(Vdd)[{steps}]",
-        f"dc Iinj {INJECTED:g} 0 -{INJECTION_STEP:g} temp {model.GRID[0]:g} {model.GRID[-1]:g} 5",
-        "wrdata temp.txt v(vref) v(a) v(b) i(Vdd)",
+        *analyses,
         ".endc", ".end", ""])
 
 
@@ -306,21 +313,8 @@ def walked_points(path, rows_per_walk, walks, columns=5):
 
 
 def simulate(sizes, point, corner="tt", root=RUNS, tag=None, sub=SUB_UNIT, sat=SAT_UNIT):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise FitError("PDK_ROOT is not set")
     folder = Path(root) / (tag or f"n{int(round(sizes.ratio))}_{corner}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "temp.txt").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(temp_deck(sizes, point, corner, pdk_root, sub, sat))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise FitError(f"{folder}: ngspice exited with {result.returncode}")
-    fit.check_log(log, folder)
+    log = fit.run_deck(folder, temp_deck(sizes, point, corner, fit.pdk_root(), sub, sat), "temp.txt")
     rows = walked_points(folder / "temp.txt", int(round(INJECTED / INJECTION_STEP)) + 1, len(model.GRID))
     temperatures = [float(t) for t in model.GRID]
     vref, va, vb = ([row[column] for row in rows] for column in (1, 2, 3))
@@ -384,39 +378,15 @@ LINE_LOW, LINE_HIGH = 1.4, 1.95
 
 def supply_deck(sizes, point, pdk_root, sub=SUB_UNIT, sat=SAT_UNIT):
     """V_REF against VDD at tt, 27 C; each point restarts from a current injected into node A."""
-    load = fit.UNITS[sat]
-    return "\n".join([
-        f"core of the reference against VDD at tt, {GENERATED}",
-        f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        core_netlist(sizes, sub, sat).rstrip(),
-        "Xcore vdd 0 vref ibias a b pg1 pg2 locan_vref_core",
-        f"Xuser ibias ibias 0 0 {load.name}",
-        f"Vdd vdd 0 {sizes.vdd}",
-        "Iinj vdd a dc 0",
-        f".nodeset v(a)={point.va:.4f} v(b)={point.vb:.4f} v(vref)={point.vref:.4f}",
-        ".option gmin=1e-15",
-        ".control", "set wr_singlescale", f"option temp={fit.T0:g}",
+    return core_deck("core of the reference against VDD at tt", sizes, point, "tt", pdk_root, sub, sat, "", [
         f"dc Iinj {INJECTED:g} 0 -{INJECTED / 4:g} Vdd {LINE_HIGH} 1.0 -0.01",
-        "wrdata supply.txt v(vref) i(Vdd)",
-        ".endc", ".end", ""])
+        "wrdata supply.txt v(vref) i(Vdd)"])
 
 
 def plain_mirror_figures(study, root=RUNS):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise FitError("PDK_ROOT is not set")
     folder = Path(root) / "supply"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "supply.txt").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(supply_deck(study.sizes, study.prediction.nominal, pdk_root,
-                                                study.sub, study.sat))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FitError(f"{folder}: ngspice exited with {result.returncode}")
-    fit.check_log(result.stdout + result.stderr, folder)
+    fit.run_deck(folder, supply_deck(study.sizes, study.prediction.nominal, fit.pdk_root(), study.sub, study.sat),
+                 "supply.txt")
     supplies = [round(LINE_HIGH - 0.01 * index, 2) for index in range(int(round((LINE_HIGH - 1.0) / 0.01)) + 1)]
     rows = walked_points(folder / "supply.txt", 5, len(supplies), columns=3)
     figures = line_figures(dict(zip(supplies, (row[1] for row in rows))), study.sizes.vdd)

@@ -114,20 +114,36 @@ def check_log(log, folder):
             raise FitError(f"{folder}: ngspice says {line.strip()!r}, see ngspice.out")
 
 
-def run_unit(name, corner, root, pdk_root):
-    params = UNITS[name]
-    folder = Path(root) / f"{name}_{corner}"
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FitError("PDK_ROOT is not set")
+    return root
+
+
+def run_deck(folder, text, stale):
+    """ngspice on one deck in its own folder with one thread, after removing the outputs that match
+    the glob stale; returns the log."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.txt"):
+    for old in folder.glob(stale):
         old.unlink()
-    (folder / "deck.sp").write_text(deck(params, corner, pdk_root))
+    (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
     if result.returncode != 0:
         raise FitError(f"{folder}: ngspice exited with {result.returncode}")
-    check_log(result.stdout + result.stderr, folder)
+    check_log(log, folder)
+    return log
+
+
+def run_unit(name, corner, root, pdk_root):
+    params = UNITS[name]
+    folder = Path(root) / f"{name}_{corner}"
+    run_deck(folder, deck(params, corner, pdk_root), "*.txt")
     return {(temperature, drain): read_sweep(folder / sweep_name(temperature, drain), temperature, drain,
                                              is_pmos(params))
             for temperature in TEMPERATURES for drain in DRAIN_VOLTS}
@@ -135,14 +151,12 @@ def run_unit(name, corner, root, pdk_root):
 
 def sweep_all(names=None, corners=CORNERS, root=RUNS, jobs=None):
     """Every unit at every corner, one ngspice run each in its own folder: {(name, corner): curves}."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise FitError("PDK_ROOT is not set")
+    root_of_kit = pdk_root()
     names = list(names or UNITS)
     tasks = [(name, corner) for name in names for corner in corners]
     # the cores this process may run on, which taskset or a CI runner can narrow below os.cpu_count()
     with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-        futures = {task: pool.submit(run_unit, *task, root, pdk_root) for task in tasks}
+        futures = {task: pool.submit(run_unit, *task, root, root_of_kit) for task in tasks}
         return {task: future.result() for task, future in futures.items()}
 
 
