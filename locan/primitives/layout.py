@@ -15,6 +15,20 @@ def real(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+def check_device(name, device, devices):
+    if device not in devices:
+        raise ParameterError(f"{name}: unknown device {device!r}, expected one of {', '.join(devices)}")
+
+
+def check_counts(name, counts, most):
+    """Unit counts: each a whole number of at least 1, and at most most units in all."""
+    for count in counts:
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise ParameterError(f"{name}: unit count {count!r}, must be a whole number of at least 1")
+    if sum(counts) > most:
+        raise ParameterError(f"{name}: {sum(counts)} units, more than {most}")
+
+
 def snap(value_nm):
     return int(round(value_nm / GRID)) * GRID
 

@@ -2,7 +2,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from locan.primitives import mos
-from locan.primitives.layout import Layout, ParameterError, snap, write_views
+from locan.primitives.layout import Layout, ParameterError, check_counts, snap, write_views
 from locan.primitives.mos import (CONTACT, DEVICES, DIFF_ENCLOSURE, GATE_TO_CONTACT, LI_ENCLOSURE, LI_GAP,
                                   LI_SPACE, METAL_ENCLOSURE, METAL_SPACE, METAL_WIDTH, POLY_ENCLOSURE,
                                   POLY_ENDCAP, POLY_SPACE, TAP_HEIGHT)
@@ -88,11 +88,7 @@ class MirrorParams:
         counts = list(self.counts)
         if len(counts) < 2:
             raise ParameterError(f"{self.name}: counts = {counts}, needs the diode and at least one output")
-        for count in counts:
-            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-                raise ParameterError(f"{self.name}: unit count {count!r}, must be a whole number of at least 1")
-        if sum(counts) > MAX_UNITS:
-            raise ParameterError(f"{self.name}: {sum(counts)} units, more than {MAX_UNITS}")
+        check_counts(self.name, counts, MAX_UNITS)
         if self.cascode and snap(self.l * 1000) * self.stack < PAD:
             raise ParameterError(f"{self.name}: a cascode needs stack times L of at least {PAD / 1000} um "
                                  "so the two gate contacts of a unit stay apart")

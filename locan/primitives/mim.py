@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from locan.primitives import matched
-from locan.primitives.layout import GRID, Layout, ParameterError, real, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, check_counts, check_device, real, write_views
 
 DEVICES = {"cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
 SIDE_MIN = 1000             # capm.1
@@ -44,9 +44,7 @@ class MimParams:
     dummies: bool = False
 
     def check(self):
-        if self.device not in DEVICES:
-            raise ParameterError(f"{self.name}: unknown device {self.device!r}, "
-                                 f"expected one of {', '.join(DEVICES)}")
+        check_device(self.name, self.device, DEVICES)
         for key in ("w", "l"):
             value = getattr(self, key)
             if not real(value):
@@ -62,11 +60,7 @@ class MimParams:
         counts = list(self.counts)
         if not counts:
             raise ParameterError(f"{self.name}: counts is empty, needs at least one top-plate net")
-        for count in counts:
-            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-                raise ParameterError(f"{self.name}: unit count {count!r}, must be a whole number of at least 1")
-        if sum(counts) > MAX_UNITS:
-            raise ParameterError(f"{self.name}: {sum(counts)} units, more than {MAX_UNITS}")
+        check_counts(self.name, counts, MAX_UNITS)
         if not isinstance(self.dummies, bool):
             raise ParameterError(f"{self.name}: dummies = {self.dummies!r}, must be on or off")
 

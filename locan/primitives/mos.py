@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from locan.primitives.layout import GRID, Layout, ParameterError, real, snap, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, check_device, real, snap, write_views
 
 # name: gate, diffusion, diffusion contact, tap, tap contact, well, L min (nm)
 DEVICES = {
@@ -56,9 +56,7 @@ class MosParams:
     dummies: bool = False
 
     def check(self):
-        if self.device not in DEVICES:
-            raise ParameterError(f"{self.name}: unknown device {self.device!r}, "
-                                 f"expected one of {', '.join(DEVICES)}")
+        check_device(self.name, self.device, DEVICES)
         for key in ("w", "l"):
             value = getattr(self, key)
             if not real(value):

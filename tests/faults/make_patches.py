@@ -18,6 +18,14 @@ def grow(value_nm):
     return math.ceil(value_nm * (100 + STEP) / 100 / GRID) * GRID
 
 
+def grown(name, w, what):
+    """w grown by STEP percent onto the grid, refused when the snap leaves less than STEP percent."""
+    wider = grow(w)
+    if (wider - w) * 100 < STEP * w:
+        raise SystemExit(f"error: {name} {what} moves by less than {STEP} % after snapping")
+    return wider
+
+
 def tcl_of(params):
     return cells.draw(params).tcl()
 
@@ -62,9 +70,7 @@ def wider_side(params):
     boxes = [box for unit in units for box in layout.bands[unit.name]]
     gate_type, diff = matched.DEVICES[params.device][:2]
     w = array.w
-    wider = grow(w)
-    if (wider - w) * 100 < STEP * w:
-        raise SystemExit(f"error: {params.name} merged W moves by less than {STEP} % after snapping")
+    wider = grown(params.name, w, "merged W")
     moved = 0
     shapes = []
     for layer, x0, y0, x1, y1 in layout.shapes:
@@ -91,9 +97,7 @@ def wider_string(params):
     """Every segment, the dummies too, drawn wider: body and heads only, in the layout only."""
     layout = res.draw_string(params)
     w = params.w_nm
-    wider = grow(w)
-    if (wider - w) * 100 < STEP * w:
-        raise SystemExit(f"error: {params.name} W moves by less than {STEP} % after snapping")
+    wider = grown(params.name, w, "W")
     shapes = []
     for layer, x0, y0, x1, y1 in layout.shapes:
         if layer in ("uhrpoly", "xpc"):
@@ -117,9 +121,7 @@ def wider_first_net(params):
     """Every T1 unit drawn wider in capm, with the plate strips widened by as much for the surround."""
     layout = mim.draw_mim(params)
     w = params.w_nm
-    wider = grow(w)
-    if (wider - w) * 100 < STEP * w:
-        raise SystemExit(f"error: {params.name} unit W moves by less than {STEP} % after snapping")
+    wider = grown(params.name, w, "unit W")
     extra = wider - w
     west = extra // 2 // GRID * GRID
     boxes = [box for name, box in layout.boxes.items() if name.startswith("C1_")]
