@@ -61,9 +61,11 @@ check-rings: layouts
 	done; exit $$status
 
 # SIZING STUDY
-# Rewrites design/vref.toml, design/sizing.txt and the unit device benches from ngspice runs of the kit.
+# Part 1 rewrites design/zero_tc.toml, design/sizing.txt and the unit device benches, part 2
+# design/vref.toml (the final sizes) and design/loop.txt, all from ngspice runs of the kit.
 sizing: $(VENV)/ready
 	$(TEST_PYTHON) -m locan.sizing.design
+	$(TEST_PYTHON) -m locan.sizing.loop
 
 # TESTS AND SIGN-OFF
 $(VENV)/ready:

@@ -254,3 +254,190 @@ under its own ``locan:review:`` key until its bench or check exists.
      - The rows startup_ramp, startup_enable, their _cold and _limits
        rows, each with cload = 2p. The limit enters the datasheet with the
        block's views.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after its own second review and after a schematic study of
+a core built as planned. One reviewer then worked faults at limits, mode
+changes and budgets through it, with short ngspice runs of that study's
+netlists. The numbers below follow that review (the design review of the
+reference plan, section Review of the changed plan), so its row 10 is not
+row 10 of the first table. The figures in the last column come from the
+whole-loop study (``make sizing``, reported in ``design/loop.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 10
+     - Second zero state. With the gates of the nMOS cascodes on VREF, a
+       core injected at node A ran with A at 0.72 V while VREF stayed at
+       1.7 mV and the saturation branch carried 23 fA. A sense on A reads
+       "started".
+     - high
+     - The gates of MC2 and MC3 are on node A, never on VREF. The release
+       is sensed on the subthreshold branch (finding 14). The cascode bias
+       VCP brings a zero state of its own (review of the chosen core, R1).
+     - tests/test_loop.py checks that both cascode gates are on A. The
+       study's injector runs start from the EN-low state. The startup and
+       enable rows come with the benches.
+   * - 11
+     - The VREF charge-up left out the gate of M9. A long M9 fed its final
+       current took 284 us alone and 529 us with 2 pF at fs, −40 °C.
+     - high
+     - M9 is one stack of five 0.42 x 10 um gates (141 fF) and P9 gives it
+       1.25 times M3's current.
+     - The study's charge-up run at five corners, −40 °C, 2 pF: 70.2 us at
+       ss against 80 us, and 59.0 us by (Q_M9 + C·V_REF) / I_P9.
+   * - 12
+     - The M3 cascode cannot shorten the cold loop much, because M3's length
+       is set by its inversion level.
+     - medium
+     - The levers used are the split of the saturation current (M3 at twice
+       M4's current, half the gate on A), stacks of five gates, a wider
+       subthreshold pair and one short M9.
+     - The study's lever table and its cold time constant: 38.1 us (63 %)
+       at ss and 156.6 us (1 %) at fs.
+   * - 13
+     - The release rule was checked only at 27 °C and 1.8 V, while the
+       lowest final current lies in the cold.
+     - medium
+     - The release bound is taken over 40 samples at every corner, at 1.4
+       and 1.95 V and at −40 and 85 °C, and is written into
+       ``design/vref.toml``.
+     - The study's mismatch runs: 0.641 nA at fs, −40 °C, 1.4 V. The release
+       bench and its two rows come with the benches (pending).
+   * - 14
+     - A release sensed on the saturation branch let the core fall back to
+       the zero state.
+     - high
+     - The release is sensed on the subthreshold branch, with a hold, and
+       its threshold lies below the release bound.
+     - The study's injector runs at fs, −40 °C: 111.9 us released on both
+       senses, 201.0 us on the saturation sense alone. This core did not
+       fall back, so the run shows the cost of that release and not the
+       loss that the review found.
+   * - 15
+     - A cascode bias armed at a rail kicked the subthreshold mirror gate to
+       2.16 V, and one armed at VDD never started.
+     - high
+     - VCP is armed at its running value while EN is low.
+     - The study's injector runs arm VCP that way. The enable rows, with
+       the re-enables, come with the benches.
+
+Review of the chosen core
+-------------------------
+
+The study changed the plan's mirror style: the subthreshold mirror is not
+cascoded, the saturation current is split 2 : 1 between M3 and M4, and VCP
+comes from a string of lvt diodes fed from B. One reviewer, with only the
+specification table, the plan and a note of these changes, worked failing
+cases through a candidate core with short ngspice runs of its netlist in
+scratch folders. That candidate had W = 2 um subthreshold units, stacks of
+six gates, k = 1 and 0.4 pF on the M2 drain. The chosen core differs in
+these sizes. Its start-up runs used ideal stand-ins for EN, the injector and
+the arming of VCP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - VCP is a second zero state. While B is at VSS, MB carries nothing and
+       the diode string holds VCP near VDD, which shuts off the cascodes of
+       P7 to P10. VREF and IBIAS then stay at zero while A is driven, and
+       after a VDD ramp with EN tied high VCP follows VDD.
+     - high
+     - VCP is a start-up node. EN low arms it near its running value, and the
+       start-up circuit must pull it there during a ramp as well and release
+       it with the injector. The running VDD − VCP lies between 0.69 and
+       1.01 V over corners, VDD and temperature.
+     - Pending until the start-up circuit exists
+       (locan:review:vcp_zero_state). The study's injector runs arm VCP.
+   * - R2
+     - VCP armed at VSS kicks PG2 to 2.03 to 2.07 V and the core did not
+       start within 300 us.
+     - medium
+     - Never arm VCP at a rail. This is finding 15 applied to VCP.
+     - The enable rows with a probe on PG2 (pending).
+   * - R3
+     - The capacitor on the M2 drain feeds the release sense. Its charging
+       current flows through P5 while B is at VSS, up to 76 times the final
+       subthreshold current, and an unheld release on a P5 copy took 263 us
+       at sf, 85 °C against 118 us without the capacitor.
+     - high
+     - The capacitor is removed from the chosen core. It stays a lever of
+       the study, and the study's latch holds its release for 10 us. Held
+       that way the capacitor shortened the cold start (90.2 us against
+       111.9 us) and did not slow the hot one (151.5 us against 154.6 us).
+     - The lever table and the injector runs of the study.
+   * - R4
+     - The node between M2 and MC2 keeps its charge between edges, so a
+       re-enable starts unlike the first edge.
+     - medium
+     - Removed with the capacitor. The node remains in the core with its
+       own junction and gate charge only.
+     - The enable bench with both off times (pending).
+   * - R5
+     - Start-up leaves little margin, and the VREF charge-up at ss, −40 °C
+       came to about 88 us by hand with k = 1.
+     - medium
+     - k raised to 1.25 and M9 shortened.
+     - The study's charge-up run: 70.2 us at ss.
+   * - R6
+     - The spread was close to the budget (2.01 % at sf over 20 seeds), with
+       the uncascoded P5 and P6 giving about 0.9 % of V_REF.
+     - medium
+     - Wider subthreshold pair and two-gate mirror units. P5 and P6 stay at
+       one unit each. Four units each were not tried, and the review puts
+       their cost at about 0.5 pF on PG1.
+     - The study's spread: 1.30 to 1.58 % over 40 seeds at five corners,
+       the subthreshold mirror 0.66 % at tt.
+   * - R7
+     - The supply headroom binds at 85 °C, where the P5 diode carries about
+       60 nA, and not at −40 °C. V_REF moved −0.8 to −1.0 % at 1.1 V.
+     - low
+     - None needed for the rows, which pass at 1.4 V. The headroom check at
+       85 °C is not built.
+     - The study's line runs at 85 °C from 1.4 V. The check at 85 °C and
+       below 1.4 V is not run (named in pending under locan:study:headroom_hot).
+   * - R8
+     - The subthreshold pair reaches moderate inversion when hot, and V_REF
+       turns up by 4.5 mV from 50 to 85 °C.
+     - low
+     - The pair was widened to W = 2.8 um at the same N.
+     - The study's temperature runs: box TC 76 to 105 ppm/°C.
+   * - R9
+     - The netlists carry no drain and source areas, so no run has junction
+       capacitance or leakage.
+     - low
+     - None in the study. Extraction adds them.
+     - The extracted-netlist benches of the block (pending).
+   * - R10
+     - IBIAS settles 6 to 56 us after VREF, so bias_settle fails where R3
+       applies.
+     - low
+     - Removed with the capacitor for the part due to it.
+     - The enable bench's t_settle_bias (pending).
+   * - R11
+     - Line and supply rejection with the uncascoded P6.
+     - none
+     - Inside the budget, 0.10 to 0.26 %/V.
+     - The study's line runs: 2.22 mV/V at worst.
+   * - R12
+     - Supply current left at least 39 nA of the 150 nA target.
+     - none
+     - The chosen core draws more (143.1 nA at ff), so the supply budget is
+       missed and listed.
+     - The study's operating points at five corners.

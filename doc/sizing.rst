@@ -1,27 +1,25 @@
 Sizing of the reference core
 ============================
 
-The core of the reference is sized by code from the kit's own models. The
-study sweeps the unit devices in ngspice, fits their laws in the region
-where each one works, writes the equations of the core in sympy, and solves
-the zero-TC condition for the subthreshold width ratio N. It then assembles
-the core from the primitive generators' netlists and simulates it against
-temperature to check the model. Its result is ``design/vref.toml``, the one
-size file that the schematic and the layout of the block read.
+The core of the reference is sized by code from the kit's own models, in
+two parts. The first part sweeps the unit devices in ngspice, fits their
+laws in the region where each one works, writes the equations of the core in
+sympy, and solves the zero-TC condition for the subthreshold width ratio N,
+with plain pfet_01v8 mirrors. The second part (The whole loop, below) adds
+the cascodes and their bias, sizes the core for cold settling and spread,
+and measures every budget of LOCAN architecture (Budgets) through the whole
+loop at five corners. Its result is ``design/vref.toml``, the one size file
+that the schematic and the layout of the block read. The first part's sizes
+stay in ``design/zero_tc.toml``.
 
-``make sizing`` reruns the whole study. It makes 20 ngspice runs, a fixed
+``make sizing`` reruns both parts. The first makes 20 ngspice runs, a fixed
 count, each with one thread and its own folder under ``build/sizing``: 12
 sweeps (four units at tt, ss and ff), three runs of the core against
 temperature at tt (N/2, N and 2N), one against VDD and four more against
-temperature at the other corners. It rewrites
-``design/vref.toml``, the short report ``design/sizing.txt`` and the unit
-device benches. Every figure below comes from that command, run on
-2026-12-25, unless another command is named.
-
-This part sizes the core with plain pfet_01v8 mirrors. The whole-loop budgets
-(mirror style, cold settling, spread, headroom, release bound, IBIAS and the
-VREF charge-up) belong to the second part of the study and are not taken up
-here.
+temperature at the other corners. It rewrites ``design/zero_tc.toml``, the
+short report ``design/sizing.txt`` and the unit device benches. Every figure
+of the first part below comes from that command, run on 2026-12-25, unless
+another command is named.
 
 Derivation
 ----------
@@ -476,3 +474,442 @@ netlists). The 2 % widening of the corner rows was meant for the rounding of
 W and L only. The pfet shift exceeds it, and the rows pass because both
 shifts point towards the middle of the band. A shift the other way would
 fail them, which is a weakness of bounds taken from the netlist.
+
+The whole loop
+--------------
+
+The second part (``locan/sizing/loop.py``, the second step of
+``make sizing``) builds the core from the generators' netlists with its
+cascodes and bias and simulates it at the five corners of the specification.
+Its decks load VREF with 2 pF and IBIAS with a diode of the saturation unit.
+They reach the running state by walking a current injected into node A from
+20 nA to zero, and they hold behavioural sources and ideal switches that the
+block will not have. It makes 580 ngspice runs, one thread each and each in
+its own folder under ``build/sizing/loop``, as many at once as the process
+has cores. On 8 cores they took about 12.5 minutes. It writes ``design/vref.toml``
+and the report ``design/loop.txt``. Every figure of this section comes from
+that run of ``make sizing`` on 2026-12-25.
+
+Chosen core
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 34 40
+
+   * - Device
+     - Units
+     - Unit
+     - Role
+   * - M1, M2
+     - 1, 8
+     - nfet_g5v0d10v5, W/L = 2.8/8 um
+     - subthreshold pair, N = 8
+   * - M3, M4
+     - 1, 2
+     - nfet_01v8, W = 0.42 um, 5 gates of 10 um
+     - saturation pair
+   * - M9
+     - 1
+     - nfet_01v8, W = 0.42 um, 5 gates of 10 um
+     - load at VREF
+   * - MC2, MC3
+     - 1, 1
+     - nfet_01v8_lvt, 1/1 um and 4/1 um
+     - cascodes of M2 and M3, gates on node A
+   * - P5, P6
+     - 1, 1
+     - pfet_01v8_lvt, W = 0.42 um, 2 gates of 11 um
+     - subthreshold mirror, not cascoded
+   * - P7 to P10
+     - 8, 4, 10, 2
+     - pfet_01v8_lvt, W = 0.42 um, 2 gates of 11 um, each cascoded by a
+       unit of the same size
+     - saturation mirror, wide-swing, VREF and IBIAS outputs
+   * - PB, MB
+     - 1, 1
+     - pfet_01v8_lvt 32 gates of 0.42/20 um, nfet_01v8 20 gates of
+       0.42/10 um
+     - cascode bias VCP, MB with its gate on B
+
+The mirror ratios do what the plan does with K = 4 and equal currents. P8
+gives M4 half the current of M3, and M4 has two units of M3's size, so the
+pair sets V_A − V_B as K = 4 would, while M3 carries twice the current of M4
+and has half the gate area on node A that equal currents would need. P9
+gives M9 1.25 times the current of M3 (k = 1.25), which the VREF charge-up
+asks for, and M9 is one short stack. IBIAS is a quarter of M3's current. N
+stays at the value of the first part. The slope was trimmed with the length
+of M9 (four gates gave −0.072 mV/K at tt, five gave +0.009 mV/K).
+
+Mirror style
+~~~~~~~~~~~~
+
+Three styles were simulated at the five corners with these sizes. The box
+TC runs from −40 to 85 °C, and line and PSRR at 100 Hz are the worst of
+−40, 27 and 85 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 22 22
+
+   * - Style
+     - Box TC
+     - Line
+     - PSRR at 100 Hz
+   * - cascoded saturation mirror, plain subthreshold mirror (chosen)
+     - 76 to 105 ppm/°C
+     - 0.19 to 0.28 %/V
+     - −54.2 dB or better
+   * - every mirror cascoded from the one bias
+     - 178 to 643 ppm/°C
+     - 3.46 to 4.56 %/V
+     - −33.7 dB or better
+   * - plain pMOS mirrors, nMOS cascodes kept
+     - 83 to 111 ppm/°C
+     - 0.45 to 0.70 %/V
+     - −46.6 dB or better
+
+The subthreshold mirror is left plain because its current rises about 30
+times from −40 to 85 °C (1.7 to 2.2 nA in the cold, 50 to 60 nA hot). A
+wide-swing cascode biased from the saturation side leaves its window at
+the hot end, which is what breaks the second style. A bias that followed
+the subthreshold current would itself run at a few tenths of a nA in the
+cold. Uncascoded, P6 adds its channel-length modulation to the line figure,
+and the chosen core still keeps dV_REF/dVDD at 2.22 mV/V or less against the
+3 mV/V budget. The plain pMOS style meets the line and psrr rows but not that
+budget (up to 0.70 %/V, about 5.5 mV/V). The local core rail was not built
+or simulated. It would need a regulating loop with less than 0.3 V of
+dropout at 1.4 V, and the cascoded style met the budgets.
+
+Cold settling
+~~~~~~~~~~~~~
+
+A current step of 20 pA into node A at −40 °C, with 2 pF on VREF, gives the
+time to 63 % of VREF's final change and the time after which VREF stays
+within 1 % of that change. The same transfer in an ac run gives a time
+constant 1/(2π f₃) as a second simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 20 20 22
+
+   * - Corner
+     - Subthreshold branch
+     - 63 %
+     - 1 %
+     - ac time constant
+   * - tt
+     - 1.90 nA
+     - 34.6 us
+     - 144.1 us
+     - 32.2 us
+   * - ss
+     - 1.81 nA
+     - 38.1 us
+     - 156.1 us
+     - 35.0 us
+   * - ff
+     - 1.97 nA
+     - 32.6 us
+     - 135.6 us
+     - 30.3 us
+   * - sf
+     - 2.16 nA
+     - 32.6 us
+     - 133.6 us
+     - 29.8 us
+   * - fs
+     - 1.68 nA
+     - 37.6 us
+     - 156.6 us
+     - 35.3 us
+
+The levers were tried one at a time on the chosen core at fs, −40 °C, the
+corner with the longest 1 % time. Supply is at tt, 27 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 14 14 14
+
+   * - Change
+     - 63 %
+     - 1 %
+     - Supply
+   * - none (chosen core)
+     - 37.6 us
+     - 156.6 us
+     - 130.8 nA
+   * - 0.2 pF on the M2 drain (cap_mim_m3_1 10 x 10 um)
+     - 29.6 us
+     - 127.6 us
+     - 130.8 nA
+   * - 0.4 pF on the M2 drain (14 x 14 um)
+     - 19.1 us
+     - 98.6 us
+     - 130.8 nA
+   * - 0.8 pF on the M2 drain (20 x 20 um)
+     - 15.6 us
+     - 172.6 us
+     - 130.8 nA
+   * - saturation stacks of 6 gates
+     - 43.1 us
+     - 179.6 us
+     - 113.9 nA
+   * - saturation stacks of 4 gates
+     - 32.6 us
+     - 134.1 us
+     - 156.7 nA
+   * - M4 at M3's current (mirror 8:8:10:2, M4 of four units)
+     - 35.6 us
+     - 141.6 us
+     - 146.1 nA
+   * - subthreshold pair of W = 2 um
+     - 40.6 us
+     - 168.1 us
+     - 122.3 nA
+   * - subthreshold pair of W = 3.6 um
+     - 35.6 us
+     - 149.6 us
+     - 142.2 nA
+   * - subthreshold mirror units of one 11 um gate
+     - 35.6 us
+     - 145.1 us
+     - 131.4 nA
+   * - saturation mirror units of one 11 um gate
+     - 35.1 us
+     - 147.1 us
+     - 130.8 nA
+   * - M9 of 12 gates fed by 4 units (k = 1/2)
+     - 48.6 us
+     - 167.1 us
+     - 107.8 nA
+
+Capacitance on the M2 drain speeds the loop, because node A drives it through
+MC2 and its current pulls PG1 at once. Up to 0.4 pF it shortens the 1 % time
+too, and at 0.8 pF the 1 % time grows again. An earlier candidate had the
+0.4 pF capacitor. It was taken out after the design review of the chosen
+core (see Design review of the reference plan, review of the chosen core,
+R3 and R4): its charging current flows through P5 while B is still at VSS,
+so a release sensed on a P5 copy without a hold fires at the edge, and the
+node between M2 and MC2 keeps its charge through a short off time. The
+capacitor is kept in the study as a lever. Saturation stacks of four gates
+meet the budget with more margin but take 26 nA more. One-gate mirror units
+are a little faster but worsen the spread and the line figure. Shorter
+subthreshold units at the same width were not tried.
+
+Spread
+~~~~~~
+
+Forty mismatch samples with the fixed seeds 1 to 40 were run at each
+corner, 27 °C and 1.8 V. σ/µ of V_REF is 1.43 % (tt), 1.44 % (ss), 1.43 %
+(ff), 1.58 % (sf) and 1.30 % (fs), against the budget of 2.1 %. The
+contributors were separated at tt by switching the mismatch on in one cell
+group at a time, with the same seeds. The kit's mismatch is a threshold
+shift in each device, set to zero inside a cell by ``.param
+mismatch_factor=0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Group with its mismatch on
+     - σ/µ at tt
+   * - subthreshold pair M1, M2
+     - 0.67 %
+   * - saturation pair M3, M4
+     - 0.53 %
+   * - subthreshold mirror P5, P6
+     - 0.66 %
+   * - saturation mirror P7 to P10
+     - 0.82 %
+   * - load M9
+     - 0.19 %
+   * - cascodes and bias
+     - 0.01 %
+
+The root of the sum of squares is 1.37 %, against 1.43 % with every group
+on. Other sizings were run on the way, in scratch runs that are not
+committed. A candidate with one-gate saturation mirror units gave 1.96 % at
+tt, 1.39 % of it from that mirror, and two-gate units brought it to 1.63 %.
+A later one with one-gate subthreshold mirror units and W = 2.4 um pairs
+gave 2.00 % at tt and 2.23 % at sf. The chosen sizes came after these.
+
+Headroom and line
+~~~~~~~~~~~~~~~~~
+
+At 1.4 V and −40 °C the drain of every device sits at least 108 mV above its
+saturation voltage at ss, sf and fs. The tightest are the bottom devices of
+the saturation mirror (113 mV at ss, 108 mV at sf) and the cascodes of its
+diode units at fs (119 mV). Only the device at the drain end of each series
+stack is counted, since the others are in triode by design. V_REF at 1.4 V
+lies 0.106 % (ss), 0.113 % (sf) and 0.079 % (fs) below its 1.8 V value,
+within the 0.2 % of the budget. Line and PSRR were run at −40, 27 and 85 °C
+at every corner. The steepest dV_REF/dVDD is 2.22 mV/V (fs, 85 °C) and the
+worst PSRR at 100 Hz −54.2 dB (ss, −40 °C). At tt, 27 °C the ac gain from VDD
+at 100 Hz, 0.86 mV/V, agrees with the dc slope of 0.97 mV/V. The headroom at
+85 °C was not checked (design review of the chosen core, R7).
+
+Release bound, IBIAS and VREF charge-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same 40 samples at each corner were also run at 1.4 and 1.95 V at −40
+and 85 °C. The lowest final current of the subthreshold branch, the one that
+flows only when both branches run, is 0.641 nA (fs, −40 °C, 1.4 V, seed 3).
+``design/vref.toml`` holds it as the bound below which the start-up release
+must lie.
+
+IBIAS into the diode-connected nfet is 7.67 nA at tt, 27 °C, 1.8 V. Over the
+corners, 1.4 to 1.95 V and −40 to 85 °C it runs from 5.61 nA (ss, −40 °C,
+1.4 V) to 10.06 nA (ff, 85 °C, 1.95 V). It stays within 1 % of its value at
+0.5 V up to 1.14 V of load voltage at 1.4 V and 1.54 V at 1.8 V (fs, the
+lowest corner, 27 °C).
+
+For the charge-up, a switch in the study's deck holds VREF at VSS while the
+core runs at −40 °C and releases it at 1.1 us. VREF comes within 1 % of its
+running value after 70.2 us at ss, the slowest corner, against 59.0 us from
+(Q_M9 + 2 pF · V_REF) / I_P9 with I_P9 = 28.3 nA and M9's gate capacitance of
+141 fF from the operating point. The other 11 us are the tail of the VREF
+node. The other corners take 52.4 to 62.4 us.
+
+Start-up with a scratch injector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A behavioural injector of 20 nA drives node A from the EN edge until a latch
+releases it. Ideal switches hold PG1 and PG2 at VDD, A, B and VREF at VSS and
+VCP at its running value while EN is low. The latch sets once the sensed
+currents have stayed above their thresholds for 10 us. The senses are a
+mirror unit with its gate on PG1 and one with its gate on PG2. Their
+thresholds are 0.9 times the release bound (0.577 nA) and 0.9 times the
+running current of one saturation unit (2.92 nA). At fs, −40 °C, 1.8 V
+with 2 pF on VREF:
+
+- Released when both senses pass, at 43.1 us, VREF is within 1 % from
+  111.9 us, within the 150 us asked of the study.
+- Released on the subthreshold sense alone the result is the same
+  (111.6 us).
+- Released on the saturation sense alone, at 20.9 us, the core does not
+  fall back to zero. It comes within 1 % only at 201.0 us.
+- At sf, 85 °C, both senses release at 88.8 us and VREF settles at 154.6 us.
+- With 0.4 pF on the M2 drain the same runs settle at 90.2 us (fs, −40 °C)
+  and 151.5 us (sf, 85 °C).
+
+Without the 10 us hold an earlier candidate with the capacitor released 3 us
+after the edge on the capacitor's charging current and did not settle
+within 1 ms (a scratch run, not committed). The start-up circuit must
+therefore hold or filter its release. A release threshold at half the bound
+gave the same times, because the saturation sense set the release time.
+
+Gmin
+~~~~
+
+At fs, −40 °C, tightening gmin from 1e-15 to 1e-18 moves V_REF by −0.4 uV
+and the supply current by −0.0004 %, well inside 0.1 mV and 0.1 %.
+
+Budget table
+~~~~~~~~~~~~
+
+The targets are those of LOCAN architecture (Budgets). The limits remain the
+rows of the specification. Every figure comes from ``make sizing``
+(``python -m locan.sizing.loop``), run on 2026-12-25. The second column
+gives the study's prediction or its second reckoning of the same figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 24 20 8 8
+
+   * - Budget
+     - Target
+     - Predicted or second reckoning
+     - Simulated worst
+     - Corner
+     - Met
+   * - V_REF
+     - the lowest corner value
+     - 0.742 V (first part's model of its plain core, tt)
+     - 0.7153 V
+     - sf
+     - (figure)
+   * - residual slope
+     - at most 0.05 mV/K
+     - +0.0314 mV/K (statistics.linear_regression on the same points)
+     - 0.0314 mV/K
+     - fs
+     - yes
+   * - dV_REF/dVDD
+     - at most 3 mV/V
+     - 0.86 mV/V (ac at 100 Hz against 0.97 mV/V dc, tt, 27 °C)
+     - 2.22 mV/V
+     - fs, 85 °C
+     - yes
+   * - closed-loop time constant
+     - at most 40 us at −40 °C
+     - 35.3 us (ac, fs)
+     - 38.1 us (63 %), 156.6 us (1 %)
+     - ss, fs
+     - yes
+   * - subthreshold current floor
+     - set at the slow corner, −40 °C
+     - none
+     - 1.68 nA
+     - fs
+     - (figure)
+   * - σ/µ of V_REF
+     - at most 2.1 %
+     - 1.37 % (groups at tt)
+     - 1.58 %
+     - sf
+     - yes
+   * - total supply current, with 30 nA kept for start-up and enable
+     - at most 150 nA at 27 °C
+     - 160.8 nA (branch currents at tt plus 30 nA)
+     - 173.1 nA
+     - ff
+     - no
+   * - lowest VDD
+     - 1.4 V with 100 mV margin, V_REF within 0.2 %
+     - none
+     - 108 mV, 0.113 %
+     - sf
+     - yes
+   * - VREF charge-up
+     - at most 80 us at −40 °C
+     - 59.0 us ((Q_M9 + C·V_REF) / I_P9)
+     - 70.2 us
+     - ss
+     - yes
+   * - slew of VREF
+     - I_P9 / (C_M9 + 2 pF)
+     - 13.2 mV/us
+     - 13.8 mV/us (lowest peak rate)
+     - ss
+     - (figure)
+   * - area of the cells before routing and rings
+     - at most 15,000 um²
+     - 395.1 um² against signoff's 406.5 um² for one listed cell
+     - 20,025 um²
+     - drawn
+     - no
+
+Two budgets are not met. The supply current of the core is 143.1 nA at ff,
+so with 30 nA kept for start-up and enable it comes to 173 nA against 150 nA.
+It stays inside the 200 nA of the supply_current row. Three earlier sizings
+were run against it with ``loop.study`` in scratch runs that are not
+committed:
+
+- W = 1.6 um, saturation stacks of six gates, k = 1.5 and 0.4 pF on the M2
+  drain drew 119.7 nA at ff and settled in 24.6 us (63 %). The capacitor was
+  then dropped (see above).
+- The same sizes without the capacitor took 49.6 us at fs.
+- W = 2.4 um, stacks of five gates and one-gate subthreshold mirror units
+  took 36.6 us at 139.6 nA, but gave σ/µ = 2.23 % at sf and 3.86 mV/V at
+  ss, −40 °C.
+
+No sizing that was tried without the capacitor met both the time constant
+and 120 nA for the core. The area of the cells is 20,025 um², of which
+13,170 um² is the saturation mirror in the island style of the matched cells.
+The compact style of the matched cells is a separate issue. Both misses
+stand in signoff/pending.
+
+The residual slope's second reckoning is the same least-squares fit done by
+the standard library, which checks the code and not the physics. The
+figures marked "(figure)" have no budget of their own.

@@ -8,9 +8,9 @@ Voltage Reference Generator" (Sections III to VII). The sensor-node front end
 that uses it wakes for short bursts, so start-up after an enable edge matters
 as much as the static figures. Every device of the block is an instance of a
 LOCAN primitive, and every size is read from ``design/vref.toml``. This note
-describes the block as planned. Its first sizing, with plain mirrors, is
-done (see Sizing of the reference core), and its schematic, layout and
-benches are not built yet.
+describes the block as planned and sized. Its sizing is done at schematic
+level (see Sizing of the reference core), and its start-up circuit,
+schematic, layout and benches are not built yet.
 
 Design
 ------
@@ -53,17 +53,20 @@ and the loop gain exceeds one, so the zero state is unstable in principle.
 Growth from leakage alone takes milliseconds, so the block has its own
 start-up circuit.
 
-Plain mirrors are not enough for the line and supply rejection rows, because
-the voltage between A and B (about 120 mV in the first sizing) amplifies
-every ratio error. The drains of M2, M3
-and every mirror slave are held at voltages that do not follow VDD. The
-sizing study chooses between cascoded pfet_01v8_lvt mirrors with nMOS
-cascodes on M2 and M3 and a local core rail regulated from the reference, by
-simulating the whole loop. Its first part has chosen nfet_g5v0d10v5 for the
-subthreshold pair and nfet_01v8 for the saturation pair and M9, with N = 8,
-K = 4 and k = 1. The saturation devices are stacks of long unit devices
-(eight of W = 0.5 um, L = 12 um), because saturation at tens of nA needs a
-W/L near 1/200.
+Plain mirrors are not enough for the line and supply rejection budget,
+because the voltage between A and B (about 120 mV) amplifies every ratio
+error. The drains of M2 and M3 are held by nMOS cascodes with their gates on
+node A, and the saturation mirror is a wide-swing cascoded mirror of
+pfet_01v8_lvt units, biased by VCP from a diode string fed from B. The
+subthreshold mirror is not cascoded, because its current rises about 30
+times from −40 to 85 °C and a cascode biased from the saturation side loses
+its window at the hot end. The uncascoded P6 keeps dV_REF/dVDD at 2.2 mV/V
+or less. The pair is nfet_g5v0d10v5 for M1 and M2 and nfet_01v8 for M3, M4
+and M9, with N = 8. P8 gives M4 half the current of M3, and M4 has two
+units of M3's size, so the pair acts as K = 4 with equal currents while M3
+keeps half the gate area on node A. P9 gives M9 1.25 times M3's current. The
+saturation devices are stacks of long units (five gates of W = 0.42 um,
+L = 10 um), because saturation at tens of nA needs a W/L near 1/120.
 
 .. list-table::
    :header-rows: 1
@@ -73,26 +76,32 @@ W/L near 1/200.
      - Role
      - Connection
    * - M1
-     - subthreshold, size S1
+     - subthreshold, one unit of W/L = 2.8/8 um
      - diode at node A, fed by P6
    * - M2
-     - subthreshold, size N·S1
-     - gate on B, drain on the diode P5
+     - subthreshold, N = 8 units
+     - gate on B, drain through MC2 on the diode P5
    * - M3
-     - saturation, size S3
-     - gate on A, drain on the diode P7
+     - saturation, one unit
+     - gate on A, drain through MC3 on the diode P7
    * - M4
-     - saturation, size K·S3
+     - saturation, two units, half M3's current
      - diode at node B, fed by P8
    * - M9
-     - load, same type as M3 and M4
+     - load, one unit of the saturation device
      - diode at VREF, fed by P9
+   * - MC2, MC3
+     - nMOS cascodes
+     - gates on node A
    * - P5, P6
-     - subthreshold mirror
+     - subthreshold mirror, plain
      - P5 is the diode
    * - P7 to P10
-     - saturation mirror with the VREF and IBIAS outputs
+     - saturation mirror, cascoded, 8 : 4 : 10 : 2 units
      - P7 is the diode, P10 sources IBIAS
+   * - PB, MB
+     - cascode bias
+     - diode string at VCP, MB with its gate on B
 
 Ports
 -----
@@ -119,8 +128,10 @@ Ports
        several MΩ)
    * - IBIAS
      - output
-     - sources a copy of the core current into a diode-connected nMOS of
-       the user (see Bias output for its value and compliance)
+     - sources a quarter of M3's current into a diode-connected nMOS of the
+       user: 7.67 nA at tt, 27 °C, 1.8 V, from 5.61 nA (ss, −40 °C, 1.4 V)
+       to 10.06 nA (ff, 85 °C, 1.95 V), within 1 % of its value at 0.5 V
+       up to a load voltage of 1.14 V at VDD = 1.4 V and 1.54 V at 1.8 V
 
 Nodes A and B and the gates of the mirror diodes P5 and P7 are labelled on
 metal in the top cell, though they are not ports. Bench probes and
@@ -152,7 +163,17 @@ to 85 °C. Its further rules are:
 - It releases below the lowest final core current found over the mismatch
   samples at every corner, VDD and temperature. A threshold close to the
   nominal current would never be reached on some dies, because a 5 mV pair
-  offset lowers the final current by about 10 %.
+  offset lowers the final current by about 10 %. The sizing study puts that
+  bound at 0.641 nA of the subthreshold branch (fs, −40 °C, 1.4 V), and
+  ``design/vref.toml`` holds it.
+- The release is sensed on the subthreshold branch, a current that flows
+  only when both branches run, and it must hold for some microseconds
+  before it takes effect. The study's scratch injector latched after 10 us
+  and settled in 111.9 us at fs, −40 °C.
+- VCP is a start-up node. With B at VSS the bias string holds VCP near VDD,
+  the saturation cascodes are off and the core has a second zero state. EN
+  low arms VCP near its running value, never at a rail, and the start-up
+  circuit pulls it there during a VDD ramp too.
 - Settling within 200 us is met by the speed of the loop, with a closed-loop
   time constant of at most 40 us at the slow-nMOS corner and −40 °C.
 - At the operating point the injector carries less than 1 % of its branch
@@ -165,13 +186,12 @@ to 85 °C. Its further rules are:
 Bias output
 -----------
 
-P10 sources a copy of the core current at IBIAS. It biases the
-charge-sensitive amplifier of the next release. The nominal IBIAS equals the
-core current, which the first part of the sizing study puts at 20.2 nA at
-tt, 27 °C (sympy model, ``make sizing``). The second part fixes
-the nominal value, its range over corners, VDD and temperature, and the
-compliance voltage of the pin. These three figures are then entered in the
-port table and in the datasheet.
+P10 sources a quarter of M3's current at IBIAS. It biases the
+charge-sensitive amplifier of the next release. Its nominal value, its range
+and its compliance voltage in the port table come from the sizing study's
+schematic runs (``make sizing``, reported in ``design/loop.txt``), with the
+current into a diode of the saturation unit. They are entered in the
+datasheet once the bias bench has measured them on the block.
 
 The bias bench measures IBIAS over VDD, temperature, corners and load
 voltage. The Verilog-A model carries IBIAS as well as VREF. The settling of

@@ -314,7 +314,7 @@ def test_every_point_of_the_chosen_core_runs(study):
 
 def test_design_file_holds_the_chosen_sizes(study):
     _, _, chosen, _ = study
-    committed = (ROOT / "design" / "vref.toml").read_text()
+    committed = design.DESIGN.read_text()
     assert committed.splitlines()[0] == f"# {design.GENERATED}"
     fresh = tomllib.loads(design.design_text(chosen))
     saved = tomllib.loads(committed)

@@ -13,7 +13,7 @@ from locan.sizing import fit, model, units
 from locan.sizing.fit import FitError
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "design" / "vref.toml"
+DESIGN = ROOT / "design" / "zero_tc.toml"    # the part-1 core; the final sizes are design/vref.toml
 RUNS = ROOT / "build" / "sizing" / "core"
 GENERATED = "written by locan.sizing.design (make sizing), do not edit"
 
