@@ -28,7 +28,7 @@ LOAD = 2e-12                # F on VREF, the load of every settling row
 SAMPLES = 40                # fixed seeds 1 to 40, one ngspice run each
 INJECTED = 20e-9            # A walked into node A from here to zero before each point
 WALK_STEP = 1e-9
-STEP = 20e-12               # A, the small step into node A of the settling runs (about 2 % of the
+STEP = 20e-12               # A, the small step into node A of the settling runs (about 1 % of the
                             # subthreshold current at -40 C)
 STEP_AT = 10e-6
 STEP_WINDOW = 1.5e-3
@@ -43,10 +43,6 @@ class Unit:
     w: float                # um
     l: float                # um, one gate
     stack: int = 1          # gates in series
-
-    @property
-    def area(self):
-        return self.w * self.l * self.stack
 
 
 @dataclass(frozen=True)
@@ -206,7 +202,8 @@ def core_netlist(core, quiet=()):
     if "bias_diode" in n:
         lines += [f"XPB VCP VCP VDD VDD {n['bias_diode']}", f"XMB VCP B VSS VSS {n['bias_sink']}"]
     else:
-        lines += ["* no cascode: VCP is tied to VSS", "XMB VCP VSS VSS VSS " + n["cascode_m2"]]
+        lines += ["* no cascode bias: VCP meets only an idle device, so the port has a DC path",
+                  "XMB VCP VSS VSS VSS " + n["cascode_m2"]]
     if "drain_cap" in n:
         lines.append(f"XCD2 D2 VSS {n['drain_cap']}")
     lines += [f"XM9_{index} VREF VREF VSS VSS {n['load']}" for index in range(1, core.load_units + 1)]
@@ -263,10 +260,13 @@ def walk(prefix="", extra=()):
     steps = int(round(INJECTED / WALK_STEP))
     names = [("va", "v(a)"), ("vb", "v(b)"), ("vref", "v(vref)"), ("pg1", "v(pg1)"), ("pg2", "v(pg2)"),
              ("vcp", "v(vcp)"), ("idd", "-i(vdd)"), *extra]
+    # a device's own vector, such as its drain current, is kept in a sweep only when saved
     saved = [vector for _, vector in extra if vector.startswith("@")]
-    return ([f"save all {' '.join(saved)}"] if saved else []) + [f"dc Iinj {INJECTED:g} 0 -{WALK_STEP:g}"] + [f"let {prefix}{name} = {vector}[{steps}]"
-                                                          for name, vector in names] + \
-        [f"print {' '.join(prefix + name for name, _ in names)}"]
+    lines = [f"save all {' '.join(saved)}"] if saved else []
+    lines.append(f"dc Iinj {INJECTED:g} 0 -{WALK_STEP:g}")
+    lines += [f"let {prefix}{name} = {vector}[{steps}]" for name, vector in names]
+    lines.append(f"print {' '.join(prefix + name for name, _ in names)}")
+    return lines
 
 
 SUB_CURRENT = "@m.xcore.xm12.xm1_1_1.msky130_fd_pr__{device}[id]"
