@@ -539,7 +539,9 @@ and has half the gate area on node A that equal currents would need. P9
 gives M9 1.25 times the current of M3 (k = 1.25), which the VREF charge-up
 asks for, and M9 is one short stack. IBIAS is a quarter of M3's current. N
 stays at the value of the first part. The slope was trimmed with the length
-of M9 (four gates gave −0.072 mV/K at tt, five gave +0.009 mV/K).
+of M9 on an earlier candidate in scratch runs, where four gates gave
+−0.072 mV/K at tt and five gave +0.007 mV/K. The chosen core gives
++0.009 mV/K at tt.
 
 Mirror style
 ~~~~~~~~~~~~
@@ -569,15 +571,16 @@ TC runs from −40 to 85 °C, and line and PSRR at 100 Hz are the worst of
      - 0.45 to 0.70 %/V
      - −46.6 dB or better
 
-The subthreshold mirror is left plain because its current rises about 30
-times from −40 to 85 °C (1.7 to 2.2 nA in the cold, 50 to 60 nA hot). A
+The subthreshold mirror is left plain because its current rises about 35
+times from −40 to 85 °C (1.7 to 2.2 nA in the cold, 68 to 80 nA at 85 °C and
+1.4 V on the first mismatch sample of each corner). A
 wide-swing cascode biased from the saturation side leaves its window at
 the hot end, which is what breaks the second style. A bias that followed
 the subthreshold current would itself run at a few tenths of a nA in the
 cold. Uncascoded, P6 adds its channel-length modulation to the line figure,
 and the chosen core still keeps dV_REF/dVDD at 2.22 mV/V or less against the
 3 mV/V budget. The plain pMOS style meets the line and psrr rows but not that
-budget (up to 0.70 %/V, about 5.5 mV/V). The local core rail was not built
+budget (up to 0.70 %/V, about 5.4 mV/V). The local core rail was not built
 or simulated. It would need a regulating loop with less than 0.3 V of
 dropout at 1.4 V, and the cascoded style met the budgets.
 

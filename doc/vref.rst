@@ -58,7 +58,7 @@ because the voltage between A and B (about 120 mV) amplifies every ratio
 error. The drains of M2 and M3 are held by nMOS cascodes with their gates on
 node A, and the saturation mirror is a wide-swing cascoded mirror of
 pfet_01v8_lvt units, biased by VCP from a diode string fed from B. The
-subthreshold mirror is not cascoded, because its current rises about 30
+subthreshold mirror is not cascoded, because its current rises about 35
 times from −40 to 85 °C and a cascode biased from the saturation side loses
 its window at the hot end. The uncascoded P6 keeps dV_REF/dVDD at 2.2 mV/V
 or less. The pair is nfet_g5v0d10v5 for M1 and M2 and nfet_01v8 for M3, M4
