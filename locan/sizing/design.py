@@ -303,6 +303,11 @@ def walked_points(path, rows_per_walk, walks, columns=5):
             rows.append([float(field) for field in line.split()])
         except ValueError:
             raise FitError(f"{path} line {number}: not a row of numbers: {line!r}") from None
+    return walk_ends(path, rows, rows_per_walk, walks, columns)
+
+
+def walk_ends(path, rows, rows_per_walk, walks, columns):
+    """The last of each walk's rows, checked to count right and to end at zero injected current."""
     if len(rows) != rows_per_walk * walks or any(len(row) != columns for row in rows):
         raise FitError(f"{path}: expected {walks} walks of {rows_per_walk} rows of {columns} columns, "
                        f"got {len(rows)} rows")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from locan.post import tc
 from locan.primitives import matched, mim, mos
-from locan.sizing import fit, measure
+from locan.sizing import design, fit, measure
 from locan.sizing.fit import FitError
 from locan.sizing.measure import MeasureError
 
@@ -318,14 +318,9 @@ def temperature_run(core, corner, folder):
             f"dc Iinj {INJECTED:g} 0 -{WALK_STEP:g} temp {COLD} {HOT} 5",
             "wrdata temp.txt v(vref) i(vdd)"]
     run(folder, deck(f"core against temperature at {corner}", core, Condition(corner), body))
-    rows = measure.read_rows(Path(folder) / "temp.txt", 3)
+    path = Path(folder) / "temp.txt"
     temperatures = list(range(COLD, HOT + 1, 5))
-    walks = len(temperatures)
-    if len(rows) != (steps + 1) * walks:
-        raise MeasureError(f"{folder}: {len(rows)} rows for {walks} walks of {steps + 1}")
-    last = [rows[(index + 1) * (steps + 1) - 1] for index in range(walks)]
-    if any(abs(row[0]) > WALK_STEP * 1e-6 for row in last):
-        raise MeasureError(f"{folder}: a walk does not end at zero injected current")
+    last = design.walk_ends(path, measure.read_rows(path, 3), steps + 1, len(temperatures), 3)
     vref = [row[1] for row in last]
     supply = [-row[2] for row in last]
     if min(supply) < 1e-9:
@@ -352,12 +347,11 @@ def line_run(core, corner, folder):
     run(folder, deck(f"core against VDD at {corner}", core, Condition(corner), body))
     result = {}
     for temp in (COLD, ROOM, HOT):
-        rows = measure.read_rows(Path(folder) / f"line_{temp}.txt", 2)
-        if len(rows) != per_walk * len(supplies):
-            raise MeasureError(f"{folder}: line at {temp} C has {len(rows)} rows")
-        vref = {supply: rows[(index + 1) * per_walk - 1][1] for index, supply in enumerate(supplies)}
-        line = (max(vref.values()) - min(vref.values())) / vref[VDD] / (VDD_HIGH - VDD_LOW) * 100
-        slope = (vref[VDD_HIGH] - vref[VDD_LOW]) / (VDD_HIGH - VDD_LOW)
+        path = Path(folder) / f"line_{temp}.txt"
+        last = design.walk_ends(path, measure.read_rows(path, 2), per_walk, len(supplies), 2)
+        vref = {supply: row[1] for supply, row in zip(supplies, last)}
+        figures = design.line_figures(vref, VDD)
+        line, slope = figures["line"], figures["slope_mv_v"] / 1e3
         ac = measure.read_rows(Path(folder) / f"psrr_{temp}.txt", 2)
         gain = gain_at([row[0] for row in ac], [row[1] for row in ac], 100.0)
         result[temp] = {"line": line, "slope": slope, "psrr": 20 * math.log10(gain), "gain": gain, "vref": vref}
@@ -545,10 +539,8 @@ def ibias_run(core, corner, folder):
                       "wrdata load.txt -i(Vload)"], user=False)
         folder_v = Path(folder) / f"load_{vdd:g}"
         run(folder_v, sweep)
-        rows = measure.read_rows(folder_v / "load.txt", 2)
-        if len(rows) != 5 * len(IBIAS_LOADS):
-            raise MeasureError(f"{folder_v}: {len(rows)} rows for {len(IBIAS_LOADS)} load voltages")
-        currents = [rows[(index + 1) * 5 - 1][1] for index in range(len(IBIAS_LOADS))]
+        path = folder_v / "load.txt"
+        currents = [row[1] for row in design.walk_ends(path, measure.read_rows(path, 2), 5, len(IBIAS_LOADS), 2)]
         compliance[vdd] = measure.compliance(IBIAS_LOADS, currents)
     return {"table": table, "nominal": table[f"{ROOM} C, {VDD:g} V"], "compliance": compliance}
 
@@ -888,6 +880,7 @@ def budget_rows(result, figures):
     slow_charge = measure.highest({corner: run["simulated"] for corner, run in charge.items()})
     slew = measure.lowest({corner: run["fastest"] for corner, run in charge.items()})
     floor = measure.lowest({corner: result["done"][("cold", corner)]["isub"] for corner in CORNERS})
+    rise = measure.highest({corner: run["t63"] for corner, run in settling.items()})
     area = sum(result["area"].values())
     return [
         ("V_REF", "lowest corner value, 27 C", "0.742 V (part 1 model of its plain core, tt)", f"{vref_low[1]:.4f} V",
@@ -898,10 +891,7 @@ def budget_rows(result, figures):
          f"(ac at 100 Hz, tt, 27 C, against {abs(tt_line['slope']) * 1e3:.2f} mV/V dc)",
          f"{line_worst * 1e3:.2f} mV/V", f"{line_corner}, {line_temp} C", line_worst <= 3e-3, cmd),
         ("closed-loop time constant", "at most 40 us, -40 C", f"{settling[worst]['tau_ac'] * 1e6:.1f} us (ac, {worst})",
-         f"{measure.highest({c: r['t63'] for c, r in settling.items()})[1] * 1e6:.1f} us (63 %), "
-         f"{settling[worst]['t99'] * 1e6:.1f} us (1 %)",
-         measure.highest({c: r['t63'] for c, r in settling.items()})[0],
-         measure.highest({c: r['t63'] for c, r in settling.items()})[1] <= 40e-6, cmd),
+         f"{rise[1] * 1e6:.1f} us (63 %), {settling[worst]['t99'] * 1e6:.1f} us (1 %)", rise[0], rise[1] <= 40e-6, cmd),
         ("subthreshold current floor", "set at the slow corner, -40 C", "", f"{floor[1] * 1e9:.2f} nA", floor[0], None, cmd),
         ("mismatch spread sigma/mu", "at most 2.1 %", f"{summed * 100:.2f} % (groups, tt)",
          f"{spread[1] * 100:.2f} %", spread[0], spread[1] <= 0.021, cmd),
