@@ -136,20 +136,12 @@ device.
 Matched pair and common-centroid mirror
 ---------------------------------------
 
-Both matched structures are drawn by one array generator
-(``locan/primitives/matched.py``). Every unit is a diffusion island of its
-own, with the source column on the left, ``stack`` gates in series and the
-drain column on the right. All units face the same way and see the same
-surroundings, so no unit shares a column with a neighbour. The islands sit on
-a grid with a 400 nm gap between diffusions, and every grid row has the same
-buses, so the pitch is the same in every row and every column.
-
-Units are dealt to the grid nearest its centre first. A side with an odd
-count takes the free slot nearest the centre, and the rest go in pairs of
-slots that mirror each other through the centre. The generator tries the
-grids from the fewest slots up (the squarest first among equal counts) and
-keeps the first one that meets the rule of the structure. Slots that stay
-empty get dummy islands, so the array stays regular.
+Both matched structures come from one array generator
+(``locan/primitives/matched.py``). It deals the units onto a grid and draws
+the grid in one of two styles. The compact style
+(``locan/primitives/compact.py``) is the default, and every listed matched
+cell uses it except the W = 100 um mirror, whose banded units only the
+island style can draw.
 
 .. list-table::
    :header-rows: 1
@@ -159,43 +151,126 @@ empty get dummy islands, so the array stays regular.
      - Parameters
    * - matched pair
      - both sides on exactly the same centroid in x and y
-     - device, unit W and L, stack, ratio N, dummies
+     - device, unit W and L, stack, ratio N, dummies, style
    * - common-centroid mirror
      - every output's centroid within one unit pitch of the diode's, with
        the pitch taken along x and y
-     - device, unit W and L, stack, unit counts (diode first), cascode
+     - device, unit W and L, stack, unit counts (diode first), cascode,
+       style
 
-For an even N the small side of a pair is one unit and sits at the centre. An
-odd N has no such pattern with one small unit, so the small side is then two
-units, and N = 1 gives the cross-coupled 2 × 2 pattern. The large side always
-has N times as many units. Examples are N = 8 on a 3 × 3 grid with the small
-unit in the middle, and N = 4 on one row (large, large, small, large, large).
-
-The first entry of a mirror's unit counts is the diode, whose drain is tied
-to G inside the cell. With ``[1, 1, 1, 1, 1]`` no row of five keeps the outer
-outputs within one pitch, so the generator uses a 3 × 3 grid with the diode
-in the middle and the four outputs beside it. A mirror always has a border of
-dummy islands on all four edges, and a pair has one when its dummies are on.
-A dummy island has the same gates as a unit, with its gates on B and both
-columns on S.
+Units are dealt to the grid nearest its centre first. A side with an odd
+count takes the free slot nearest the centre, and the rest go in pairs of
+slots that mirror each other through the centre. For an even N the small
+side of a pair is one unit. An odd N has no such pattern with one small
+unit, so the small side is then two units. The large side always has N
+times as many units. The first entry of a mirror's unit counts is the
+diode, whose drain is tied to G inside the cell.
 
 The cascode option puts a second group of ``stack`` gates with its own gate
-net (GC) into every unit, between the mirror gates and the drain column, so
-every unit becomes a cascoded branch. The cascode gates are drawn in line on
-the unit's own diffusion, not as a second row of islands, and the node
-between the two groups has no contact. The diode branch then has its top
-drain on G, and GC is biased from outside. Both gate groups of a unit need a
-poly contact of their own, so stack × L must be at least 0.33 um.
+net (GC) into every unit, between the mirror gates and the drain, so every
+unit becomes a cascoded branch. The node between the two groups has no
+contact. The diode branch then has its top drain on G, and GC is biased from
+outside. Both gate groups of a unit need a poly contact of their own, so
+stack × L must be at least 0.33 um.
+
+Compact style
+~~~~~~~~~~~~~
+
+A grid column is drawn as a stack of diffusion strips, one strip per unit,
+each W tall. The gates of a unit are vertical poly stripes that cross its
+strip, ``stack`` of them in series (twice as many with the cascode), and
+strips with the same gate net share their stripes. The source contact sits
+at the left end of every strip and the drain contact at the right end, so
+every unit faces the same way. All source contacts of a column lie under one
+li column, which runs down to an li strap below the array. Strips that share
+their stripes are 0.27 um apart (0.30 um for thick oxide).
+
+Each drain contact escapes to the right on li into a channel of vertical
+metal1 buses, one for each net that the column needs, and drops onto its bus
+through an mcon. The stripes of one gate net are joined by a poly bar, which
+runs right into the channel and ends in a poly contact under its bus. Where
+the gate net changes inside a column (between the two sides of a pair), the
+stripes are cut, and the cut holds the bar of the group below it (0.78 um
+between the strips). In a cascoded mirror the bar of G lies above the
+strips, clear of the cascode stripes' end caps, and the bar of GC below
+them. The channel holds the drain buses first, then S and B, then the gate
+buses, so that a rail lies between every drain and every gate; in the
+reference core this keeps the bus of node A away from the bus of PG1.
+
+One dummy strip lies beyond each end of every column, on a pair only when
+its dummies are on. A dummy has stripes of its own, cut from the units'
+stripes and tied to B by their own bar, and its drain escapes to S, so it is
+an off device with both ends on S. Both end dummies of a column keep the
+larger of the two end gaps, so the two ends look alike. The N = 4 pair of
+eight 12 um gates, which has no dummies, is one column (top of the sketch at
+the top)::
+
+             bar of G2, over the column ---------------------> G2 bus
+    M2_4   S |||||||| D -------------------------> D2 bus
+    M2_2   S |||||||| D -------------------------> D2 bus
+             bar of G2 in the cut ----------------------------> G2 bus
+    M1_1   S |||||||| D ----------------> D1 bus
+             bar of G1 in the cut ----------------------> G1 bus
+    M2_1   S |||||||| D -------------------------> D2 bus
+    M2_3   S |||||||| D -------------------------> D2 bus
+           S strap on li ---------------------> S bus
+           p-tap row with the B pad at its left end
+
+The generator tries grids of one to four columns (a pair always takes one)
+and, for each, from as many rows as the units need up to eight more. It
+keeps the grids whose pattern meets the rule of the structure, in which
+every mirror column holds its units in adjacent rows, and draws the one of
+least area. The channels of all columns are as wide as the widest, so the
+columns keep one pitch, and a net that appears in several columns is joined
+by an li strap below the array. With ``[1, 1, 1, 1, 1]`` no single column
+keeps the outer outputs within one strip pitch, so the mirror takes three
+columns: the diode between two outputs in the middle column and one output
+in each side column, at the diode's row. The reference core's saturation
+mirror ``[8, 4, 10, 2]`` has only even counts and is one column of 24 strips
+in which every output's centroid equals the diode's.
+
+A p-tap row (an n-tap row in the n-well for pMOS) runs along the bottom,
+below the straps, with the B port on a metal1 pad at its left end. Where
+that row leaves a strip farther than the kit's 15 um, the generator adds a
+tap column left of a single column, a tap row above the array, or both,
+whichever costs the least area, and refuses the grid if no choice reaches
+every strip. A unit too wide for one band is refused in this style.
+
+Each side's units all face one way, but not half one way and half the
+other. A row of fingers with shared contacts would alternate the source
+side, and two fingers can share a drain contact only when they have the
+same drain net, so a side of one unit (the small side of an even-ratio pair,
+or a single mirror output) would have to end a row, off the centroid. Facing
+every unit the same way takes the orientation out of the matching instead.
+A row of fingers also does not suit the long series stacks of this
+library: the N = 4 pair would be a row of about 500 um with the routing
+height of a unit device, over 2,000 um² before its dummies.
+
+Island style
+~~~~~~~~~~~~
+
+The island style is kept for units drawn in bands. Every unit is a diffusion
+island of its own, with the source column on the left, ``stack`` gates in
+series and the drain column on the right, on a grid with a 400 nm gap
+between diffusions and the same buses in every grid row. The generator tries
+the grids from the fewest slots up (the squarest first among equal counts)
+and keeps the first one that meets the rule of the structure. Slots that
+stay empty get dummy islands, a mirror always has a border of dummy islands
+on all four edges, and a pair has one when its dummies are on. A dummy
+island has the same gates as a unit, with its gates on B and both columns on
+S. The cascode gates are drawn in line on the unit's own island.
 
 Each row has metal1 buses for every net, the drains and S below, and the
 gates above the gate contacts. The diode of a mirror has a drain bus of its
 own, which a short li tie at the left of the array joins to the G bus in
 every row. A strap from the diode's drain column straight up to G would pass
-the gate contacts, which short gates leave no room for. In a cell with more than one row, the buses of
-a net are joined by a vertical li trunk at the left of the array, with one
-mcon on each of that net's buses. li is slow but carries only nanoamperes
-here. When the units are banded, metal2 trunks join the buses instead, as in
-a wide unit device.
+the gate contacts, which short gates leave no room for. In a cell with more
+than one row, the buses of a net are joined by a vertical li trunk at the
+left of the array, and when the units are banded, metal2 trunks join the
+buses instead, as in a wide unit device.
+
+Ports and netlist
+~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -213,23 +288,31 @@ a wide unit device.
      - common source
      - common source
    * - B
-     - body ties of every row
-     - body ties of every row
+     - body taps
+     - body taps
 
-Ports are labelled on metal1 at the left end of the bottom row's buses, in
-the order of the ``.subckt`` line (pair: D1 G1 D2 G2 S B, mirror: G D1 ... Dn
-[GC] S B). The netlist holds every unit as its own devices (``XM1_1_1`` is
-side 1, unit 1, gate 1, ``XM0_2_3`` the diode's second unit, third gate) and
-every dummy island (``XDUMMY_row_column_gate``). No instance carries ``m=``.
+Ports are labelled on metal1 in the order of the ``.subckt`` line (pair: D1
+G1 D2 G2 S B, mirror: G D1 ... Dn [GC] S B). In the compact style each port
+sits at the foot of its net's first bus and B on its pad, and in the island
+style at the left end of the bottom row's buses. The netlist holds every
+unit as its own devices (``XM1_1_1`` is side 1, unit 1, gate 1, ``XM0_2_3``
+the diode's second unit, third gate) and every dummy, as
+``XDUMMY_column_strip_gate`` in the compact style and
+``XDUMMY_row_column_gate`` in the island style. No instance carries ``m=``.
 
 Cells with a guard ring
 -----------------------
 
 A composed cell places a matched cell and a guard ring as subcells. The ring
 is a ring cell of its own, sized so that its opening clears the matched
-cell's outline (thick-oxide marker included) by 1 um for a p-tap ring and
-1.3 um for an n-well ring, which keeps the two n-wells 1.27 um apart. A
-metal1 strap joins the ring to the bottom B bus, and the ports are labelled
+cell's outline (thick-oxide marker included) by 0.5 um for a p-tap ring and
+1.3 um for an n-well ring, which keeps the two n-wells 1.27 um apart. The
+p-tap margin was 1 um until the compact style; at 1 um the ringed N = 8 pair
+came to 301.0 um² (signoff run signoff/primitives.toml -v, 2026-12-25, before
+the margin change), 2.40 times smaller than in the island style, short of the
+2.5 times asked of the rebuilt cells. At 0.5 um the two p-tap composed cells
+are clean in DRC in the same sign-off run as every other cell. A
+metal1 strap joins the ring to the matched cell's B port, and the ports are labelled
 again in the top cell. The top cell draws no device. Its netlist instantiates
 the matched cell's subcircuit, and its sidecar carries the tagged units moved
 into the top cell and the ring with its hole (the inner edge of the tap).
@@ -455,7 +538,10 @@ The areas below are the figures of ``signoff run signoff/primitives.toml -v``
 on 2026-12-25 (the bounding box of the streamed layout, implants included).
 The two units of the sizing study, locan_nfet_01v8_w0p5_l12_s8 and
 locan_nfet_g5v0d10v5_w2_l8, were added later that day, and their areas come
-from ``signoff run signoff/primitives.toml --only drc,lvs``.
+from ``signoff run signoff/primitives.toml --only drc,lvs``. The matched
+cells and their ringed cells were then redrawn in the compact style, and
+their areas come from a later ``signoff run signoff/primitives.toml -v`` of
+the same day on the compact cells.
 
 .. list-table::
    :header-rows: 1
@@ -523,48 +609,48 @@ from ``signoff run signoff/primitives.toml --only drc,lvs``.
    * - locan_pair_nfet_g5v0d10v5_w2_l2_n8_d
      - pair, nfet_g5v0d10v5, N = 8
      - 2 / 2
-     - 1, 3 × 3 grid, dummies on
-     - 560.6
+     - 1, one column of 9 strips, end dummies
+     - 183.4
    * - locan_pair_nfet_01v8_w1_l12_s8_n4
      - pair, nfet_01v8, N = 4
      - 1 / 12
-     - 8, 1 × 5 grid, dummies off
-     - 2566.3
+     - 8, one column of 5 strips, no dummies
+     - 864.1
    * - locan_mirror_pfet_01v8_w1_l10_11111
      - mirror [1, 1, 1, 1, 1], pfet_01v8
      - 1 / 10
-     - 1, 3 × 3 grid, dummies on
-     - 1887.0
+     - 1, three columns (3 × 3 grid), end dummies
+     - 376.9
    * - locan_mirror_pfet_01v8_lvt_w1_l4_11_c
      - mirror [1, 1] with cascode, pfet_01v8_lvt
      - 1 / 4
-     - 1 and 1 cascode, 1 × 2 grid, dummies on
-     - 633.2
+     - 1 and 1 cascode, one column of 2 strips, end dummies
+     - 96.1
    * - locan_pair_nfet_g5v0d10v5_w2_l2_n8_d_ptap
      - the N = 8 pair in a p-tap ring
      - 2 / 2
      - as the pair
-     - 721.4
+     - 260.2
    * - locan_mirror_pfet_01v8_w1_l10_11111_nwell
      - the [1, 1, 1, 1, 1] mirror in an n-well ring
      - 1 / 10
      - as the mirror
-     - 2292.3
+     - 608.1
    * - locan_pair_nfet_01v8_w0p42_l0p15_n1_d
      - pair, nfet_01v8, N = 1
      - 0.42 / 0.15
-     - 1, 2 × 2 grid, dummies on
-     - 127.7
+     - 1, one column of 4 strips, end dummies
+     - 32.4
    * - locan_mirror_nfet_01v8_w0p42_l0p15_11
      - mirror [1, 1], nfet_01v8
      - 0.42 / 0.15
-     - 1, 1 × 2 grid, dummies on
-     - 80.3
+     - 1, one column of 2 strips, end dummies
+     - 16.6
    * - locan_mirror_pfet_01v8_lvt_w0p42_l0p35_11_c
      - mirror [1, 1] with cascode, pfet_01v8_lvt
      - 0.42 / 0.35
-     - 1 and 1 cascode, 1 × 2 grid, dummies on
-     - 140.7
+     - 1 and 1 cascode, one column of 2 strips, end dummies
+     - 26.3
    * - locan_mirror_pfet_01v8_w100_l3p2_s4_1224
      - mirror [1, 2, 2, 4], pfet_01v8, 8 bands of 12.5 um
      - 100 / 3.2
@@ -604,18 +690,80 @@ from ``signoff run signoff/primitives.toml --only drc,lvs``.
      - the 0.35 um string in a p-tap ring
      - as the string
      - as the string
-     - 272.08
+     - 238.85
 
 The six cells at the minimum W and L are there to keep the short-gate
 geometry under sign-off. They are not yet used by a block. The two short
 mirrors were added after a first version, in which the diode's drain strap
-ran up through the gate contact row, failed li.3 and mcon.2 at these sizes. The grids of the
-matched cells are the core grids, before the border of dummies. The rings of
-the three composed cells (``locan_ptap_ring_19p2x34p52``,
-``locan_nwell_ring_60p29x35p31`` and ``locan_ptap_ring_11p48x20p61``) are
-built as parts and are not listed on their own. The W = 100 um mirror is
-mostly dummies: its 9 units sit in a 5 × 5 grid with 16 dummy units, each as
-large as a unit.
+ran up through the gate contact row, failed li.3 and mcon.2 at these sizes.
+The rings of the three composed cells (``locan_ptap_ring_7p21x30p36``,
+``locan_nwell_ring_43p3x11p84`` and ``locan_ptap_ring_10p48x19p61``) are
+built as parts and are not listed on their own. The W = 100 um mirror keeps
+the island style and is mostly dummies: its 9 units sit in a 5 × 5 grid with
+16 dummy units, each as large as a unit.
+
+.. list-table:: Matched cells in the island and the compact style (signoff run signoff/primitives.toml -v, 2026-12-25, before and after the change)
+   :header-rows: 1
+
+   * - Cell
+     - Active gate (um²)
+     - Island (um²)
+     - Compact (um²)
+     - Island over compact
+   * - locan_pair_nfet_g5v0d10v5_w2_l2_n8_d
+     - 36
+     - 560.6
+     - 183.4
+     - 3.06
+   * - locan_pair_nfet_01v8_w1_l12_s8_n4
+     - 480
+     - 2566.3
+     - 864.1
+     - 2.97
+   * - locan_mirror_pfet_01v8_w1_l10_11111
+     - 50
+     - 1887.0
+     - 376.9
+     - 5.01
+   * - locan_mirror_pfet_01v8_lvt_w1_l4_11_c
+     - 16
+     - 633.2
+     - 96.1
+     - 6.59
+   * - locan_pair_nfet_01v8_w0p42_l0p15_n1_d
+     - 0.25
+     - 127.7
+     - 32.4
+     - 3.94
+   * - locan_mirror_nfet_01v8_w0p42_l0p15_11
+     - 0.13
+     - 80.3
+     - 16.6
+     - 4.85
+   * - locan_mirror_pfet_01v8_lvt_w0p42_l0p35_11_c
+     - 0.59
+     - 140.7
+     - 26.3
+     - 5.34
+   * - locan_pair_nfet_g5v0d10v5_w2_l2_n8_d_ptap
+     - 36
+     - 721.4
+     - 260.2
+     - 2.77
+   * - locan_mirror_pfet_01v8_w1_l10_11111_nwell
+     - 50
+     - 2292.3
+     - 608.1
+     - 3.77
+
+The ringed N = 8 pair gains less than its pair, because the ring around a
+tall, narrow column of eleven strips costs more area than around the square
+island grid. Part of its gain is the p-tap ring's margin, 1 um in the island
+column and 0.5 um in the compact column (see Cells with a guard ring). The cells of the reference core in ``design/vref.toml``
+come to 5,128 um² in the compact style, against 20,025 um² in the island
+style, before routing and rings (``loop.core_area`` on the chosen core,
+2026-12-25). Of these, 2,337 um² is the cascode bias diode, a unit device of
+32 gates of 20 um, which this change does not touch.
 
 Checks and faults
 -----------------
@@ -661,7 +809,9 @@ stacked gates from 210 nm to 200 nm in the generator, which the DRC of the
 8-stack must catch. In the run named above, all 52 faults of the cells that
 hold devices, including the three ring deletions and the spacing fault, were
 caught. With the two units of the sizing study added, the full run of
-2026-12-25 caught 56 of 60 faults. The four ring faults cannot be caught, because a ring has no device
+2026-12-25 caught 56 of 60 faults, and so did the full run on the compact
+matched cells, with all 28 cells clean in DRC and the same 26 passing LVS.
+The four ring faults cannot be caught, because a ring has no device
 and one net (a wider strip leaves LVS nothing to compare, and there is no
 second label to swap with). They are written anyway and listed as misses in
 the pending list.
@@ -686,7 +836,14 @@ case.
 The centroid rule of the matched cells is checked twice. The generator
 checks it on the grid, and pytest computes the centroids again from the
 bounding boxes of the units in the sidecar, in micrometres, for pairs of
-ratio 1 to 8 and for several mirrors.
+ratio 1 to 8 and for several mirrors, each in both styles. The compact
+tests also check that dummies stand only at the two ends of each column,
+that every unit has its source contact at the left end of its strip on the
+column's source li, and that a column taller than the reach of the tap row
+below gets a tap beside it or above it. The latch-up test runs on five
+compact arrays beyond the listed cells, the two matched cells of the
+reference core among them, and on a plan whose top tap is taken away, which
+must fail.
 
 Not built yet
 -------------

@@ -910,8 +910,12 @@ committed:
 No sizing that was tried without the capacitor met both the time constant
 and 120 nA for the core. The area of the cells is 20,025 um², of which
 13,170 um² is the saturation mirror in the island style of the matched cells.
-The compact style of the matched cells is a separate issue. Both misses
-stand in signoff/pending.
+Both misses stand in signoff/pending. The matched cells were later redrawn
+in the compact style (Primitive library, Matched pair and common-centroid
+mirror), in which the generators draw the same cells in 5,128 um² and the
+saturation mirror in 1,065 um² (``loop.core_area``, 2026-12-25). The study
+was not rerun on them, so the figures of this section are those of the
+island-style netlists, whose dummies differ in number and not in bias.
 
 The residual slope's second reckoning is the same least-squares fit done by
 the standard library, which checks the code and not the physics. The

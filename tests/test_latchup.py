@@ -2,7 +2,7 @@ from collections import Counter
 
 import pytest
 
-from locan.primitives import cells, composed, matched, mos, ring
+from locan.primitives import cells, compact, composed, matched, mos, ring
 from locan.primitives.layout import GRID, Layout, ParameterError
 from locan.primitives.matched import MirrorParams, PairParams
 from locan.primitives.mos import MosParams
@@ -131,9 +131,10 @@ BANDS = {13: 1, 14: 2, 100: 8}
 WIDE = ([MosParams(f"w{w}_{device}", device, w=w, l=L_MIN[device]) for device in L_MIN for w in BANDS]
         + [MosParams(f"w{w}_{device}_s3_f2_d", device, w=w, l=1, stack=3, fingers=2, dummies=True)
            for device in L_MIN for w in BANDS]
-        + [PairParams(f"pair_w{w}", "nfet_g5v0d10v5", w=w, l=1, ratio=2, dummies=True) for w in BANDS]
-        + [MirrorParams(f"mirror_w{w}", "pfet_01v8_lvt", w=w, l=0.5, counts=(1, 2), stack=2, cascode=True)
-           for w in BANDS])
+        + [PairParams(f"pair_w{w}", "nfet_g5v0d10v5", w=w, l=1, ratio=2, dummies=True, style="island")
+           for w in BANDS]
+        + [MirrorParams(f"mirror_w{w}", "pfet_01v8_lvt", w=w, l=0.5, counts=(1, 2), stack=2, cascode=True,
+                        style="island") for w in BANDS])
 
 
 @pytest.mark.parametrize("params", WIDE, ids=lambda params: params.name)
@@ -143,6 +144,37 @@ def test_wide_unit_has_every_diffusion_within_reach(params):
     taps = [shape for shape in layout.shapes if shape[0] in P_TAP_CONTACTS | N_TAP_CONTACTS]
     assert len(taps) == rows * BANDS[params.w]
     assert latch_up_misses(layout.shapes) == []
+
+
+# COMPACT ARRAYS: TALL COLUMNS GET A TAP BESIDE THEM OR ABOVE THEM
+
+COMPACT = [PairParams("pair_w13", "nfet_g5v0d10v5", w=13, l=1, ratio=2, dummies=True),
+           MirrorParams("mirror_w13", "pfet_01v8_lvt", w=13, l=0.5, counts=(1, 2), stack=2, cascode=True),
+           PairParams("core_subthreshold", "nfet_g5v0d10v5", w=2.8, l=8, ratio=8, dummies=True),
+           MirrorParams("core_saturation", "pfet_01v8_lvt", w=0.42, l=11, stack=2, counts=(8, 4, 10, 2),
+                        cascode=True),
+           PairParams("long_pair", "nfet_01v8", w=1, l=12, stack=8, ratio=8, dummies=True)]
+
+
+@pytest.mark.parametrize("params", COMPACT, ids=lambda params: params.name)
+def test_compact_array_has_every_diffusion_within_reach(params):
+    layout = cells.draw(params)
+    assert layout.array.style == "compact"
+    assert diffusions(layout.shapes)
+    assert latch_up_misses(layout.shapes) == []
+
+
+def test_compact_column_taller_than_the_reach_gets_more_taps():
+    plans = {params.name: cells.draw(params).array.plan for params in COMPACT}
+    assert plans["core_saturation"].top_tap_y0 is not None
+    assert plans["pair_w13"].left_tap and plans["core_subthreshold"].left_tap
+    assert not plans["long_pair"].left_tap and plans["long_pair"].top_tap_y0 is not None
+
+
+def test_compact_plan_misses_a_strip_past_the_reach():
+    plan = cells.draw(COMPACT[3]).array.plan
+    plan.top_tap_y0 = None
+    assert compact.uncovered(plan)
 
 
 # SPLITTING A UNIT INTO BANDS
@@ -209,7 +241,7 @@ def test_banded_unit_netlist_has_one_chain_per_band_and_finger():
 
 
 def test_banded_matched_unit_box_is_the_union_of_its_bands():
-    params = MirrorParams("t", "pfet_01v8", w=30, l=1, counts=(1, 2))
+    params = MirrorParams("t", "pfet_01v8", w=30, l=1, counts=(1, 2), style="island")
     layout = matched.draw_array(params)
     info = matched.sidecar(params, layout)
     assert info["bands"] == {"count": 3, "w_um": 10, "pitch_um": layout.band_pitch / 1000}

@@ -1,3 +1,4 @@
+import dataclasses
 from collections import Counter
 
 import pytest
@@ -83,9 +84,10 @@ def test_ring_must_fit_the_device_type():
 
 # PATTERNS
 
+@pytest.mark.parametrize("style", matched.STYLES)
 @pytest.mark.parametrize("ratio", range(1, 9))
-def test_pair_sides_share_one_centroid(ratio):
-    params = PairParams("t", "nfet_g5v0d10v5", w=2, l=2, ratio=ratio)
+def test_pair_sides_share_one_centroid(ratio, style):
+    params = PairParams("t", "nfet_g5v0d10v5", w=2, l=2, ratio=ratio, style=style)
     info = sidecar_of(params)
     counts = Counter(side_of(device) for device in info["devices"])
     assert counts["M2"] == ratio * counts["M1"]
@@ -93,14 +95,20 @@ def test_pair_sides_share_one_centroid(ratio):
     assert centre["M1"] == pytest.approx(centre["M2"], abs=1e-6)
 
 
-def test_pair_of_ratio_one_is_cross_coupled():
-    params = PairParams("t", "nfet_01v8", w=1, l=1, ratio=1)
+def test_island_pair_of_ratio_one_is_cross_coupled():
+    params = PairParams("t", "nfet_01v8", w=1, l=1, ratio=1, style="island")
     assert matched.pair_array(params).grid == [[("1", 1), ("2", 1)], [("2", 2), ("1", 2)]]
 
 
-def test_small_side_sits_at_the_centre():
+def test_compact_pair_of_ratio_one_puts_the_small_side_in_the_middle():
+    params = PairParams("t", "nfet_01v8", w=1, l=1, ratio=1)
+    assert matched.pair_array(params).grid == [[("2", 1)], [("1", 1)], [("1", 2)], [("2", 2)]]
+
+
+@pytest.mark.parametrize("style", matched.STYLES)
+def test_small_side_sits_at_the_centre(style):
     for params in PAIRS:
-        grid = matched.build_array(params).grid
+        grid = matched.build_array(dataclasses.replace(params, style=style)).grid
         middle = grid[len(grid) // 2][len(grid[0]) // 2]
         assert middle is not None and middle[0] == "1", params.name
 
@@ -118,8 +126,13 @@ def test_no_large_unit_is_nearer_the_centre_than_a_small_one(ratio):
     assert max(small) <= min(large)
 
 
-@pytest.mark.parametrize("params", MIRRORS + [MirrorParams("t", "pfet_01v8", w=1, l=4, counts=(2, 1, 3)),
-                                              MirrorParams("u", "pfet_01v8", w=1, l=4, counts=(1, 4, 4))],
+MIRROR_CASES = MIRRORS + [MirrorParams("t", "pfet_01v8", w=1, l=4, counts=(2, 1, 3)),
+                          MirrorParams("u", "pfet_01v8", w=1, l=4, counts=(1, 4, 4))]
+
+
+@pytest.mark.parametrize("params", MIRROR_CASES + [dataclasses.replace(params, name=f"{params.name}_island",
+                                                                       style="island")
+                                                   for params in MIRROR_CASES if params.style == "compact"],
                          ids=lambda params: params.name)
 def test_mirror_outputs_within_one_pitch_of_the_diode(params):
     info = sidecar_of(params)
@@ -132,17 +145,82 @@ def test_mirror_outputs_within_one_pitch_of_the_diode(params):
 
 
 @pytest.mark.parametrize("params", MIRRORS, ids=lambda params: params.name)
-def test_mirror_has_dummies_on_every_edge(params):
-    grid = matched.build_array(params).grid
+def test_island_mirror_has_dummies_on_every_edge(params):
+    grid = matched.build_array(dataclasses.replace(params, style="island")).grid
     edge = grid[0] + grid[-1] + [line[0] for line in grid] + [line[-1] for line in grid]
     assert all(slot is None for slot in edge)
 
 
-def test_pair_dummies_option():
-    plain = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2)
-    framed = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2, dummies=True)
+def test_island_pair_dummies_option():
+    plain = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2, style="island")
+    framed = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2, dummies=True, style="island")
     rows, cols = len(matched.build_array(plain).grid), len(matched.build_array(plain).grid[0])
     assert (len(matched.build_array(framed).grid), len(matched.build_array(framed).grid[0])) == (rows + 2, cols + 2)
+
+
+# COMPACT COLUMNS
+
+COMPACT = [params for params in PAIRS + MIRRORS if params.style == "compact"]
+
+
+def columns_of(params):
+    return matched.build_array(params).plan.columns
+
+
+@pytest.mark.parametrize("params", COMPACT, ids=lambda params: params.name)
+def test_compact_dummies_only_at_the_two_ends_of_each_column(params):
+    dummies = params.dummies if isinstance(params, PairParams) else True
+    for column in columns_of(params):
+        kinds = [strip.real for strip in column.strips]
+        if dummies:
+            assert kinds[0] is False and kinds[-1] is False
+            kinds = kinds[1:-1]
+        assert all(kinds), column.index
+
+
+def test_compact_pair_dummies_option():
+    plain = PairParams("t", "nfet_01v8", w=1, l=1, ratio=2)
+    framed = dataclasses.replace(plain, dummies=True)
+    assert len(columns_of(framed)[0].strips) == len(columns_of(plain)[0].strips) + 2
+
+
+@pytest.mark.parametrize("params", COMPACT, ids=lambda params: params.name)
+def test_compact_units_all_face_one_way(params):
+    # every source contact sits at the left end of its strip, on the column's source li
+    layout = matched.draw_array(params)
+    plan = layout.array.plan
+    contact = matched.DEVICES[params.device][2]
+    for column in plan.columns:
+        spine = [shape for shape in layout.shapes if shape[0] == "locali" and shape[2] == plan.straps["S"]
+                 and (shape[1], shape[3]) == (column.x + 60, column.x + 230)]
+        assert len(spine) == 1
+        for strip in column.strips:
+            ends = sorted(shape[1] for shape in layout.shapes if shape[0] == contact
+                          and shape[2] == strip.y + 60 and column.x <= shape[1] < column.x + plan.strip_length)
+            assert ends[0] == column.x + 60 and spine[0][2] <= strip.y and spine[0][4] >= strip.y + plan.w
+            assert len(ends) == 2
+
+
+def test_compact_mirror_of_four_single_outputs_takes_three_columns():
+    params = next(params for params in MIRRORS if params.counts == (1, 1, 1, 1, 1))
+    array = matched.build_array(params)
+    assert (len(array.grid), len(array.grid[0])) == (3, 3)
+    assert array.grid[1][1] == ("0", 1)
+
+
+def test_compact_mirror_with_even_counts_shares_one_centroid():
+    params = MirrorParams("t", "pfet_01v8_lvt", w=0.42, l=11, stack=2, counts=(8, 4, 10, 2), cascode=True)
+    info = sidecar_of(params)
+    centre = centres(info, side_of)
+    assert len(info["pitch_um"]) == 2 and len({round(y, 6) for _, y in centre.values()}) == 1
+
+
+def test_compact_refuses_banded_units_and_unknown_styles():
+    with pytest.raises(ParameterError, match="only the island style"):
+        MirrorParams("t", "pfet_01v8", w=30, l=1).check()
+    MirrorParams("t", "pfet_01v8", w=30, l=1, style="island").check()
+    with pytest.raises(ParameterError, match="style"):
+        PairParams("t", "nfet_01v8", w=1, l=1, style="nokit").check()
 
 
 # NETLIST
@@ -155,7 +233,9 @@ def test_netlist_holds_each_unit_as_its_own_devices(params):
     array = matched.build_array(params)
     assert name == params.name and ports == array.ports
     gates = params.stack * (2 if getattr(params, "cascode", False) else 1)
-    slots = sum(len(line) for line in array.grid)
+    slots = len(list(matched.walk(array)))
+    assert slots == (sum(len(line) for line in array.grid) if array.style == "island"
+                     else sum(len(column.strips) for column in array.plan.columns))
     assert len(instances) == slots * gates * array.bands
     for instance in instances:
         assert instance.model == f"sky130_fd_pr__{params.device}"

@@ -38,8 +38,9 @@ CELLS = [
     RES_1M,
     res.ResParams("locan_res_xhigh_w1p41_l10_s6_t2_4", "res_xhigh_po", w=1.41, l=10, segments=6, taps=(2, 4)),
     composed.RingedParams(f"{RES_1M.name}_ptap", RES_1M, "ptap"),
+    # units of W = 100 um are drawn in bands, which only the island style does
     matched.MirrorParams("locan_mirror_pfet_01v8_w100_l3p2_s4_1224", "pfet_01v8", w=100, l=3.2,
-                         counts=(1, 2, 2, 4), stack=4),
+                         counts=(1, 2, 2, 4), stack=4, style="island"),
     mos.MosParams("locan_nfet_g5v0d10v5_w100_l20_s5_f3_d", "nfet_g5v0d10v5", w=100, l=20, stack=5, fingers=3,
                   dummies=True),
     mim.MimParams("locan_mim_w5_l5_1", "cap_mim_m3_1", w=5, l=5, counts=(1,)),

@@ -4,7 +4,7 @@ from locan.primitives import matched, res, ring
 from locan.primitives.layout import Layout, ParameterError, write_views
 
 # space from the inner cell's outline to the ring's opening (nm)
-MARGIN = {"ptap": 1000, "nwell": 1300}     # n-well: 1.27 um between the two wells
+MARGIN = {"ptap": 500, "nwell": 1300}      # n-well: 1.27 um between the two wells
 
 
 @dataclass

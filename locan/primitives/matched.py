@@ -1,7 +1,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from locan.primitives import mos
+from locan.primitives import compact, mos
 from locan.primitives.layout import Layout, ParameterError, check_counts, snap, write_views
 from locan.primitives.mos import (CONTACT, DEVICES, DIFF_ENCLOSURE, GATE_TO_CONTACT, LI_ENCLOSURE, LI_GAP,
                                   LI_SPACE, METAL_ENCLOSURE, METAL_SPACE, METAL_WIDTH, POLY_ENCLOSURE,
@@ -16,6 +16,7 @@ PAD = CONTACT + 2 * POLY_ENCLOSURE
 SEARCH_SLOTS = 8            # extra grid slots tried beyond the unit count
 DIODE_BUS = "G_DIODE"
 MAX_UNITS = 64
+STYLES = ("compact", "island")
 
 
 @dataclass
@@ -40,6 +41,8 @@ class Array:
     units: dict = field(default_factory=dict)
     ties: dict = field(default_factory=dict)   # drain net: its own bus below the gate contacts
     bands: int = 1          # parallel rows of width w that make up one unit
+    style: str = "island"
+    plan: object = None     # compact.Plan of a compact array
 
 
 # PARAMETERS
@@ -47,6 +50,11 @@ class Array:
 def check_device(params):
     probe = mos.MosParams(params.name, params.device, w=params.w, l=params.l, stack=params.stack)
     probe.check()
+    if params.style not in STYLES:
+        raise ParameterError(f"{params.name}: style {params.style!r}, expected one of {', '.join(STYLES)}")
+    if params.style == "compact" and mos.bands(params.name, probe.w_nm)[0] > 1:
+        raise ParameterError(f"{params.name}: W = {params.w:g} um is drawn in bands, which only the island "
+                             "style does")
 
 
 @dataclass
@@ -58,6 +66,7 @@ class PairParams:
     stack: int = 1
     ratio: int = 1          # units of the large side over the small side
     dummies: bool = False
+    style: str = "compact"
 
     def check(self):
         check_device(self)
@@ -82,6 +91,7 @@ class MirrorParams:
     counts: tuple = (1, 1)  # diode first, then one entry per output
     stack: int = 1
     cascode: bool = False
+    style: str = "compact"
 
     def check(self):
         check_device(self)
@@ -167,34 +177,76 @@ def pair_array(params):
     params.check()
     small = params.small_units
     groups = [("1", small), ("2", small * params.ratio)]
+
+    def build(grid):
+        count, band = mos.bands(params.name, mos_w(params))
+        array = Array(params.name, params.device, band, mos_l(params), [("G", params.stack)],
+                      drains=["D1", "D2"], gates=["G1", "G2"], ports=["D1", "G1", "D2", "G2", "S", "B"],
+                      grid=grid, bands=count, style=params.style)
+        for side, index in occupied(grid):
+            array.units[(side, index)] = Unit(f"M{side}_{index}", f"D{side}", [(f"G{side}", params.stack)])
+        return array
+
+    if params.style == "compact":
+        return compact_array(params.name, groups, pair_fits, build, cascode=False, dummies=params.dummies)
     rows, cols, placed = place(params.name, groups, pair_fits)
-    count, band = mos.bands(params.name, mos_w(params))
-    array = Array(params.name, params.device, band, mos_l(params), [("G", params.stack)],
-                  drains=["D1", "D2"], gates=["G1", "G2"], ports=["D1", "G1", "D2", "G2", "S", "B"],
-                  grid=fill(rows, cols, placed, params.dummies), bands=count)
-    for side in ("1", "2"):
-        for index in range(1, len(placed[side]) + 1):
-            name = f"M{side}_{index}"
-            array.units[(side, index)] = Unit(name, f"D{side}", [(f"G{side}", params.stack)])
-    return array
+    return build(fill(rows, cols, placed, params.dummies))
 
 
 def mirror_array(params):
     params.check()
     counts = list(params.counts)
     groups = [(str(index), count) for index, count in enumerate(counts)]
-    rows, cols, placed = place(params.name, groups, mirror_fits)
     segments = [("G", params.stack)] + ([("GC", params.stack)] if params.cascode else [])
     outputs = [f"D{index}" for index in range(1, len(counts))]
     gates = ["G"] + (["GC"] if params.cascode else [])
-    count, band = mos.bands(params.name, mos_w(params))
-    array = Array(params.name, params.device, band, mos_l(params), segments,
-                  drains=[DIODE_BUS, *outputs], gates=gates, ports=["G", *outputs, *gates[1:], "S", "B"],
-                  grid=fill(rows, cols, placed, border=True), ties={"G": DIODE_BUS}, bands=count)
-    for group, slots in placed.items():
-        drain = "G" if group == "0" else f"D{group}"
-        for index in range(1, len(slots) + 1):
+
+    def build(grid):
+        count, band = mos.bands(params.name, mos_w(params))
+        island = params.style == "island"
+        array = Array(params.name, params.device, band, mos_l(params), segments,
+                      drains=[DIODE_BUS, *outputs], gates=gates, ports=["G", *outputs, *gates[1:], "S", "B"],
+                      grid=grid, ties={"G": DIODE_BUS} if island else {}, bands=count, style=params.style)
+        for group, index in occupied(grid):
+            drain = "G" if group == "0" else f"D{group}"
             array.units[(group, index)] = Unit(f"M{group}_{index}", drain, list(segments))
+        return array
+
+    if params.style == "compact":
+        return compact_array(params.name, groups, mirror_fits, build, cascode=params.cascode, dummies=True)
+    rows, cols, placed = place(params.name, groups, mirror_fits)
+    return build(fill(rows, cols, placed, border=True))
+
+
+def occupied(grid):
+    """Slots that hold a unit, side by side and unit by unit."""
+    return sorted(slot for row in grid for slot in row if slot)
+
+
+def compact_array(name, groups, fits, build, cascode, dummies):
+    """The grid of least area whose columns of strips keep the centroid rule and the latch-up reach."""
+    total = sum(count for _, count in groups)
+    pair = fits is pair_fits
+    best = None
+    for rows, cols in compact.candidates(total, pair):
+        placed = deal(groups, rows, cols)
+        if not placed or not fits(placed):
+            continue
+        array = build(fill(rows, cols, placed, border=False))
+        columns = compact.compose(array, cascode, dummies, Unit)
+        if columns is None:
+            continue
+        result = compact.plan(array, columns, array.ports, pair)
+        if result is None or not compact.add_taps(result):
+            continue
+        key = (compact.area(result), cols, rows)
+        if best is None or key < best[0]:
+            best = (key, array, result)
+    if best is None:
+        raise ParameterError(f"{name}: no compact grid keeps the centroids together within the latch-up reach "
+                             "of its taps")
+    array, result = best[1], best[2]
+    array.plan = result
     return array
 
 
@@ -229,7 +281,7 @@ def netlist(params):
     l = f"{params.l:g}"
     lines = [f"* {params.name}: written by locan.primitives.matched, do not edit",
              f".subckt {params.name} {' '.join(array.ports)}"]
-    for row, col, unit in walk(array):
+    for row, col, unit, real in walk(array):
         for band in mos.band_prefixes(array.bands):
             lines += unit_lines(unit, model, "B", w, l, band)
     lines += [".ends", ""]
@@ -237,11 +289,16 @@ def netlist(params):
 
 
 def walk(array):
-    """Every slot with its unit, real or dummy, bottom row first."""
+    """Every drawn unit, real or dummy, with its grid slot (None for a compact dummy), bottom first."""
+    if array.plan is not None:
+        for column in array.plan.columns:
+            for strip in column.strips:
+                yield strip.row, column.index, strip.unit, strip.real
+        return
     for row, line in enumerate(array.grid):
         for col, slot in enumerate(line):
             unit = array.units[slot] if slot else dummy_unit(array, row, col)
-            yield row, col, unit
+            yield row, col, unit, slot is not None
 
 
 def build_array(params):
@@ -343,6 +400,12 @@ def draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dumm
 def draw_array(params):
     array = build_array(params)
     layout = Layout(params.name)
+    if array.plan is not None:
+        boxes, bands = compact.draw(layout, array, array.plan, array.ports)
+        layout.array, layout.boxes, layout.bands = array, boxes, bands
+        layout.pitch = array.plan.pitch
+        layout.band_pitch = array.plan.pitch[1]
+        return layout
     level, gate_contact_y0, dummy_contact_y0, tap_y1 = levels(array)
     tap_y0 = tap_y1 - TAP_HEIGHT
     nets = ["B", "S", *array.drains, *array.gates]
@@ -367,9 +430,8 @@ def draw_array(params):
 
     # UNITS ROW BY ROW, EACH UNIT IN ITS OWN BANDS
     boxes, bands = {}, {}
-    for row, col, unit in walk(array):
+    for row, col, unit, real in walk(array):
         x = col * pitch_x
-        real = array.grid[row][col] is not None
         for band in range(array.bands):
             base = (row * array.bands + band) * pitch_y
             draw_island(layout, array, unit, real, x, base, level, gate_contact_y0, dummy_contact_y0, tap_y1)
@@ -426,8 +488,8 @@ def sidecar(params, layout):
     array = layout.array
     kind = "pmos" if DEVICES[array.device][5] else "nmos"
     devices = []
-    for row, col, unit in walk(array):
-        if array.grid[row][col] is None:
+    for row, col, unit, real in walk(array):
+        if not real:
             continue
         gates = sum(count for _, count in unit.gates)
         devices.append({"name": unit.name, "type": kind, "sensitive": True,
@@ -440,7 +502,7 @@ def sidecar(params, layout):
             "w_um": params.w, "l_um": params.l, "stack": params.stack,
             "pitch_um": [value / 1000 for value in layout.pitch],
             "grid": [["." if slot is None else f"{slot[0]}" for slot in line] for line in array.grid],
-            "devices": devices, "rings": []}
+            "devices": devices, "rings": [], "style": array.style}
     if isinstance(params, PairParams):
         info.update(ratio=params.ratio, dummies=params.dummies)
     else:
