@@ -477,20 +477,8 @@ def draw(layout, array, result, ports):
         layout.port(net, "metal1", x0, y0, x0 + METAL_WIDTH, y0 + METAL_WIDTH)
 
     top = result.top_tap_y0 + TAP_HEIGHT if result.top_tap_y0 is not None else result.diff_high
-    finish(layout, array.device, left, result.right, result.tap_y0, top)
+    mos.marker_and_well(layout, array.device, result.right, result.tap_y0, top, left)
     return boxes, bands
-
-
-def finish(layout, device, left, right, bottom, top):
-    """Thick-oxide marker over everything drawn, then the n-well of a pMOS array."""
-    gate_type, well = DEVICES[device][0], DEVICES[device][5]
-    if gate_type.startswith("mv"):
-        x0, y0, x1, y1 = layout.extent()
-        layout.hint("HVI", x0 - mos.MARKER_ENCLOSURE, y0 - mos.MARKER_ENCLOSURE,
-                    x1 + mos.MARKER_ENCLOSURE, y1 + mos.MARKER_ENCLOSURE)
-    if well:
-        margin = mos.WELL_ENCLOSURE[well]
-        layout.paint(well, left - margin, bottom - margin, right + margin, top + margin)
 
 
 def mcon(layout, bus_x0, y0):

@@ -347,8 +347,8 @@ def body_tap(layout, device, right, tap_y0, bus_y0):
     layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
 
 
-def marker_and_well(layout, device, right, bottom, top):
-    """Thick-oxide marker over everything drawn so far, then the well around x 0 to right, bottom to top."""
+def marker_and_well(layout, device, right, bottom, top, left=0):
+    """Thick-oxide marker over everything drawn so far, then the well around left to right, bottom to top."""
     gate_type, well = DEVICES[device][0], DEVICES[device][5]
     mv = gate_type.startswith("mv")
     if mv:
@@ -357,7 +357,7 @@ def marker_and_well(layout, device, right, bottom, top):
                     x1 + MARKER_ENCLOSURE, y1 + MARKER_ENCLOSURE)
     if well:
         margin = MV_WELL_ENCLOSURE if mv else WELL_ENCLOSURE[well]
-        layout.paint(well, -margin, bottom - margin, right + margin, top + margin)
+        layout.paint(well, left - margin, bottom - margin, right + margin, top + margin)
 
 
 def build(params, root="build"):
