@@ -409,9 +409,13 @@ the arming of VCP.
        60 nA, and not at −40 °C. V_REF moved −0.8 to −1.0 % at 1.1 V.
      - low
      - None needed for the rows, which pass at 1.4 V. The headroom check at
-       85 °C is not built.
-     - The study's line runs at 85 °C from 1.4 V. The check at 85 °C and
-       below 1.4 V is not run (named in pending under locan:study:headroom_hot).
+       85 °C was built with the study on extracted cells.
+     - The study's headroom runs at 1.4 V, 85 °C, five corners (Sizing of the
+       reference core, Headroom and line): V_REF within 0.132 % of its
+       1.8 V value, but the diode-side cascodes of P7 in triode at tt, ff
+       and fs (−213 mV at fs), a listed miss under
+       locan:study:headroom_hot. Below 1.4 V, where no row of the
+       specification lies, nothing was run.
    * - R8
      - The subthreshold pair reaches moderate inversion when hot, and V_REF
        turns up by 4.5 mV from 50 to 85 °C.
@@ -441,3 +445,119 @@ the arming of VCP.
      - The chosen core draws more (143.1 nA at ff), so the supply budget is
        missed and listed.
      - The study's operating points at five corners.
+
+Review after the sizing study
+-----------------------------
+
+The sizing study chose its core on generator netlists with ideal start-up
+stand-ins. Two probes of that core, and one reviewer of the plan as changed
+after them, found the faults below (the design review of the reference
+plan, section Review after the sizing study). The probes built the core of
+the cells as our generators draw them, extracted with Magic, and a
+transistor start-up around the core at schematic level. The plan took the
+fixes, and the specification table gained the row startup_enable_mismatch.
+The last column names the run that covers each case. The study's figures
+come from ``make sizing`` (``python -m locan.sizing.loop``) on 2026-12-25,
+on the core of extracted cells with 30 fF of routing allowance on each
+signal node (Sizing of the reference core, The whole loop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 16
+     - The cells' wiring doubles the cold loop: on extracted island-style
+       cells at fs, −40 °C the 63 % time was 73 us and the 1 % time
+       288 us, against 38 and 157 us on generator netlists, and the
+       scratch start-up 217 to 288 us. Most of it was a node A bus between
+       two PG1 buses in the subthreshold mirror (45 fF).
+     - high
+     - The study's core is built from Magic's extraction of the drawn cells
+       with a routing allowance, and the matched cells are drawn in the
+       compact style, which keeps A and PG1 apart. The study prints the
+       capacitance of each core node.
+     - The study's cold settling at five corners: 63 % time 21.1 us and
+       1 % time 101.1 us at ss, the slowest. A carries 18.4 fF in the cells
+       (9.1 fF of it to B, 0.29 fF to PG1) and PG1 7.1 fF. The lever table
+       gives 50.1 and 213.6 us for the island-style cells.
+   * - 17
+     - A transistor start-up missed 200 us in 12 of 60 runs at 1.4 V: VCP
+       clamped at a fixed 0.66 V at sf, −40 °C, and a release current and
+       an 8 nA injector fixed for the cold at 85 °C.
+     - high
+     - The plan's fixes: VCP armed to track VDD, release thresholds as
+       shares of running currents, the injector sized at 85 °C and 1.4 V.
+       The study's scratch start-up follows the last two.
+     - The start-up circuit is not drawn, so startup_ramp_limits and
+       startup_enable_limits have no bench (locan:review:startup_at_supply_limits,
+       locan:review:vcp_zero_state). The study's scratch start-up, with
+       its thresholds at half of each running current, settles at every
+       corner at −40 and 85 °C and 1.4 and 1.95 V within 65.4 to 99.7 us.
+   * - 18
+     - Removing the A to PG1 coupling alone cannot reach 40 us: it saves
+       about 11 us of the 63 % time, and A to B, A to D2 and the buses of B
+       and PG2 remain.
+     - high
+     - The levers that cost no current first: the capacitor on the M2
+       drain, compact cells, and the sizes on node A, each tried alone.
+     - The study's lever table at ss, −40 °C. The chosen core takes 0.6 pF
+       on D2 (63 % time 21.1 us against 42.6 us without it), no lever that
+       raises the current is taken, and 100 fF more from A to PG1 would
+       cost 23.5 us.
+   * - 19
+     - The hot release is late: at sf, 85 °C a 20 nA stand-in released at
+       89 us on generator netlists and 192 us on extracted cells, because
+       the hot subthreshold branches run near the injector's current.
+     - high
+     - The injector is sized against the hot running current at 1.4 V.
+     - The study's injector of 90 nA against 84.4 nA running at sf, 85 °C,
+       1.4 V (budget met). With the release on three senses the study's
+       20 nA variant at sf, 85 °C released at 52.2 us and settled at
+       63.9 us, so it no longer shows the fault there; the rows with a
+       transistor start-up are pending.
+   * - 20
+     - Slow dies in the cold: a mismatch sample at fs, −40 °C, 1.4 V runs
+       at 0.641 nA against 1.68 nA, and no row had mismatch in a
+       transient.
+     - medium
+     - The row startup_enable_mismatch; the study judges the cold start-up
+       on its slowest sample.
+     - The study's slowest sample (fs, seed 24, 0.860 nA) settles at
+       128.5 us, within 150 us; with 0.4 pF on D2 it took 150.9 us, which is
+       why 0.6 pF was chosen. The row has no bench yet
+       (vref:spec:startup_enable_mismatch).
+   * - 21
+     - The supply budget of 150 nA with 30 nA kept for start-up was broken
+       (173 nA), and the current levers would break the row.
+     - medium
+     - The budget is 170 nA at the worst corner with start-up and enable,
+       the core at most 160 nA.
+     - The study's supply at five corners: 143.1 nA at ff, met. The current
+       levers in the lever table are shown with their supply (172.0 nA for
+       stacks of four gates) and none is taken.
+   * - 22
+     - The cells alone were 20,025 um² before routing, two thirds of it the
+       island-style saturation mirror.
+     - medium
+     - Compact matched cells; the area is judged on the routed block with
+       its rings.
+     - The study's cell area: 5,451 um² in the compact style. The block is
+       not drawn, so the budget is not judged (locan:study:area_budget).
+   * - 23
+     - The capacitor on the M2 drain stalls a start-up whose release comes
+       while D2 is far from its running value: 808 us with 0.4 pF and a
+       40 nA injector, none with 0.8 pF.
+     - high
+     - D2 is a start-up node, clamped at its running value until the
+       release; the injector as strong as the hot running current; the
+       release waits for the PG1, PG2 and B senses.
+     - The study's scratch start-up with 0.6 pF at the 20 conditions and
+       the slowest sample: 128.5 us at worst. Without the clamp the study
+       settled at 97.8 us against 93.5 us at ss, −40 °C, 1.4 V, and on the
+       PG1 and PG2 senses alone at 146.0 us against 65.4 us at sf, 85 °C,
+       1.4 V. The clamp in transistors is for the block schematic.

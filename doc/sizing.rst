@@ -479,16 +479,29 @@ The whole loop
 --------------
 
 The second part (``locan/sizing/loop.py``, the second step of
-``make sizing``) builds the core from the generators' netlists with its
-cascodes and bias and simulates it at the five corners of the specification.
-Its decks load VREF with 2 pF and IBIAS with a diode of the saturation unit.
-They reach the running state by walking a current injected into node A from
-20 nA to zero, and they hold behavioural sources and ideal switches that the
-block will not have. It makes 580 ngspice runs, one thread each and each in
-its own folder under ``build/sizing/loop``, as many at once as the process
-has cores. On 8 cores they took about 12.5 minutes. It writes ``design/vref.toml``
-and the report ``design/loop.txt``. Every figure of this section comes from
-that run of ``make sizing`` on 2026-12-25.
+``make sizing``) builds the core with its cascodes and bias and simulates it
+at the five corners of the specification. Its decks load VREF with 2 pF and
+IBIAS with a diode of the saturation unit. They reach the running state by
+walking a current injected into node A from 20 nA to zero, and they hold
+behavioural sources and ideal switches that the block will not have.
+
+The core is built from Magic's extraction of its cells as our generators draw
+them (Extracted cells, below), with a routing allowance of 30 fF from each of
+its nine signal nodes (A, B, PG1, PG2, VCP, D2, D3, VREF and IBIAS) to VSS
+for the wiring of the top cell. The settling and start-up budgets are judged
+on that core, because the cells' own wiring doubled the cold time constant
+of the generators' netlists (design review, finding 16).
+
+The run made 790 ngspice runs, one thread each and each in its own folder
+under ``build/sizing/loop``, and drew and extracted 29 cells with Magic, as
+many at once as the process has cores. On 8 cores it took 10.2 minutes. It
+writes ``design/vref.toml`` and the report ``design/loop.txt``. Every figure
+of this section comes from that run (``python -m locan.sizing.loop``, the
+second step of ``make sizing``) on 2026-12-25, unless a scratch run is
+named. Two earlier runs of the same command that day, with 0.4 pF and then
+0.8 pF on the M2 drain in the chosen core, are not committed. Their figures
+for those two capacitors are the ones that the lever table and the start-up
+variants below give, since both are levers of the committed run.
 
 Chosen core
 ~~~~~~~~~~~
@@ -531,6 +544,14 @@ Chosen core
      - pfet_01v8_lvt 32 gates of 0.42/20 um, nfet_01v8 20 gates of
        0.42/10 um
      - cascode bias VCP, MB with its gate on B
+   * - CD2
+     - 1
+     - cap_mim_m3_1, 17 x 17 um (about 0.6 pF)
+     - from the M2 drain D2 to VSS
+
+The matched pairs and mirrors are drawn in the compact style (Primitive
+library, Matched pair and common-centroid mirror), which ``design/vref.toml``
+records with the routing allowance under ``[drawing]``.
 
 The mirror ratios do what the plan does with K = 4 and equal currents. P8
 gives M4 half the current of M3, and M4 has two units of M3's size, so the
@@ -542,6 +563,91 @@ stays at the value of the first part. The slope was trimmed with the length
 of M9 on an earlier candidate in scratch runs, where four gates gave
 −0.072 mV/K at tt and five gave +0.007 mV/K. The chosen core gives
 +0.009 mV/K at tt.
+
+The sizes of the transistors are those of the study on generator netlists.
+This study adds the capacitor on D2, because it is the one lever that meets
+the budgets on extracted cells at no cost in supply or spread (Cold settling,
+below).
+
+Extracted cells
+~~~~~~~~~~~~~~~
+
+``locan/sizing/extract.py`` draws each cell from our generators' Tcl into a
+folder of its own under ``build/sizing/loop/cells``, has Magic write its GDS,
+reads that GDS back into Magic as sign-off does, and extracts it with its
+wiring capacitance, coupling kept (``ext2spice cthresh 0``), and without
+resistance. Drawing and extracting in one Magic session lost the devices of
+the thick-oxide cells in a first try, which is why the GDS is read back. The
+extracted subcircuit gets the generator's port order, its substrate node is
+tied to VSS, and it is refused when its transistors differ from the
+generator's netlist in model, W or L. Devices are found by the nets of their
+terminals, since the extraction names them X0, X1 and so on. The extracted
+netlists stay under ``build/`` and are not committed.
+
+The capacitance of each core node inside the cells, summed over the cells
+that touch it (the routing allowance not included):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 28 52
+
+   * - Node
+     - Total
+     - To the rails
+     - To other nodes
+   * - A
+     - 18.4 fF
+     - VSS 8.01, VDD 0.09 fF
+     - B 9.13, D2 0.33, PG2 0.31, PG1 0.29, D3 0.22 fF
+   * - PG1
+     - 7.1 fF
+     - VDD 6.43, VSS 0.28 fF
+     - A 0.29, D2 0.08 fF
+   * - B
+     - 118.8 fF
+     - VSS 85.65, VDD 0.19 fF
+     - VCP 20.89, A 9.13, D2 1.67, VREF 0.80, PG2 0.37 fF
+   * - PG2
+     - 32.3 fF
+     - VDD 27.75, VSS 0.90 fF
+     - VCP 2.30, B 0.37, A 0.31, IBIAS 0.30, VREF 0.28 fF
+   * - VCP
+     - 270.4 fF
+     - VSS 131.17, VDD 115.50 fF
+     - B 20.89, PG2 2.30, VREF 0.31 fF
+   * - D2
+     - 8.6 fF
+     - VSS 6.49 fF
+     - B 1.67, A 0.33, PG1 0.08 fF (the capacitor CD2 not included)
+   * - D3
+     - 0.9 fF
+     - VSS 0.43 fF
+     - A 0.22, PG2 0.13, B 0.09 fF
+   * - VREF
+     - 21.1 fF
+     - VSS 17.61, VDD 0.61 fF
+     - IBIAS 1.47, B 0.80, VCP 0.31, PG2 0.28 fF
+   * - IBIAS
+     - 3.8 fF
+     - VDD 1.87, VSS 0.03 fF
+     - VREF 1.47, PG2 0.30, VCP 0.10 fF
+
+The CD2 row counts only the wiring of the capacitor's cell. The compact
+cells keep node A and PG1 apart: their coupling is 0.29 fF, against 45 fF
+in the island-style subthreshold mirror that the probe behind finding 16 of
+the design review extracted,
+and A's largest coupling is now 9.1 fF to B. The largest loads are on VCP
+(the long PB diode and MB) and on B (the M4 units, MB's gate and the
+saturation mirror's output bus), where the lever table shows that they cost
+little.
+
+As a second simulation of the extraction, the core of generator netlists
+with the 35 extracted capacitors between core nets lumped on, and the same
+routing allowance, settles at ss, −40 °C in 21.1 us (63 %) and 104.6 us
+(1 %), against 21.1 us and 101.1 us for the core of extracted cells, a ratio
+of 0.967 in the 1 % time. A test reads that ratio from the committed report
+and asks for 0.8 to 1.25. Capacitance from a core net to a node inside a
+cell, and from VDD to VSS, is left out of the lumped core.
 
 Mirror style
 ~~~~~~~~~~~~
@@ -559,153 +665,267 @@ TC runs from −40 to 85 °C, and line and PSRR at 100 Hz are the worst of
      - Line
      - PSRR at 100 Hz
    * - cascoded saturation mirror, plain subthreshold mirror (chosen)
-     - 76 to 105 ppm/°C
+     - 77 to 105 ppm/°C
      - 0.19 to 0.28 %/V
-     - −54.2 dB or better
+     - −50.2 dB or better
    * - every mirror cascoded from the one bias
-     - 178 to 643 ppm/°C
-     - 3.46 to 4.56 %/V
-     - −33.7 dB or better
+     - 177 to 641 ppm/°C
+     - 3.46 to 4.55 %/V
+     - −31.9 dB or better
    * - plain pMOS mirrors, nMOS cascodes kept
-     - 83 to 111 ppm/°C
+     - 84 to 112 ppm/°C
      - 0.45 to 0.70 %/V
-     - −46.6 dB or better
+     - −45.7 dB or better
 
 The subthreshold mirror is left plain because its current rises about 35
-times from −40 to 85 °C (1.7 to 2.2 nA in the cold, 68 to 80 nA at 85 °C and
-1.4 V on the first mismatch sample of each corner). A
-wide-swing cascode biased from the saturation side leaves its window at
-the hot end, which is what breaks the second style. A bias that followed
-the subthreshold current would itself run at a few tenths of a nA in the
-cold. Uncascoded, P6 adds its channel-length modulation to the line figure,
-and the chosen core still keeps dV_REF/dVDD at 2.22 mV/V or less against the
-3 mV/V budget. The plain pMOS style meets the line and psrr rows but not that
-budget (up to 0.70 %/V, about 5.4 mV/V). The local core rail was not built
-or simulated. It would need a regulating loop with less than 0.3 V of
-dropout at 1.4 V, and the cascoded style met the budgets.
+times from −40 to 85 °C (1.66 to 2.17 nA in the cold and 70.9 to 85.3 nA at
+85 °C, 1.4 and 1.95 V, in the start-up runs below). A wide-swing cascode
+biased from the saturation side leaves its window at the hot end, which is
+what breaks the second style. A bias that followed the subthreshold current
+would itself run at a few tenths of a nA in the cold. Uncascoded, P6 adds
+its channel-length modulation to the line figure, and the chosen core still
+keeps dV_REF/dVDD at 2.22 mV/V or less against the 3 mV/V budget. The plain
+pMOS style meets the line and psrr rows but not that budget (up to 0.70 %/V,
+about 5.4 mV/V). The local core rail was not built or simulated. It would
+need a regulating loop with less than 0.3 V of dropout at 1.4 V, and the
+cascoded style met the budgets.
 
 Cold settling
 ~~~~~~~~~~~~~
 
 A current step of 20 pA into node A at −40 °C, with 2 pF on VREF, gives the
-time to 63 % of VREF's final change and the time after which VREF stays
-within 1 % of that change. The same transfer in an ac run gives a time
-constant 1/(2π f₃) as a second simulation.
+time to 63 % of VREF's final change, the time after which VREF stays within
+1 % of that change, and the overshoot beyond the final value. The same
+transfer in an ac run gives a time constant 1/(2π f₃).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 20 20 22
+   :widths: 12 22 16 16 14 20
 
    * - Corner
      - Subthreshold branch
      - 63 %
      - 1 %
+     - Overshoot
      - ac time constant
    * - tt
      - 1.90 nA
-     - 34.6 us
-     - 144.1 us
-     - 32.2 us
+     - 19.6 us
+     - 84.6 us
+     - 0.0 %
+     - 10.2 us
    * - ss
      - 1.81 nA
-     - 38.1 us
-     - 156.1 us
-     - 35.0 us
+     - 21.1 us
+     - 101.1 us
+     - 0.0 %
+     - 11.8 us
    * - ff
      - 1.97 nA
-     - 32.6 us
-     - 135.6 us
-     - 30.3 us
+     - 18.6 us
+     - 78.1 us
+     - 0.0 %
+     - 9.5 us
    * - sf
      - 2.16 nA
-     - 32.6 us
-     - 133.6 us
-     - 29.8 us
+     - 18.1 us
+     - 93.6 us
+     - 0.0 %
+     - 11.6 us
    * - fs
      - 1.68 nA
-     - 37.6 us
-     - 156.6 us
-     - 35.3 us
+     - 21.1 us
+     - 89.6 us
+     - 0.0 %
+     - 10.9 us
 
-The levers were tried one at a time on the chosen core at fs, −40 °C, the
-corner with the longest 1 % time. Supply is at tt, 27 °C.
+With the capacitor on D2 the response is no longer that of one pole: a
+fast part, which sets the ac corner, is followed by a slower tail, so the ac
+time constant is about half the 63 % time. In the earlier study on
+generator netlists without the capacitor the two agreed within 9 %. The
+second reckoning of
+the time constant is therefore the lumped core of the previous section.
+
+The levers were tried one at a time on the chosen core at ss, −40 °C, the
+corner with the longest 1 % time. Supply is at ff, 27 °C, the worst corner,
+and σ/µ comes from 40 mismatch samples at tt where the lever trades spread.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 14 14 14
+   :widths: 46 10 10 10 12 12
 
    * - Change
      - 63 %
      - 1 %
+     - Overshoot
      - Supply
-   * - none (chosen core)
-     - 37.6 us
-     - 156.6 us
-     - 130.8 nA
+     - σ/µ at tt
+   * - none (chosen core: 0.6 pF on D2, compact cells, 30 fF a node)
+     - 21.1 us
+     - 101.1 us
+     - 0.0 %
+     - 143.1 nA
+     - 1.51 %
+   * - no capacitor on the M2 drain
+     - 42.6 us
+     - 186.6 us
+     - 0.0 %
+     - 143.1 nA
+     -
    * - 0.2 pF on the M2 drain (cap_mim_m3_1 10 x 10 um)
-     - 29.6 us
-     - 127.6 us
-     - 130.8 nA
-   * - 0.4 pF on the M2 drain (14 x 14 um)
-     - 19.1 us
-     - 98.6 us
-     - 130.8 nA
-   * - 0.8 pF on the M2 drain (20 x 20 um)
-     - 15.6 us
-     - 172.6 us
-     - 130.8 nA
-   * - saturation stacks of 6 gates
-     - 43.1 us
-     - 179.6 us
-     - 113.9 nA
-   * - saturation stacks of 4 gates
-     - 32.6 us
-     - 134.1 us
-     - 156.7 nA
-   * - M4 at M3's current (mirror 8:8:10:2, M4 of four units)
-     - 35.6 us
-     - 141.6 us
-     - 146.1 nA
-   * - subthreshold pair of W = 2 um
-     - 40.6 us
-     - 168.1 us
-     - 122.3 nA
-   * - subthreshold pair of W = 3.6 um
-     - 35.6 us
-     - 149.6 us
-     - 142.2 nA
-   * - subthreshold mirror units of one 11 um gate
-     - 35.6 us
-     - 145.1 us
-     - 131.4 nA
-   * - saturation mirror units of one 11 um gate
      - 35.1 us
-     - 147.1 us
-     - 130.8 nA
-   * - M9 of 12 gates fed by 4 units (k = 1/2)
-     - 48.6 us
-     - 167.1 us
-     - 107.8 nA
+     - 159.1 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - 0.4 pF on the M2 drain (14 x 14 um)
+     - 24.6 us
+     - 132.1 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - 0.8 pF on the M2 drain (20 x 20 um)
+     - 19.6 us
+     - 119.1 us
+     - 16.0 %
+     - 143.1 nA
+     -
+   * - matched cells in the island style
+     - 50.1 us
+     - 213.6 us
+     - 0.4 %
+     - 143.1 nA
+     -
+   * - island style, no capacitor on the M2 drain
+     - 75.1 us
+     - 295.1 us
+     - 0.2 %
+     - 143.1 nA
+     -
+   * - generator netlists, no cell wiring
+     - 19.6 us
+     - 82.1 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - routing allowance of 60 fF a node
+     - 24.1 us
+     - 110.6 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - 100 fF more between A and PG1
+     - 44.6 us
+     - 203.6 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - 100 fF more from A to VSS
+     - 27.6 us
+     - 125.1 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - 100 fF more from PG2 to VDD
+     - 21.6 us
+     - 109.1 us
+     - 0.0 %
+     - 143.1 nA
+     -
+   * - saturation stacks of 4 gates
+     - 18.1 us
+     - 76.1 us
+     - 0.2 %
+     - 172.0 nA
+     -
+   * - saturation stacks of 6 gates
+     - 24.1 us
+     - 133.6 us
+     - 0.0 %
+     - 124.2 nA
+     -
+   * - subthreshold pair 1.4/4 um (same W/L, a quarter of the gate)
+     - 21.1 us
+     - 114.1 us
+     - 20.3 %
+     - 142.2 nA
+     - 2.09 %
+   * - subthreshold pair 1.4/4 um, no capacitor
+     - 38.6 us
+     - 162.1 us
+     - 0.0 %
+     - 142.2 nA
+     -
+   * - subthreshold pair 2/5.6 um (about the same W/L, half the gate)
+     - 20.1 us
+     - 86.6 us
+     - 6.0 %
+     - 144.3 nA
+     - 1.73 %
+   * - subthreshold pair of W = 3.6 um
+     - 19.6 us
+     - 122.1 us
+     - 0.0 %
+     - 154.4 nA
+     -
+   * - M4 at M3's current (mirror 8:8:10:2, M4 of four units)
+     - 21.1 us
+     - 40.6 us
+     - 0.0 %
+     - 160.3 nA
+     -
+   * - subthreshold mirror units of one 11 um gate
+     - 19.1 us
+     - 102.1 us
+     - 0.0 %
+     - 143.8 nA
+     - 2.01 %
+   * - cascodes at half their width (MC2 0.5/1 um, MC3 2/1 um)
+     - 21.1 us
+     - 101.1 us
+     - 0.0 %
+     - 142.8 nA
+     -
 
-Capacitance on the M2 drain speeds the loop, because node A drives it through
-MC2 and its current pulls PG1 at once. Up to 0.4 pF it shortens the 1 % time
-too, and at 0.8 pF the 1 % time grows again. An earlier candidate had the
-0.4 pF capacitor. It was taken out after the design review of the chosen
-core (see Design review of the reference plan, review of the chosen core,
-R3 and R4): its charging current flows through P5 while B is still at VSS,
-so a release sensed on a P5 copy without a hold fires at the edge, and the
-node between M2 and MC2 keeps its charge through a short off time. The
-capacitor is kept in the study as a lever. Saturation stacks of four gates
-meet the budget with more margin but take 26 nA more. One-gate mirror units
-are a little faster but worsen the spread and the line figure. Shorter
-subthreshold units at the same width were not tried.
+What each change buys, judged on the 1 % time:
+
+- Cell drawing. The island-style cells take 50.1 us and 213.6 us with the
+  same capacitor, and 75.1 us and 295.1 us without it, close to the 73 us
+  and 288 us at fs that the probe behind finding 16 of the design review
+  found for them without a routing allowance. The compact cells take
+  42.6 us and 186.6 us without the capacitor. With it, their wiring adds
+  1.5 us and 19 us to the generator netlists with the same routing
+  allowance. A to PG1 remains
+  the costly coupling: 100 fF of it adds 23.5 us and 102.5 us, against
+  6.5 us and 24 us for 100 fF from A to VSS and 0.5 us and 8 us for 100 fF
+  from PG2 to VDD. The top cell must keep A and PG1 apart as the cells do.
+- The capacitor on D2. It carries the time constant at no cost in supply,
+  TC or spread (the cascodes, bias and capacitor group gives 0.01 %): 0.2,
+  0.4 and 0.6 pF take the 63 % time from 42.6 to 35.1, 24.6 and 21.1 us,
+  without overshoot. At 0.8 pF the step overshoots by 16 %, a sign that the
+  loop loses its damping there.
+- Sizes on node A. Half-width cascodes change nothing, and one-gate
+  subthreshold mirror units gain 2 us of the 63 % time for 0.5 % more
+  spread at tt. Shorter subthreshold units at the same W/L speed the loop
+  without the capacitor (1.4/4 um: 38.6 against 42.6 us), but with it they
+  overshoot (20.3 % at 1.4/4 um, 6.0 % at 2/5.6 um), and 1.4/4 um brings
+  σ/µ to 2.09 % at tt, where sf runs about 11 % above tt.
+- The current floor. W = 3.6 um subthreshold units gain 1.5 us for 11 nA,
+  saturation stacks of four gates 3 us for 29 nA, past the core's 160 nA,
+  and M4 at M3's current cuts the 1 % time to 40.6 us for 17 nA, just past
+  160 nA at ff (160.3 nA).
+
+The chosen core keeps the transistor sizes and takes 0.6 pF on D2, the
+largest capacitor that settles without overshoot. Its start-up on the
+slowest mismatch sample is what rules out 0.4 pF (Start-up with a scratch
+injector, below).
 
 Spread
 ~~~~~~
 
 Forty mismatch samples with the fixed seeds 1 to 40 were run at each
-corner, 27 °C and 1.8 V. σ/µ of V_REF is 1.43 % (tt), 1.44 % (ss), 1.43 %
-(ff), 1.58 % (sf) and 1.30 % (fs), against the budget of 2.1 %. The
+corner, 27 °C and 1.8 V. σ/µ of V_REF is 1.51 % (tt), 1.52 % (ss), 1.50 %
+(ff), 1.68 % (sf) and 1.36 % (fs), against the budget of 2.1 %. The
 contributors were separated at tt by switching the mismatch on in one cell
 group at a time, with the same seeds. The kit's mismatch is a threshold
 shift in each device, set to zero inside a cell by ``.param
@@ -718,46 +938,104 @@ mismatch_factor=0``.
    * - Group with its mismatch on
      - σ/µ at tt
    * - subthreshold pair M1, M2
-     - 0.67 %
+     - 0.78 %
    * - saturation pair M3, M4
-     - 0.53 %
+     - 0.54 %
    * - subthreshold mirror P5, P6
-     - 0.66 %
+     - 0.84 %
    * - saturation mirror P7 to P10
-     - 0.82 %
+     - 0.83 %
    * - load M9
      - 0.19 %
-   * - cascodes and bias
+   * - cascodes, bias and capacitor
      - 0.01 %
 
-The root of the sum of squares is 1.37 %, against 1.43 % with every group
-on. Other sizings were run on the way, in scratch runs that are not
-committed. A candidate with one-gate saturation mirror units gave 1.96 % at
-tt, 1.39 % of it from that mirror, and two-gate units brought it to 1.63 %.
-A later one with one-gate subthreshold mirror units and W = 2.4 um pairs
-gave 2.00 % at tt and 2.23 % at sf. The chosen sizes came after these.
+The root of the sum of squares is 1.52 %, against 1.51 % with every group
+on. The samples of the extracted core draw different numbers than those of
+the generator netlists (the kit draws one number per device in netlist
+order, and the extracted cells order and count their devices otherwise), so
+the figures differ from the earlier study's 1.30 to 1.58 % by sampling as
+well. Other sizings were run on the way in earlier studies, in scratch runs
+that are not committed. A candidate with one-gate saturation mirror units
+gave 1.96 % at tt, 1.39 % of it from that mirror, and two-gate units brought
+it to 1.63 %. A later one with one-gate subthreshold mirror units and
+W = 2.4 um pairs gave 2.00 % at tt and 2.23 % at sf.
 
 Headroom and line
 ~~~~~~~~~~~~~~~~~
 
-At 1.4 V and −40 °C the drain of every device sits at least 108 mV above its
-saturation voltage at ss, sf and fs. The tightest are the bottom devices of
-the saturation mirror (113 mV at ss, 108 mV at sf) and the cascodes of its
-diode units at fs (119 mV). Only the device at the drain end of each series
-stack is counted, since the others are in triode by design. V_REF at 1.4 V
-lies 0.106 % (ss), 0.113 % (sf) and 0.079 % (fs) below its 1.8 V value,
-within the 0.2 % of the budget. Line and PSRR were run at −40, 27 and 85 °C
-at every corner. The steepest dV_REF/dVDD is 2.22 mV/V (fs, 85 °C) and the
-worst PSRR at 100 Hz −54.2 dB (ss, −40 °C). At tt, 27 °C the ac gain from VDD
-at 100 Hz, 0.86 mV/V, agrees with the dc slope of 0.97 mV/V. The headroom at
-85 °C was not checked (design review of the chosen core, R7).
+At 1.4 V the device that carries the drain-source voltage of each series
+chain (the drain end of a stack, and the bottom and the cascode of a
+cascoded unit apart) is checked against its saturation voltage, and V_REF
+against its value at 1.8 V, at the five corners, at −40 and at 85 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Smallest margin, −40 °C
+     - V_REF at 1.4 V, −40 °C
+     - Smallest margin, 85 °C
+     - V_REF at 1.4 V, 85 °C
+   * - tt
+     - 119 mV
+     - −0.088 %
+     - −38 mV
+     - −0.104 %
+   * - ss
+     - 113 mV
+     - −0.106 %
+     - 73 mV
+     - −0.129 %
+   * - ff
+     - 126 mV
+     - −0.073 %
+     - −142 mV
+     - −0.086 %
+   * - sf
+     - 108 mV
+     - −0.113 %
+     - 95 mV (MC2)
+     - −0.100 %
+   * - fs
+     - 119 mV
+     - −0.079 %
+     - −213 mV
+     - −0.132 %
+
+At −40 °C the budget holds: the tightest devices are the bottom devices of
+the saturation mirror (108 mV at sf), and V_REF stays within 0.113 % of its
+1.8 V value. At 85 °C (design review, review of the chosen core, R7) the
+cascodes of the P7 diode units run in triode at tt, ff and fs. A scratch
+run of the same headroom code at fs, 85 °C (not committed; its device table
+is not in the report) gave the rest: the bottom devices of the mirror keep
+67 mV there, and the drain-source voltage of the diode-side cascode is
+0.263 V, V_GS of P7, less 0.226 V across P7's own stack. In the wide-swing
+connection the drain of that cascode is the mirror's gate, so this holds
+whatever VDD is. Both devices of the diode side can have 100 mV of margin
+only if V_GS of P7 exceeds their two saturation voltages (0.147 and
+0.232 V in that run) by 0.2 V, about 0.58 V, while the lvt units run at
+0.263 V there. V_REF still moves no more than 0.132 % at 1.4 V. Three other
+cascode biases were tried in scratch runs with the same study code (not
+committed, with 0.8 pF on D2, which does not move the operating point):
+PB of 24 gates gave 78 mV at sf, −40 °C and −164 mV at fs, 85 °C; PB of 16
+gates 41 mV (sf, −40 °C) and −105 mV (fs, 85 °C); PB of 48 gates 60 mV
+(fs, −40 °C) and −291 mV (fs, 85 °C); and saturation mirror units of standard-threshold pfet_01v8 left the walk
+in the zero state at tt, −40 °C, 1.8 V. The margin at 85 °C stays a listed
+miss (locan:study:headroom_hot).
+
+Line and PSRR were run at −40, 27 and 85 °C at every corner. The steepest
+dV_REF/dVDD is 2.22 mV/V (fs, 85 °C) and the worst PSRR at 100 Hz
+−50.2 dB (ss, −40 °C). At tt, 27 °C the ac gain from VDD at 100 Hz,
+1.06 mV/V, agrees with the dc slope of 0.97 mV/V.
 
 Release bound, IBIAS and VREF charge-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same 40 samples at each corner were also run at 1.4 and 1.95 V at −40
 and 85 °C. The lowest final current of the subthreshold branch, the one that
-flows only when both branches run, is 0.641 nA (fs, −40 °C, 1.4 V, seed 3).
+flows only when both branches run, is 0.860 nA (fs, −40 °C, 1.4 V, seed 24).
 ``design/vref.toml`` holds it as the bound below which the start-up release
 must lie.
 
@@ -769,52 +1047,111 @@ lowest corner, 27 °C).
 
 For the charge-up, a switch in the study's deck holds VREF at VSS while the
 core runs at −40 °C and releases it at 1.1 us. VREF comes within 1 % of its
-running value after 70.2 us at ss, the slowest corner, against 59.0 us from
+running value after 71.8 us at ss, the slowest corner, against 59.0 us from
 (Q_M9 + 2 pF · V_REF) / I_P9 with I_P9 = 28.3 nA and M9's gate capacitance of
-141 fF from the operating point. The other 11 us are the tail of the VREF
-node. The other corners take 52.4 to 62.4 us.
+141 fF from the operating point. The other 13 us are the tail of the VREF
+node. The other corners take 53.6 to 63.8 us.
 
 Start-up with a scratch injector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A behavioural injector of 20 nA drives node A from the EN edge until a latch
-releases it. Ideal switches hold PG1 and PG2 at VDD, A, B and VREF at VSS and
-VCP at its running value while EN is low. The latch sets once the sensed
-currents have stayed above their thresholds for 10 us. The senses are a
-mirror unit with its gate on PG1 and one with its gate on PG2. Their
-thresholds are 0.9 times the release bound (0.577 nA) and 0.9 times the
-running current of one saturation unit (2.92 nA). At fs, −40 °C, 1.8 V
-with 2 pF on VREF:
+While EN is low, ideal switches hold PG1 and PG2 at VDD, A, B and VREF at
+VSS, and VCP at its running value. At the EN edge a behavioural injector of
+90 nA drives node A until a latch releases it. The injector is a stated
+parameter of the study, sized against the hot running subthreshold current
+at 1.4 V, which is 84.4 nA at worst (sf, 85 °C). Three senses watch the
+core, each a unit copy with its gate on a core node: a subthreshold mirror
+unit on PG1, a saturation mirror unit on PG2 and an M4 unit on B. The latch
+sets once each sensed current has stayed above half of its own running
+current for 10 us, so the thresholds follow corner, temperature and VDD as
+a share of running currents. D2 is held at its running value (0.279 to
+0.325 V over these conditions) from the edge until the release. The running
+values come from the operating point of each condition, which a circuit
+does not have, and the start-up circuit of the block must draw each of
+these parts in transistors.
 
-- Released when both senses pass, at 43.1 us, VREF is within 1 % from
-  111.9 us, within the 150 us asked of the study.
-- Released on the subthreshold sense alone the result is the same
-  (111.6 us).
-- Released on the saturation sense alone, at 20.9 us, the core does not
-  fall back to zero. It comes within 1 % only at 201.0 us.
-- At sf, 85 °C, both senses release at 88.8 us and VREF settles at 154.6 us.
-- With 0.4 pF on the M2 drain the same runs settle at 90.2 us (fs, −40 °C)
-  and 151.5 us (sf, 85 °C).
+Time from the edge until VREF stays within 1 % of its running value, with
+2 pF on VREF:
 
-Without the 10 us hold an earlier candidate with the capacitor released 3 us
-after the edge on the capacitor's charging current and did not settle
-within 1 ms (a scratch run, not committed). The start-up circuit must
-therefore hold or filter its release. A release threshold at half the bound
-gave the same times, because the saturation sense set the release time.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - −40 °C, 1.4 V
+     - −40 °C, 1.95 V
+     - 85 °C, 1.4 V
+     - 85 °C, 1.95 V
+   * - tt
+     - 85.4 us
+     - 85.5 us
+     - 78.2 us
+     - 92.6 us
+   * - ss
+     - 93.5 us
+     - 93.2 us
+     - 72.5 us
+     - 98.9 us
+   * - ff
+     - 79.1 us
+     - 80.7 us
+     - 82.5 us
+     - 91.4 us
+   * - sf
+     - 84.5 us
+     - 83.9 us
+     - 65.4 us
+     - 90.8 us
+   * - fs
+     - 87.5 us
+     - 89.5 us
+     - 88.9 us
+     - 99.7 us
+
+The latch released 19.4 to 39.7 us after the edge. The slowest mismatch
+sample in the cold, the one with the lowest subthreshold current at −40 °C
+and 1.4 V (fs, seed 24, 0.860 nA against 1.66 nA nominal), settles at
+128.5 us, the slowest start-up of the study, within the 150 us budget.
+Each part of the scratch start-up was also run without its share:
+
+- The same sample with 0.4 pF on D2 settles at 150.9 us, past the budget,
+  and with 0.8 pF at 100.8 us.
+- Released on the PG1 and PG2 senses alone, at sf, 85 °C, 1.4 V, the latch
+  fires at 20.1 us and VREF settles at 146.0 us, against 65.4 us when B is
+  sensed too: with the injector on A both mirror gates pass their
+  thresholds while B is still low.
+- Released on the PG2 sense alone, at ss, −40 °C, 1.4 V, the latch fires at
+  16.3 us and VREF settles at 39.8 us. The core did not fall back to zero
+  (locan:study:saturation_release).
+- D2 not clamped, at ss, −40 °C, 1.4 V: 97.8 us against 93.5 us clamped.
+- A 20 nA injector at sf, 85 °C, 1.4 V releases at 52.2 us and settles at
+  63.9 us, against 65.4 us with 90 nA. With the release on three senses the
+  weaker injector did not slow this condition, unlike the fixed thresholds
+  of the earlier study (design review, finding 19).
+- No capacitor on D2, at ss, −40 °C, 1.4 V: 126.8 us.
+
+Scratch runs of the same study code on the slowest sample with 0.4 pF on D2
+(not committed) tried other sizes first: one-gate subthreshold mirror units
+moved the slowest sample to 0.599 nA and took 188.2 us, a subthreshold pair
+of 1.4/4 um took 114.5 us on a sample of 0.581 nA, and one of 2/5.6 um took
+143.2 us on a sample of 0.697 nA. The capacitor of 0.6 pF met the budget
+without a cost in current or spread.
 
 Gmin
 ~~~~
 
-At fs, −40 °C, tightening gmin from 1e-15 to 1e-18 moves V_REF by −0.4 uV
-and the supply current by −0.0004 %, well inside 0.1 mV and 0.1 %.
+At ss, −40 °C, tightening gmin from 1e-15 to 1e-18 moves V_REF by −1.0 uV
+and the supply current by −0.0012 %, well inside 0.1 mV and 0.1 %.
 
 Budget table
 ~~~~~~~~~~~~
 
 The targets are those of LOCAN architecture (Budgets). The limits remain the
 rows of the specification. Every figure comes from ``make sizing``
-(``python -m locan.sizing.loop``), run on 2026-12-25. The second column
-gives the study's prediction or its second reckoning of the same figure.
+(``python -m locan.sizing.loop``), run on 2026-12-25, on the core of
+extracted cells with 30 fF of routing allowance on each signal node. The
+third column gives the study's prediction or its second reckoning of the
+same figure.
 
 .. list-table::
    :header-rows: 1
@@ -834,21 +1171,35 @@ gives the study's prediction or its second reckoning of the same figure.
      - (figure)
    * - residual slope
      - at most 0.05 mV/K
-     - +0.0314 mV/K (statistics.linear_regression on the same points)
-     - 0.0314 mV/K
+     - +0.0316 mV/K (statistics.linear_regression on the same points)
+     - 0.0316 mV/K
      - fs
      - yes
    * - dV_REF/dVDD
      - at most 3 mV/V
-     - 0.86 mV/V (ac at 100 Hz against 0.97 mV/V dc, tt, 27 °C)
+     - 1.06 mV/V (ac at 100 Hz against 0.97 mV/V dc, tt, 27 °C)
      - 2.22 mV/V
      - fs, 85 °C
      - yes
    * - closed-loop time constant
      - at most 40 us at −40 °C
-     - 35.3 us (ac, fs)
-     - 38.1 us (63 %), 156.6 us (1 %)
-     - ss, fs
+     - 21.1 us (63 %), 104.6 us (1 %) on the generator cells with the
+       extracted capacitors lumped on; ac 11.8 us
+     - 21.1 us (63 %), 101.1 us (1 %)
+     - ss
+     - yes
+   * - start-up with a scratch injector
+     - at most 150 us to 1 % at −40 and 85 °C, 1.4 and 1.95 V, and on the
+       slowest mismatch sample at −40 °C, 1.4 V
+     - none
+     - 128.5 us (99.7 us at nominal)
+     - fs, seed 24, −40 °C, 1.4 V
+     - yes
+   * - scratch injector
+     - at least the hot running subthreshold current at 1.4 V
+     - 90 nA (stated)
+     - 84.4 nA running
+     - sf, 85 °C
      - yes
    * - subthreshold current floor
      - set at the slow corner, −40 °C
@@ -858,64 +1209,57 @@ gives the study's prediction or its second reckoning of the same figure.
      - (figure)
    * - σ/µ of V_REF
      - at most 2.1 %
-     - 1.37 % (groups at tt)
-     - 1.58 %
+     - 1.52 % (groups at tt)
+     - 1.68 %
      - sf
      - yes
-   * - total supply current, with 30 nA kept for start-up and enable
-     - at most 150 nA at 27 °C
-     - 160.8 nA (branch currents at tt plus 30 nA)
-     - 173.1 nA
+   * - core supply current
+     - at most 160 nA at 27 °C (170 nA with start-up and enable)
+     - 130.8 nA (branch currents at tt)
+     - 143.1 nA
      - ff
-     - no
+     - yes
    * - lowest VDD
-     - 1.4 V with 100 mV margin, V_REF within 0.2 %
+     - 1.4 V at −40 °C with 100 mV margin, V_REF within 0.2 %
      - none
      - 108 mV, 0.113 %
      - sf
      - yes
+   * - lowest VDD at 85 °C
+     - the same at 85 °C (design review R7)
+     - none
+     - −213 mV, 0.132 %
+     - fs
+     - no
    * - VREF charge-up
      - at most 80 us at −40 °C
      - 59.0 us ((Q_M9 + C·V_REF) / I_P9)
-     - 70.2 us
+     - 71.8 us
      - ss
      - yes
    * - slew of VREF
      - I_P9 / (C_M9 + 2 pF)
      - 13.2 mV/us
-     - 13.8 mV/us (lowest peak rate)
+     - 13.5 mV/us (lowest peak rate)
      - ss
      - (figure)
-   * - area of the cells before routing and rings
-     - at most 15,000 um²
+   * - area
+     - at most 15,000 um², judged on the routed block with its rings
      - 395.1 um² against signoff's 406.5 um² for one listed cell
-     - 20,025 um²
+     - 5,451 um² (cells before routing and rings)
      - drawn
-     - no
+     - (figure)
 
-Two budgets are not met. The supply current of the core is 143.1 nA at ff,
-so with 30 nA kept for start-up and enable it comes to 173 nA against 150 nA.
-It stays inside the 200 nA of the supply_current row. Three earlier sizings
-were run against it with ``loop.study`` in scratch runs that are not
-committed:
-
-- W = 1.6 um, saturation stacks of six gates, k = 1.5 and 0.4 pF on the M2
-  drain drew 119.7 nA at ff and settled in 24.6 us (63 %). The capacitor was
-  then dropped (see above).
-- The same sizes without the capacitor took 49.6 us at fs.
-- W = 2.4 um, stacks of five gates and one-gate subthreshold mirror units
-  took 36.6 us at 139.6 nA, but gave σ/µ = 2.23 % at sf and 3.86 mV/V at
-  ss, −40 °C.
-
-No sizing that was tried without the capacitor met both the time constant
-and 120 nA for the core. The area of the cells is 20,025 um², of which
-13,170 um² is the saturation mirror in the island style of the matched cells.
-Both misses stand in signoff/pending. The matched cells were later redrawn
-in the compact style (Primitive library, Matched pair and common-centroid
-mirror), in which the generators draw the same cells in 5,128 um² and the
-saturation mirror in 1,065 um² (``loop.core_area``, 2026-12-25). The study
-was not rerun on them, so the figures of this section are those of the
-island-style netlists, whose dummies differ in number and not in bias.
+One budget is not met. At 85 °C the diode-side cascodes of the saturation
+mirror run in triode at 1.4 V (Headroom and line), and four sizings tried
+against it are recorded there. It is not a budget of the plan, which asks
+for the margin at −40 °C, and V_REF stays within 0.2 % at 1.4 V, but the
+margin is written down as missed and stands in signoff/pending. The core
+supply current of 143.1 nA at ff meets the plan's 160 nA for the core, and
+the start-up and enable, not yet drawn, have 10 nA of the 170 nA. The area
+of the cells is 5,451 um², of which 2,337 um² is the PB diode and 1,065 um²
+the saturation mirror. The area budget is judged on the routed block with
+its rings, which is not drawn yet.
 
 The residual slope's second reckoning is the same least-squares fit done by
 the standard library, which checks the code and not the physics. The

@@ -106,6 +106,42 @@ def test_settling_tail_just_outside_tenth_of_band_raises():
         measure.settling(times, values, 0.0)
 
 
+@pytest.mark.parametrize("initial, change", [(0.2, 1.1), (1.3, -1.1)], ids=["rising", "falling"])
+def test_overshoot_of_a_single_pole_is_zero(initial, change):
+    times, values, start, _ = single_pole(initial, change, 2e-6)
+    assert measure.overshoot(times, values, start) == 0.0
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["rising", "falling"])
+def test_overshoot_is_the_peak_beyond_the_final_value_in_the_sense_of_the_change(sign):
+    times, values = unit_step()
+    values = [0.7 + sign * value for value in values]
+    values[40] = 0.7 + sign * 1.21
+    values[60] = 0.7 + sign * 0.9        # an undershoot after it is not an overshoot
+    assert measure.overshoot(times, values, 0.0) == pytest.approx(0.21)
+
+
+def test_overshoot_keeps_the_largest_of_two_peaks_in_either_order():
+    for first, second in ((1.05, 1.2), (1.2, 1.05)):
+        times, values = unit_step()
+        values[30], values[50] = first, second
+        assert measure.overshoot(times, values, 0.0) == pytest.approx(0.2)
+
+
+def test_overshoot_before_the_step_is_not_counted():
+    times, _ = unit_step()
+    values = [3.0] + [0.0] * 10 + [1.0] * 89        # a spike at the first sample, the step after 10 s
+    assert measure.overshoot(times, values, 10.0) == 0.0
+
+
+def test_overshoot_of_a_flat_response_or_a_short_one_fails():
+    times, values = unit_step()
+    with pytest.raises(MeasureError, match="too little"):
+        measure.overshoot(times, [0.5] * len(times), 0.0)
+    with pytest.raises(MeasureError, match="at least 10"):
+        measure.overshoot(times[:5], values[:5], 0.0)
+
+
 def test_settling_excursion_just_before_tail_is_timed_not_refused():
     times, values = unit_step()
     values[89] = 1.5

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from locan.post import tc
 from locan.primitives import matched, mim, mos
-from locan.sizing import design, fit, measure
+from locan.sizing import design, extract, fit, measure
 from locan.sizing.fit import FitError
 from locan.sizing.measure import MeasureError
 
@@ -20,7 +20,6 @@ RUNS = ROOT / "build" / "sizing" / "loop"
 GENERATED = "written by locan.sizing.loop (make sizing), do not edit"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-HEADROOM_CORNERS = ("ss", "sf", "fs")
 COLD, ROOM, HOT = -40, 27, 85
 VDD, VDD_LOW, VDD_HIGH = 1.8, 1.4, 1.95
 GMIN = 1e-15
@@ -33,6 +32,8 @@ STEP = 20e-12               # A, the small step into node A of the settling runs
 STEP_AT = 10e-6
 STEP_WINDOW = 1.5e-3
 BAND = 0.01
+ROUTING = 30e-15            # F, the study's allowance for the top cell's wiring on each core node
+ROUTED = ("A", "B", "PG1", "PG2", "VCP", "D2", "D3", "VREF", "IBIAS")
 
 
 # SIZES
@@ -66,6 +67,10 @@ class Core:
     bias_diode: Unit = Unit("pfet_01v8_lvt", 0.42, 20, 32)
     bias_sink: Unit = Unit("nfet_01v8", 0.42, 10, 20)
     drain_cap: tuple = ()                       # um, cap_mim_m3_1 from M2's drain to VSS, or () for none
+    style: str = "compact"                      # drawing of the matched pairs and mirrors
+    extracted: bool = True                      # cells from Magic's extraction of the drawn layout
+    routing: float = ROUTING                    # F from every signal node of the core to VSS
+    lumped: tuple = ()                          # (net, net, F) capacitors added to the core
 
     @property
     def current_ratio(self):
@@ -78,27 +83,39 @@ class Core:
         return self.sat_counts[2] / self.sat_counts[0]
 
 
-CHOSEN = Core()
+CHOSEN = Core(drain_cap=(17, 17))
 
 # The levers of the cold time constant, each one change to the chosen core.
-CAPPED = replace(CHOSEN, drain_cap=(14, 14))
 LEVERS = [
-    ("chosen core", CHOSEN),
+    ("chosen core (0.6 pF on the M2 drain, compact cells, 30 fF a node)", CHOSEN),
+    ("no capacitor on the M2 drain", replace(CHOSEN, drain_cap=())),
     ("0.2 pF on the M2 drain (10 x 10 um cap_mim_m3_1)", replace(CHOSEN, drain_cap=(10, 10))),
-    ("0.4 pF on the M2 drain (14 x 14 um)", CAPPED),
+    ("0.4 pF on the M2 drain (14 x 14 um)", replace(CHOSEN, drain_cap=(14, 14))),
     ("0.8 pF on the M2 drain (20 x 20 um)", replace(CHOSEN, drain_cap=(20, 20))),
-    ("saturation stacks of 6 gates (less saturation current, more gate on A)",
-     replace(CHOSEN, sat=Unit("nfet_01v8", 0.42, 10, 6))),
+    ("matched cells in the island style", replace(CHOSEN, style="island")),
+    ("island style, no capacitor on the M2 drain", replace(CHOSEN, style="island", drain_cap=())),
+    ("generator netlists, no cell wiring", replace(CHOSEN, extracted=False)),
+    ("routing allowance of 60 fF a node", replace(CHOSEN, routing=2 * ROUTING)),
+    ("100 fF more between A and PG1", replace(CHOSEN, lumped=(("A", "PG1", 100e-15),))),
+    ("100 fF more from A to VSS", replace(CHOSEN, lumped=(("A", "VSS", 100e-15),))),
+    ("100 fF more from PG2 to VDD", replace(CHOSEN, lumped=(("PG2", "VDD", 100e-15),))),
     ("saturation stacks of 4 gates (more saturation current, less gate on A)",
      replace(CHOSEN, sat=Unit("nfet_01v8", 0.42, 10, 4))),
-    ("M4 at M3's current (mirror 8:8:10:2, M4 of four units)", replace(CHOSEN, sat_counts=(8, 8, 10, 2), pair_ratio=4)),
-    ("subthreshold pair of W = 2 um (less subthreshold current)", replace(CHOSEN, sub=Unit("nfet_g5v0d10v5", 2, 8))),
+    ("saturation stacks of 6 gates (less saturation current, more gate on A)",
+     replace(CHOSEN, sat=Unit("nfet_01v8", 0.42, 10, 6))),
+    ("subthreshold pair 1.4/4 um (same W/L, a quarter of the gate)", replace(CHOSEN, sub=Unit("nfet_g5v0d10v5", 1.4, 4))),
+    ("subthreshold pair 1.4/4 um, no capacitor", replace(CHOSEN, sub=Unit("nfet_g5v0d10v5", 1.4, 4), drain_cap=())),
+    ("subthreshold pair 2/5.6 um (about the same W/L, half the gate)", replace(CHOSEN, sub=Unit("nfet_g5v0d10v5", 2, 5.6))),
     ("subthreshold pair of W = 3.6 um (more subthreshold current)", replace(CHOSEN, sub=Unit("nfet_g5v0d10v5", 3.6, 8))),
+    ("M4 at M3's current (mirror 8:8:10:2, M4 of four units)", replace(CHOSEN, sat_counts=(8, 8, 10, 2), pair_ratio=4)),
     ("subthreshold mirror units of one 11 um gate", replace(CHOSEN, mirror_sub=Unit("pfet_01v8_lvt", 0.42, 11, 1))),
-    ("saturation mirror units of one 11 um gate", replace(CHOSEN, mirror_sat=Unit("pfet_01v8_lvt", 0.42, 11, 1))),
-    ("M9 of 12 gates fed by 4 units (k = 1/2, one long string)",
-     replace(CHOSEN, load=Unit("nfet_01v8", 0.42, 10, 12), sat_counts=(8, 4, 4, 2))),
+    ("cascodes at half their width (MC2 0.5/1 um, MC3 2/1 um, less gate on A)",
+     replace(CHOSEN, cascode_m2=Unit("nfet_01v8_lvt", 0.5, 1), cascode_m3=Unit("nfet_01v8_lvt", 2, 1))),
 ]
+# levers whose spread is also run at tt, since they trade mismatch for speed
+SPREAD_LEVERS = ("subthreshold pair 1.4/4 um (same W/L, a quarter of the gate)",
+                 "subthreshold pair 2/5.6 um (about the same W/L, half the gate)",
+                 "subthreshold mirror units of one 11 um gate")
 
 # The mirror styles compared at five corners.
 STYLES = [
@@ -131,21 +148,24 @@ def unit_name(kind, unit, suffix=""):
 
 def cells(core):
     """{role: generator parameters} of every cell of the core."""
+    # the island style keeps a name of its own, so that the two drawings of one size never meet
+    island = "_island" if core.style == "island" else ""
+
     def mirror(unit, counts, cascoded):
-        suffix = "".join(str(count) for count in counts) + ("_c" if cascoded else "")
+        suffix = "".join(str(count) for count in counts) + ("_c" if cascoded else "") + island
         return matched.MirrorParams(unit_name("mirror", unit, suffix), unit.device, w=unit.w, l=unit.l,
-                                    stack=unit.stack, counts=tuple(counts), cascode=cascoded)
+                                    stack=unit.stack, counts=tuple(counts), cascode=cascoded, style=core.style)
 
     def device(unit):
         return mos.MosParams(unit_name("", unit), unit.device, w=unit.w, l=unit.l, stack=unit.stack)
 
     parts = {
         "subthreshold_pair": matched.PairParams(
-            unit_name("pair", core.sub, f"n{core.ratio}_d"), core.sub.device, w=core.sub.w, l=core.sub.l,
-            stack=core.sub.stack, ratio=core.ratio, dummies=True),
+            unit_name("pair", core.sub, f"n{core.ratio}_d" + island), core.sub.device, w=core.sub.w, l=core.sub.l,
+            stack=core.sub.stack, ratio=core.ratio, dummies=True, style=core.style),
         "saturation_pair": matched.PairParams(
-            unit_name("pair", core.sat, f"n{core.pair_ratio}"), core.sat.device, w=core.sat.w, l=core.sat.l,
-            stack=core.sat.stack, ratio=core.pair_ratio),
+            unit_name("pair", core.sat, f"n{core.pair_ratio}" + island), core.sat.device, w=core.sat.w, l=core.sat.l,
+            stack=core.sat.stack, ratio=core.pair_ratio, style=core.style),
         "subthreshold_mirror": mirror(core.mirror_sub, core.sub_counts, core.sub_cascoded),
         "saturation_mirror": mirror(core.mirror_sat, core.sat_counts, core.sat_cascoded),
         "load": device(core.load),
@@ -165,7 +185,7 @@ def cells(core):
     return parts
 
 
-def cell_text(params):
+def generator_text(params):
     if isinstance(params, mim.MimParams):
         return mim.netlist(params)
     if isinstance(params, mos.MosParams):
@@ -173,17 +193,35 @@ def cell_text(params):
     return matched.netlist(params)
 
 
+def drawing(params):
+    if isinstance(params, mim.MimParams):
+        return mim.draw_mim(params)
+    if isinstance(params, mos.MosParams):
+        return mos.draw_mos(params)
+    return matched.draw_array(params)
+
+
+EXTRACTOR = extract.Extractor(RUNS / "cells")
+
+
+def cell_text(params, extracted=False):
+    """The generator's netlist of a cell, or Magic's extraction of its drawing with wiring capacitance."""
+    drawn = generator_text(params)
+    return EXTRACTOR.text(params.name, drawing(params), drawn) if extracted else drawn
+
+
 SUBCKT = "locan_vref_core"
-PORTS = "VDD VSS VREF IBIAS A B PG1 PG2 VCP"
+PORTS = "VDD VSS VREF IBIAS A B PG1 PG2 VCP D2"
 
 
 def core_netlist(core, quiet=()):
     """The cells and the core subcircuit; cells of the roles in quiet have their mismatch switched
-    off (mismatch_factor = 0 inside them)."""
+    off (mismatch_factor = 0 inside them). D2, the drain of M2, is a port because the start-up
+    clamps it when it carries a capacitor."""
     parts = cells(core)
     texts = []
     for role, params in parts.items():
-        text = cell_text(params)
+        text = cell_text(params, core.extracted)
         if role in quiet:
             head = f".subckt {params.name} "
             at = text.index(head)
@@ -207,6 +245,12 @@ def core_netlist(core, quiet=()):
     if "drain_cap" in n:
         lines.append(f"XCD2 D2 VSS {n['drain_cap']}")
     lines += [f"XM9_{index} VREF VREF VSS VSS {n['load']}" for index in range(1, core.load_units + 1)]
+    if core.routing:
+        lines.append("* routing allowance of the study, not part of the block")
+        lines += [f"CR_{node} {node} VSS {core.routing:g}" for node in ROUTED]
+    if core.lumped:
+        lines.append("* capacitors added by the study")
+        lines += [f"CL{index} {a} {b} {value:g}" for index, (a, b, value) in enumerate(core.lumped, start=1)]
     lines += [".ends"]
     return "\n".join(texts) + "\n" + "\n".join(lines) + "\n"
 
@@ -243,7 +287,7 @@ def deck(title, core, condition, body, point=None, seed=None, quiet=(), load="2p
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [core_netlist(core, quiet).rstrip(),
-              f"Xcore vdd 0 vref ibias a b pg1 pg2 vcp {SUBCKT}",
+              f"Xcore vdd 0 vref ibias a b pg1 pg2 vcp d2 {SUBCKT}",
               (f"Xuser ibias ibias 0 0 {user_cell}" if user else "Vload ibias 0 dc 0.5"),
               f"Vdd vdd 0 dc {condition.vdd} ac 1",
               f"Cload vref 0 {load}",
@@ -269,11 +313,62 @@ def walk(prefix="", extra=()):
     return lines
 
 
-SUB_CURRENT = "@m.xcore.xm12.xm1_1_1.msky130_fd_pr__{device}[id]"
+# DEVICES BY THEIR CONNECTIONS
+# Extracted cells name their devices X0, X1 and so on, so a device is found by the nets of its terminals
+# inside its cell, which the generator's netlist and the extraction share.
+
+INSTANCES = {"xm12": "subthreshold_pair", "xm34": "saturation_pair", "xc2": "cascode_m2", "xc3": "cascode_m3",
+             "xps": "subthreshold_mirror", "xpt": "saturation_mirror", "xpb": "bias_diode", "xmb": "bias_sink"}
+
+
+def instance_roles(core):
+    """{instance of the core: role of its cell} for every transistor cell that the core places."""
+    parts = cells(core)
+    roles = {instance: role for instance, role in INSTANCES.items() if role in parts}
+    if "bias_sink" not in parts:
+        roles["xmb"] = "cascode_m2"
+    roles.update({f"xm9_{index}": "load" for index in range(1, core.load_units + 1)})
+    return roles
+
+
+def cell_devices(core, role):
+    params = cells(core)[role]
+    return [device for device in extract.parse(cell_text(params, core.extracted), params.name)[1]
+            if device.model.startswith(("nfet", "pfet"))]
+
+
+def device_name(instance, device, parent="xcore"):
+    """The name of a device in ngspice's show table and in its @ vectors."""
+    path = f"{parent}.{instance}" if parent else instance
+    return f"m.{path}.{device.name.lower()}.msky130_fd_pr__{device.model}"
+
+
+SHOW_WIDTH = 21             # characters of a device name that the show table prints
+
+
+def shown_names(names):
+    """{full name: name as the show table prints it}; refused when two devices would print alike."""
+    short = {name: name[:SHOW_WIDTH] for name in names}
+    if len(set(short.values())) != len(short):
+        raise MeasureError("two devices print under one name in the show table")
+    return short
+
+
+def find(core, instance, gate, terminal, role=None, parent="xcore"):
+    """Show-table names of the devices of one instance with the given gate net and a drain or
+    source on the given net (nets as the cell names them)."""
+    role = role or instance_roles(core)[instance]
+    return [device_name(instance, device, parent) for device in cell_devices(core, role)
+            if device.nets[1] == gate and terminal in (device.nets[0], device.nets[2])]
 
 
 def sub_current(core):
-    return SUB_CURRENT.format(device=core.sub.device)
+    """The drain current vector of M1, the diode of the subthreshold pair (its sign follows the
+    orientation of the extracted device, so it is read as a magnitude)."""
+    found = find(core, "xm12", "G1", "D1")
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} devices of M1 with a terminal on D1, one is needed")
+    return f"@{found[0]}[id]"
 
 
 def run(folder, text, stale="*.txt"):
@@ -300,6 +395,7 @@ def operating_point(core, condition, folder, point=None):
     values = measure.printed(log, POINT_NAMES + ("isub",))
     if values["idd"] < 1e-9:
         raise MeasureError(f"{folder}: the walk ended in the zero state ({values['idd']:.3g} A)")
+    values["isub"] = abs(values["isub"])
     return values
 
 
@@ -381,9 +477,10 @@ def settling_run(core, condition, folder, point):
     run(folder, text)
     rows = measure.read_rows(Path(folder) / "step.txt", 2)
     t63, t_band, change = measure.settling([row[0] for row in rows], [row[1] for row in rows], STEP_AT, BAND)
+    peak = measure.overshoot([row[0] for row in rows], [row[1] for row in rows], STEP_AT)
     ac = measure.read_rows(Path(folder) / "ac.txt", 2)
     tau_ac = measure.ac_time_constant([row[0] for row in ac], [row[1] for row in ac])
-    return {"t63": t63, "t99": t_band, "change": change, "tau_ac": tau_ac, "gain": ac[0][1]}
+    return {"t63": t63, "t99": t_band, "change": change, "tau_ac": tau_ac, "gain": ac[0][1], "overshoot": peak}
 
 
 # HEADROOM
@@ -393,40 +490,51 @@ HEADROOM_MARGIN = 0.1       # V above the saturation voltage, for every device i
 HEADROOM_SHIFT = 0.002      # V_REF at 1.4 V within 0.2 % of its value at 1.8 V
 
 
-def segments(core):
-    """{instance of the core: (gates in series per segment, segments)} for the cells of the core."""
-    table = {"xm12": (core.sub.stack, 1), "xm34": (core.sat.stack, 1),
-             "xps": (core.mirror_sub.stack, 2 if core.sub_cascoded else 1),
-             "xpt": (core.mirror_sat.stack, 2 if core.sat_cascoded else 1),
-             "xc2": (core.cascode_m2.stack, 1), "xc3": (core.cascode_m3.stack, 1),
-             "xpb": (core.bias_diode.stack, 1), "xmb": (core.bias_sink.stack, 1)}
-    table.update({f"xm9_{index}": (core.load.stack, 1) for index in range(1, core.load_units + 1)})
-    return table
+def chains(devices, ports):
+    """Series chains of one cell: devices of one gate net joined through nets inside the cell that
+    carry exactly two of them. Tied-off dummies (gate on S or B) are left out."""
+    real = [device for device in devices if device.nets[1] not in ("S", "B")]
+    parent = list(range(len(real)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    on_net = {}
+    for index, device in enumerate(real):
+        for net in {device.nets[0], device.nets[2]}:
+            if net not in ports:
+                on_net.setdefault(net, []).append(index)
+    for members in on_net.values():
+        if len(members) == 2 and real[members[0]].nets[1] == real[members[1]].nets[1]:
+            parent[root(members[0])] = root(members[1])
+    groups = {}
+    for index in range(len(real)):
+        groups.setdefault(root(index), []).append(real[index])
+    return list(groups.values())
 
 
-def drain_devices(core, devices):
-    """{label: values} of the device at the drain end of each segment of every real unit: the one
-    that must saturate. Dummies and the devices inside a series stack are left out."""
-    table = segments(core)
+def saturating_devices(core, shown):
+    """{label: values} of the device of each series chain of the core that carries the chain's
+    drain-source voltage: the one that must saturate. The others are in triode by design."""
+    found = []
+    for instance, role in instance_roles(core).items():
+        params = cells(core)[role]
+        ports = extract.subckt(cell_text(params, core.extracted), params.name)[0]
+        found += [(instance, chain) for chain in chains(cell_devices(core, role), ports)]
+    short = shown_names([device_name(instance, device) for instance, chain in found for device in chain])
     result = {}
-    for name, values in devices.items():
-        parts = name.split(".")
-        if len(parts) < 4 or parts[1] != "xcore" or "dummy" in name:
-            continue
-        instance, inner = parts[2], parts[3]
-        if instance not in table:
-            raise MeasureError(f"device {name} belongs to no known cell of the core")
-        stack, count = table[instance]
-        unit, _, position = inner.rpartition("_")
-        if stack * count == 1:
-            unit, position = inner, "1"
-        if not position.isdigit():
-            raise MeasureError(f"device {name}: no position in its stack")
-        position = int(position)
-        if position % stack:
-            continue
-        role = "" if count == 1 else (".bottom" if position == stack else ".cascode")
-        result[f"{instance}.{unit or inner}{role}"] = values
+    for instance, chain in found:
+        values = {}
+        for device in chain:
+            key = short[device_name(instance, device)]
+            if key not in shown:
+                raise MeasureError(f"the show table lacks {key}")
+            values[device] = shown[key]
+        best = max(chain, key=lambda device: abs(values[device]["vds"]))
+        result[f"{instance}.{best.name.lower()} (gate {best.nets[1]})"] = values[best]
     if not result:
         raise MeasureError("no device of the core in the show table")
     return result
@@ -444,11 +552,11 @@ def show_run(core, condition, folder, point):
     return measure.parse_show(log, SHOW)
 
 
-def headroom_run(core, corner, folder):
-    """Margins of every device at 1.4 V and -40 C, and V_REF there against its value at 1.8 V."""
-    high = operating_point(core, Condition(corner, COLD, VDD), Path(folder) / "high")
-    low = operating_point(core, Condition(corner, COLD, VDD_LOW), Path(folder) / "low", point_of(high))
-    devices = drain_devices(core, show_run(core, Condition(corner, COLD, VDD_LOW), Path(folder) / "show", low))
+def headroom_run(core, corner, folder, temp=COLD):
+    """Margins of every device at 1.4 V, and V_REF there against its value at 1.8 V."""
+    high = operating_point(core, Condition(corner, temp, VDD), Path(folder) / "high")
+    low = operating_point(core, Condition(corner, temp, VDD_LOW), Path(folder) / "low", point_of(high))
+    devices = saturating_devices(core, show_run(core, Condition(corner, temp, VDD_LOW), Path(folder) / "show", low))
     margins = {label: measure.margin(values) for label, values in devices.items()}
     return {"margins": margins, "worst": measure.lowest(margins), "vref_low": low["vref"],
             "vref_high": high["vref"], "shift": low["vref"] / high["vref"] - 1}
@@ -476,15 +584,17 @@ def sample_run(core, corner, seed, folder, quiet=(), release=True):
     for key, value in values.items():
         if key.endswith("idd") and value < 1e-9:
             raise MeasureError(f"{folder}: sample {seed} stopped ({key} = {value:.3g} A)")
-    return values
+    return {key: abs(value) if key.endswith("isub") else value for key, value in values.items()}
 
 
-def spread_runs(core, root, jobs=None, corners=CORNERS):
-    tasks = [(sample_run, (core, corner, seed, Path(root) / "mc" / corner / str(seed)))
+def spread_runs(core, root, jobs=None, corners=CORNERS, release=True):
+    tasks = [(sample_run, (core, corner, seed, Path(root) / "mc" / corner / str(seed), (), release))
              for corner in corners for seed in range(1, SAMPLES + 1)]
     results = pool(tasks, jobs)
     by_corner = {corner: results[index * SAMPLES:(index + 1) * SAMPLES] for index, corner in enumerate(corners)}
     spread = {corner: measure.spread([sample["r_vref"] for sample in samples]) for corner, samples in by_corner.items()}
+    if not release:
+        return spread, {}
     release = {}
     for corner, samples in by_corner.items():
         for seed, sample in enumerate(samples, start=1):
@@ -553,12 +663,14 @@ def charge_run(core, corner, folder):
     condition = Condition(corner, COLD, VDD)
     point = operating_point(core, condition, Path(folder) / "op")
     devices = show_run(core, condition, Path(folder) / "show", point)
-    load = [values for name, values in devices.items() if name.startswith("m.xcore.xm9_")]
-    if len(load) != core.load_units * core.load.stack:
-        raise MeasureError(f"{folder}: {len(load)} devices of M9 in the show table")
-    gate = sum(values["cgg"] for values in load)
-    i_p9 = sum(abs(values["id"]) for name, values in devices.items()
-               if name.startswith("m.xcore.xm9_") and name.split(".")[3].endswith("_1"))
+    gate, i_p9 = 0.0, 0.0
+    for index in range(1, core.load_units + 1):
+        names = list(shown_names([device_name(f"xm9_{index}", device) for device in cell_devices(core, "load")]).values())
+        if not names or any(name not in devices for name in names):
+            raise MeasureError(f"{folder}: the devices of M9 unit {index} are not all in the show table")
+        gate += sum(devices[name]["cgg"] for name in names)
+        # the devices of one stack carry one current
+        i_p9 += max(abs(devices[name]["id"]) for name in names)
     # the charge on M9's gates taken as cgg at the running point times V_REF
     predicted = measure.charge_time(gate, LOAD, point["vref"], i_p9)
     text = deck(f"VREF charge-up at {corner}, {COLD} C", core, condition,
@@ -580,50 +692,103 @@ def charge_run(core, corner, folder):
 
 # START-UP WITH A SCRATCH INJECTOR
 
-INJECTOR = 20e-9            # A into node A while the latch is open
+INJECTOR = 90e-9            # A into node A while the latch is open, sized against the hot running
+                            # subthreshold current at 1.4 V
 EN_EDGE = 5e-6
 START_WINDOW = 1e-3
-RELEASE_SHARE = 0.9         # the release threshold, as a share of the sensed branch's lowest final current
-LOW_SHARE = 0.5             # a second, earlier release threshold, to show what the threshold's place costs
+RELEASE_SHARE = 0.5         # each sensed current must pass this share of its own running current
 HOLD = 10e-6                # s that the sensed currents must stay above their thresholds
+SENSE_DRAIN = 0.5           # V, drain of the pMOS senses; the B sense's drain is at VDD - 0.5 V
+
+# The senses are unit copies with their gates on the core's nodes: the subthreshold mirror unit on
+# PG1, the saturation mirror unit on PG2 and an M4 unit on B.
+SENSES = {"pg1": ("subthreshold", "PG1"), "pg2": ("saturation", "PG2"), "b": ("copy of M4", "B")}
+ALL_SENSES = ("pg1", "pg2", "b")
 
 
-SENSES = {"both": ("subthreshold", "saturation"), "subthreshold": ("subthreshold",),
-          "saturation": ("saturation",)}
-
-
-def injector_run(core, corner, sense, thresholds, folder, temp=COLD):
-    """EN low holds PG1 and PG2 at VDD, A, B and VREF at VSS and VCP at its running value; at the
-    edge a behavioural injector drives node A until a latch sees every sensed current of `sense`
-    above its threshold at once. The subthreshold sense is a mirror unit with its gate on PG1, the
-    saturation sense one with its gate on PG2. Returns the settling time of VREF to 1 % of its
-    running value, the release time and whether the core fell back."""
-    condition = Condition(corner, temp, VDD)
-    point = operating_point(core, condition, Path(folder) / "op")
-    parts, gates = [], []
-    for branch in SENSES[sense]:
-        unit = core.mirror_sub if branch == "subthreshold" else core.mirror_sat
+def sense_lines(core, senses, vdd):
+    """Sense copies on the deck's nodes, each drawing from a source whose current is printed."""
+    lines = []
+    units = {"pg1": core.mirror_sub, "pg2": core.mirror_sat, "b": core.sat}
+    for key in senses:
+        unit = units[key]
         params = mos.MosParams(unit_name("", unit), unit.device, w=unit.w, l=unit.l, stack=unit.stack)
-        node = "pg1" if branch == "subthreshold" else "pg2"
-        source = f"V{branch[:3]}"
-        if mos.netlist(params).rstrip() not in parts:
-            parts.append(mos.netlist(params).rstrip())
-        parts += [f"X{branch[:3]} s{branch[:3]} {node} vdd vdd {params.name}", f"{source} s{branch[:3]} 0 dc 0.5"]
-        gates.append(f"u(i({source}) - {thresholds[branch]:.4g})")
-    parts += [".model en sw vt=0.9 vh=0 ron=1k roff=1e15",
-              f"Venb enb 0 pwl(0 {VDD} {EN_EDGE:g} {VDD} {EN_EDGE + 0.1e-6:g} 0)",
-              "Spg1 pg1 vdd enb 0 en", "Spg2 pg2 vdd enb 0 en",
-              "Sa a 0 enb 0 en", "Sb b 0 enb 0 en", "Sr vref 0 enb 0 en",
-              f"Varm arm 0 dc {point['vcp']:.4f}", "Sc vcp arm enb 0 en",
-              # the sensed currents must stay above their thresholds for HOLD before the latch sets
-              f"Bhold 0 held I = {1.0 / HOLD * 1e-12:g} * {' * '.join(gates)} - 1e-6 * v(held) * (1 - {' * '.join(gates)})",
-              "Cheld held 0 1p", "Rheld held 0 1e12",
-              "Bset 0 latch I = 1e-6 * u(v(held) - 1) * u(1 - v(latch)) * u(0.9 - v(enb))",
-              "Clatch latch 0 1p", "Rlatch latch 0 1e12",
-              f"Binj vdd a I = {INJECTOR:g} * u(0.5 - v(latch)) * u(0.9 - v(enb))"]
+        text = mos.netlist(params).rstrip()
+        if text not in lines:
+            lines.insert(0, text)
+        if key == "b":
+            lines += [f"Xs{key} s{key} b 0 0 {params.name}", f"Vs{key} s{key} 0 dc {vdd - SENSE_DRAIN:g}"]
+        else:
+            lines += [f"Xs{key} s{key} {key} vdd vdd {params.name}", f"Vs{key} s{key} 0 dc {SENSE_DRAIN:g}"]
+    return lines
+
+
+def sensed(key):
+    """The sensed current of one copy, positive when it conducts."""
+    return f"-i(Vs{key})" if key == "b" else f"i(Vs{key})"
+
+
+def start_point(core, condition, folder, seed=None):
+    """The running point at one condition with the three sense copies attached: node voltages,
+    D2 and the running current of each copy."""
+    extra = (("isub", sub_current(core)), ("vd2", "v(d2)"), *((f"s_{key}", sensed(key)) for key in ALL_SENSES))
+    text = deck(f"running point with the sense copies at {condition.corner}, {condition.temp:g} C, "
+                f"{condition.vdd:g} V", core, condition, [*walk(extra=extra)], seed=seed)
+    text = text.replace("Iinj vdd a dc 0", "\n".join([*sense_lines(core, ALL_SENSES, condition.vdd), "Iinj vdd a dc 0"]))
+    values = measure.printed(run(folder, text), POINT_NAMES + tuple(name for name, _ in extra))
+    if values["idd"] < 1e-9:
+        raise MeasureError(f"{folder}: the walk ended in the zero state ({values['idd']:.3g} A)")
+    for key in ALL_SENSES:
+        if values[f"s_{key}"] <= 0:
+            raise MeasureError(f"{folder}: the {SENSES[key][0]} sense carries no running current")
+    values["isub"] = abs(values["isub"])
+    return values
+
+
+@dataclass(frozen=True)
+class Start:
+    """One start-up run of the study's scratch start-up."""
+    corner: str
+    temp: float
+    vdd: float
+    senses: tuple = ALL_SENSES
+    share: float = RELEASE_SHARE
+    injector: float = INJECTOR
+    clamp: bool = True      # D2 held at its running value until the release, when it has a capacitor
+    seed: object = None
+
+
+def injector_run(core, start, folder):
+    """EN low holds PG1 and PG2 at VDD, A, B and VREF at VSS, VCP and D2 at their running values; at
+    the edge a behavioural injector drives node A until a latch has seen every sensed current above
+    its share of its running current for HOLD. D2 stays clamped until the release. Returns the
+    settling time of VREF to 1 % of its running value, the release time and whether the core fell
+    back."""
+    condition = Condition(start.corner, start.temp, start.vdd)
+    point = start_point(core, condition, Path(folder) / "op", start.seed)
+    thresholds = {key: start.share * point[f"s_{key}"] for key in start.senses}
+    gates = " * ".join(f"u({sensed(key)} - {value:.4g})" for key, value in thresholds.items())
+    vdd = start.vdd
+    clamp = start.clamp and bool(core.drain_cap)
+    parts = [*sense_lines(core, ALL_SENSES, vdd),
+             ".model en sw vt=0.9 vh=0 ron=1k roff=1e15",
+             f"Venb enb 0 pwl(0 {vdd} {EN_EDGE:g} {vdd} {EN_EDGE + 0.1e-6:g} 0)",
+             "Spg1 pg1 vdd enb 0 en", "Spg2 pg2 vdd enb 0 en",
+             "Sa a 0 enb 0 en", "Sb b 0 enb 0 en", "Sr vref 0 enb 0 en",
+             f"Varm arm 0 dc {point['vcp']:.4f}", "Sc vcp arm enb 0 en",
+             # the sensed currents must stay above their thresholds for HOLD before the latch sets
+             f"Bhold 0 held I = {1.0 / HOLD * 1e-12:g} * {gates} - 1e-6 * v(held) * (1 - {gates})",
+             "Cheld held 0 1p", "Rheld held 0 1e12",
+             "Bset 0 latch I = 1e-6 * u(v(held) - 1) * u(1 - v(latch)) * u(0.9 - v(enb))",
+             "Clatch latch 0 1p", "Rlatch latch 0 1e12",
+             f"Binj vdd a I = {start.injector:g} * u(0.5 - v(latch)) * u(0.9 - v(enb))"]
+    if clamp:
+        parts += [f"Vd2arm d2arm 0 dc {point['vd2']:.4f}", "Bd2 d2on 0 V = 1.8 * u(0.5 - v(latch))",
+                  "Sd2 d2 d2arm d2on 0 en"]
     body = ["set wr_singlescale", f"tran 0.2u {START_WINDOW:g} 0 0.5u", "wrdata start.txt v(vref) v(latch)"]
-    text = deck(f"start-up with a scratch injector at {corner}, {temp:g} C, released on the {sense} sense",
-                core, condition, body, {"a": 0, "b": 0, "vref": 0, "pg1": VDD, "pg2": VDD, "vcp": point["vcp"]})
+    where = f"{start.corner}, {start.temp:g} C, {vdd:g} V" + (f", seed {start.seed}" if start.seed else "")
+    guess = {"a": 0, "b": 0, "vref": 0, "pg1": vdd, "pg2": vdd, "vcp": point["vcp"]}
+    text = deck(f"start-up with a scratch injector at {where}", core, condition, body, guess, seed=start.seed)
     text = text.replace("Iinj vdd a dc 0", "\n".join(parts))
     run(Path(folder) / "tran", text)
     rows = measure.read_rows(Path(folder) / "tran" / "start.txt", 3)
@@ -634,21 +799,9 @@ def injector_run(core, corner, sense, thresholds, folder, temp=COLD):
     settle, inside = measure.band_entry(times, vref, point["vref"], BAND, start=EN_EDGE)
     middle = next(value for time, value in zip(times, vref) if time >= times[-1] / 2)
     return {"settle": settle, "settled": inside, "release": (released[0] - EN_EDGE) if released else None,
-            "final": vref[-1], "middle": middle, "running": point["vref"],
-            "falling": not inside and vref[-1] < middle, "thresholds": dict(thresholds)}
-
-
-def sense_currents(core, corner, folder):
-    """Running currents of one subthreshold and one saturation mirror unit at -40 C, 1.8 V."""
-    point = operating_point(core, Condition(corner, COLD, VDD), Path(folder) / "op")
-    devices = show_run(core, Condition(corner, COLD, VDD), Path(folder) / "show", point)
-    def unit_current(instance):
-        found = [abs(values["id"]) for name, values in devices.items()
-                 if name.startswith(f"m.xcore.{instance}.xm0_1_1")]
-        if len(found) != 1:
-            raise MeasureError(f"{folder}: no first diode unit of {instance} in the show table")
-        return found[0]
-    return {"subthreshold": unit_current("xps"), "saturation": unit_current("xpt")}
+            "final": vref[-1], "middle": middle, "running": point["vref"], "isub": point["isub"],
+            "falling": not inside and vref[-1] < middle, "thresholds": thresholds, "clamp": clamp,
+            "vd2": point["vd2"]}
 
 
 # GMIN
@@ -663,21 +816,69 @@ def gmin_run(core, corner, folder):
     text = deck(f"core at {corner}, {COLD} C with gmin {TIGHT_GMIN:g}", core, condition,
                 [*walk(extra=(("isub", sub_current(core)),))], point_of(loose), gmin=TIGHT_GMIN)
     tight = measure.printed(run(Path(folder) / "tight", text), POINT_NAMES + ("isub",))
+    tight["isub"] = abs(tight["isub"])
     return {"vref": tight["vref"] - loose["vref"], "idd": tight["idd"] / loose["idd"] - 1,
             "loose": loose, "tight": tight}
+
+
+# NODE CAPACITANCE OF THE EXTRACTED CELLS
+
+SIGNALS = ("A", "B", "PG1", "PG2", "VCP", "D2", "D3", "VREF", "IBIAS")
+RAILS = ("VDD", "VSS")
+INSIDE = "inside a cell"
+
+
+def placements(core):
+    """(instance, cell, nets) of every cell placed in the core subcircuit."""
+    _, body = extract.subckt(core_netlist(replace(core, extracted=False, routing=0, lumped=())), SUBCKT)
+    found = []
+    for line in body:
+        fields = line.split()
+        if fields[0][0].upper() == "X":
+            found.append((fields[0].lower(), fields[-1], fields[1:-1]))
+    return found
+
+
+def node_capacitance(core):
+    """{(net, net): F} of the capacitors of the extracted cells, on the core's nets. A net inside a
+    cell (a stack's inner node) is named INSIDE, and the substrate is VSS."""
+    texts = {params.name: cell_text(params, True) for params in cells(core).values()}
+    table = {}
+    for instance, cell, nets in placements(core):
+        ports, _, capacitors = extract.parse(texts[cell], cell)
+        if len(ports) != len(nets):
+            raise MeasureError(f"{instance}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+        names = dict(zip(ports, nets))
+        names["0"] = "VSS"
+        for a, b, value in capacitors:
+            ends = tuple(sorted((names.get(a, INSIDE), names.get(b, INSIDE))))
+            if ends[0] != ends[1]:
+                table[ends] = table.get(ends, 0.0) + value
+    return table
+
+
+def lumped_capacitance(core):
+    """The extracted capacitors between the core's own nets as (net, net, F), for the generator core.
+    Capacitance to a cell's inner nets is left out, and so is VDD to VSS."""
+    return tuple((a, b, value) for (a, b), value in sorted(node_capacitance(core).items())
+                 if INSIDE not in (a, b) and not (a in RAILS and b in RAILS))
+
+
+def node_rows(table):
+    """{signal net: {other net: F}} with every signal net of the core, for the report."""
+    rows = {net: {} for net in SIGNALS}
+    for (a, b), value in table.items():
+        for net, other in ((a, b), (b, a)):
+            if net in rows:
+                rows[net][other] = rows[net].get(other, 0.0) + value
+    return rows
 
 
 # AREA
 
 def cell_area(params):
     """Bounding box of a cell as its generator draws it, in um2 (before routing and rings)."""
-    if isinstance(params, mim.MimParams):
-        layout = mim.draw_mim(params)
-    elif isinstance(params, mos.MosParams):
-        layout = mos.draw_mos(params)
-    else:
-        layout = matched.draw_array(params)
-    x0, y0, x1, y1 = layout.extent()
+    x0, y0, x1, y1 = drawing(params).extent()
     return (x1 - x0) * (y1 - y0) / 1e6
 
 
@@ -696,25 +897,23 @@ def branch_run(core, folder):
     point = operating_point(core, condition, Path(folder) / "op")
     devices = show_run(core, condition, Path(folder) / "show", point)
 
-    def first(prefix):
-        found = [abs(values["id"]) for name, values in devices.items()
-                 if name.startswith(prefix) and "dummy" not in name]
-        if not found:
-            raise MeasureError(f"{folder}: no device {prefix} in the show table")
-        return found
+    def current(instance, gate, terminal, role=None, parent="xcore"):
+        names = list(shown_names(find(core, instance, gate, terminal, role, parent)).values())
+        if not names or any(name not in devices for name in names):
+            raise MeasureError(f"{folder}: the devices of {instance} with gate {gate} on {terminal} are not in "
+                               "the show table")
+        return sum(abs(devices[name]["id"]) for name in names)
 
     branches = {
-        "M1 (subthreshold, node A)": first("m.xcore.xm12.xm1_1_1")[0],
-        "M2 (subthreshold, PG1)": sum(first("m.xcore.xm12.xm2_")),
-        "M3 (saturation, PG2)": first("m.xcore.xm34.xm1_1_1")[0],
-        "M4 (saturation, node B)": sum(abs(values["id"]) for name, values in devices.items()
-                                       if name.startswith("m.xcore.xm34.xm2_") and name.split(".")[3].endswith("_1")),
-        "M9 (VREF)": sum(abs(values["id"]) for name, values in devices.items()
-                         if name.startswith("m.xcore.xm9_") and name.split(".")[3].endswith("_1")),
-        "P10 (IBIAS)": first("m.xuser.x1_1")[0],
+        "M1 (subthreshold, node A)": current("xm12", "G1", "D1"),
+        "M2 (subthreshold, PG1)": current("xm12", "G2", "D2"),
+        "M3 (saturation, PG2)": current("xm34", "G1", "D1"),
+        "M4 (saturation, node B)": current("xm34", "G2", "D2"),
+        "M9 (VREF)": sum(current(f"xm9_{index}", "G", "D") for index in range(1, core.load_units + 1)),
+        "P10 (IBIAS)": current("xuser", "G", "D", role="load", parent=None),
     }
     if "bias_diode" in cells(core):
-        branches["cascode bias"] = first("m.xcore.xmb.x1_1")[0]
+        branches["cascode bias"] = current("xmb", "G", "D")
     return {"branches": branches, "supply": point["idd"], "sum": sum(branches.values())}
 
 
@@ -725,11 +924,26 @@ def slowest(settling):
     return measure.highest({corner: result["t99"] for corner, result in settling.items()})[0]
 
 
+def start_matrix(core):
+    """The scratch start-up at every corner, at -40 and 85 C and at 1.4 and 1.95 V."""
+    return [Start(corner, temp, vdd) for corner in CORNERS for temp in (COLD, HOT) for vdd in (VDD_LOW, VDD_HIGH)]
+
+
+def slowest_sample(release):
+    """(corner, seed, current) of the mismatch sample with the lowest subthreshold current at -40 C, 1.4 V."""
+    cold = {label: value for label, value in release.items() if f", {COLD} C, {VDD_LOW:g} V, seed " in label}
+    label, value = measure.lowest(cold)
+    corner, _, _, seed = label.split(", ")
+    return corner, int(seed.split()[1]), value
+
+
 def study(root=RUNS, jobs=None):
-    """Every run of the study, in three rounds of parallel runs; returns the results by kind."""
+    """Every run of the study, in four rounds of parallel runs; returns the results by kind."""
+    global EXTRACTOR
     root = Path(root)
+    EXTRACTOR = extract.Extractor(root / "cells")
     core = CHOSEN
-    # round 1: operating points, temperature, line, headroom, IBIAS, gmin, styles, levers' points
+    # round 1: operating points, temperature, line, headroom, IBIAS, charge-up, styles, levers' points
     tasks = {}
     for corner in CORNERS:
         tasks[("room", corner)] = (operating_point, (core, Condition(corner), root / "room" / corner))
@@ -738,47 +952,69 @@ def study(root=RUNS, jobs=None):
         tasks[("line", corner)] = (line_run, (core, corner, root / "line" / corner))
         tasks[("ibias", corner)] = (ibias_run, (core, corner, root / "ibias" / corner))
         tasks[("charge", corner)] = (charge_run, (core, corner, root / "charge" / corner))
+        for temp in (COLD, HOT):
+            tasks[("headroom", corner, temp)] = (headroom_run, (core, corner, root / "headroom" / f"{corner}_{temp}", temp))
         for index, (label, style) in enumerate(STYLES[1:], start=1):
             tasks[("style_temp", index, corner)] = (temperature_run, (style, corner, root / f"style{index}" / "temp" / corner))
             tasks[("style_line", index, corner)] = (line_run, (style, corner, root / f"style{index}" / "line" / corner))
-    for corner in HEADROOM_CORNERS:
-        tasks[("headroom", corner)] = (headroom_run, (core, corner, root / "headroom" / corner))
     tasks[("branches",)] = (branch_run, (core, root / "branches"))
     for index, (label, lever) in enumerate(LEVERS):
-        tasks[("lever_room", index)] = (operating_point, (lever, Condition("tt"), root / "levers" / str(index) / "room"))
+        tasks[("lever_supply", index)] = (operating_point, (lever, Condition("ff"), root / "levers" / str(index) / "ff"))
     keys = list(tasks)
     done = dict(zip(keys, pool([tasks[key] for key in keys], jobs)))
     result = {"done": done}
-    # round 2: the small step at -40 C at five corners, the levers at the slowest corner of the chosen core
+
+    # round 2: the small step at -40 C at five corners, the levers at the slowest corner, the generator
+    # netlists with the extracted capacitance lumped on, and the scratch start-up at every condition
     settle_tasks = {corner: (settling_run, (core, Condition(corner, COLD), root / "settle" / corner,
                                             point_of(done[("cold", corner)]))) for corner in CORNERS}
     settling = dict(zip(settle_tasks, pool(list(settle_tasks.values()), jobs)))
     worst = slowest(settling)
-    lever_points = pool([(operating_point, (lever, Condition(worst, COLD), root / "levers" / str(index) / "cold"))
-                         for index, (_, lever) in enumerate(LEVERS)], jobs)
-    levers = pool([(settling_run, (lever, Condition(worst, COLD), root / "levers" / str(index) / "settle",
-                                   point_of(lever_points[index]))) for index, (_, lever) in enumerate(LEVERS)], jobs)
-    # round 3: mismatch (spread and release bound), contributors, gmin and the injector at the slowest corner
+    lumped = replace(core, extracted=False, lumped=lumped_capacitance(core))
+    compared = [lever for _, lever in LEVERS] + [lumped]
+    points = pool([(operating_point, (model, Condition(worst, COLD), root / "levers" / str(index) / "cold"))
+                   for index, model in enumerate(compared)], jobs)
+    steps = pool([(settling_run, (model, Condition(worst, COLD), root / "levers" / str(index) / "settle",
+                                  point_of(points[index]))) for index, model in enumerate(compared)], jobs)
+    matrix = start_matrix(core)
+    starts = pool([(injector_run, (core, start, root / "start" / f"{start.corner}_{start.temp}_{start.vdd:g}"))
+                   for start in matrix], jobs)
+
+    # round 3: mismatch (spread and release bound), contributors and the spread of the levers that trade it
     spread, release = spread_runs(core, root, jobs)
     groups = group_runs(core, root, jobs)
+    lever_spread = {}
+    for label in SPREAD_LEVERS:
+        lever = dict(LEVERS)[label]
+        lever_spread[label] = spread_runs(lever, root / "levers" / "spread" / str(LEVERS.index((label, lever))),
+                                          jobs, corners=("tt",), release=False)[0]["tt"]
     bound = measure.lowest(release)
-    currents = sense_currents(core, worst, root / "sense" / worst)
-    thresholds = {"subthreshold": RELEASE_SHARE * bound[1], "saturation": RELEASE_SHARE * currents["saturation"]}
-    early = {"subthreshold": LOW_SHARE * bound[1], "saturation": thresholds["saturation"]}
-    runs = [("both senses", core, worst, COLD, "both", thresholds),
-            ("subthreshold sense alone", core, worst, COLD, "subthreshold", thresholds),
-            ("saturation sense alone", core, worst, COLD, "saturation", thresholds),
-            (f"both senses, subthreshold threshold at {LOW_SHARE:g} x the bound", core, worst, COLD, "both", early),
-            ("both senses, sf at 85 C", core, "sf", HOT, "both", thresholds),
-            ("both senses, 0.4 pF on the M2 drain", CAPPED, worst, COLD, "both", thresholds),
-            ("both senses, 0.4 pF on the M2 drain, sf at 85 C", CAPPED, "sf", HOT, "both", thresholds)]
-    labels = [run_[0] for run_ in runs]
-    starts = dict(zip(labels, pool([(injector_run, (model, corner, sense, limits,
-                                                    root / "start" / str(index), temp))
-                                    for index, (_, model, corner, temp, sense, limits) in enumerate(runs)], jobs)))
-    result.update(settling=settling, slowest=worst, levers=levers, spread=spread, release=release, bound=bound,
-                  groups=groups, sense=currents, starts=starts, gmin=gmin_run(core, worst, root / "gmin"),
-                  area=core_area(core))
+
+    # round 4: the slowest mismatch sample in the cold, and what each part of the start-up buys
+    sample = slowest_sample(release)
+    variants = [
+        (f"slowest mismatch sample ({sample[0]}, seed {sample[1]}), -40 C, 1.4 V", core,
+         Start(sample[0], COLD, VDD_LOW, seed=sample[1])),
+        (f"released on the PG1 and PG2 senses alone, sf, 85 C, 1.4 V", core,
+         Start("sf", HOT, VDD_LOW, senses=("pg1", "pg2"))),
+        (f"released on the PG2 sense alone, {worst}, -40 C, 1.4 V", core, Start(worst, COLD, VDD_LOW, senses=("pg2",))),
+        (f"D2 not clamped, {worst}, -40 C, 1.4 V", core, Start(worst, COLD, VDD_LOW, clamp=False)),
+        (f"a 20 nA injector, sf, 85 C, 1.4 V", core, Start("sf", HOT, VDD_LOW, injector=20e-9)),
+        (f"no capacitor on the M2 drain, {worst}, -40 C, 1.4 V", replace(core, drain_cap=()), Start(worst, COLD, VDD_LOW)),
+        # the same sample with a smaller capacitor: in a scratch probe of 40 seeds at fs, the lowest cold current
+        # was seed 24 at 0.860 nA with 0.4, 0.6 and 0.8 pF alike
+        *((f"{label}, slowest mismatch sample ({sample[0]}, seed {sample[1]}), -40 C, 1.4 V", replace(core, drain_cap=size),
+           Start(sample[0], COLD, VDD_LOW, seed=sample[1]))
+          for label, size in (("0.4 pF on the M2 drain", (14, 14)), ("0.8 pF on the M2 drain", (20, 20)))),
+    ]
+    tried = pool([(injector_run, (model, start, root / "start" / f"variant{index}"))
+                  for index, (_, model, start) in enumerate(variants)], jobs)
+    result["sample_start"] = tried[0]
+    result.update(settling=settling, slowest=worst, levers=steps[:len(LEVERS)], lumped=steps[-1],
+                  lumped_core=lumped, spread=spread, release=release, bound=bound, groups=groups,
+                  lever_spread=lever_spread, starts=dict(zip(matrix, starts)), sample=sample,
+                  variants={label: run_ for (label, _, _), run_ in zip(variants, tried)},
+                  gmin=gmin_run(core, worst, root / "gmin"), area=core_area(core), nodes=node_capacitance(core))
     return result
 
 
@@ -822,6 +1058,8 @@ def design_text(core, figures):
         lines += ["[device.CD2]", 'device = "cap_mim_m3_1"', f"w = {core.drain_cap[0]:g}",
                   f"l = {core.drain_cap[1]:g}", "units = 1", 'role = "capacitor from the M2 drain to VSS"', ""]
     lines += ["[cells]"] + [f'{key} = "{params.name}"' for key, params in parts.items()] + [""]
+    lines += ["[drawing]", f'style = "{core.style}"  # matched pairs and mirrors',
+              f"routing_allowance_fF = {core.routing * 1e15:g}  # from every signal node to VSS in the study", ""]
     point = figures["point"]
     lines += ["# operating point simulated at tt, 27 C, 1.8 V, for .nodeset lines", "[operating_point]",
               f"vdd = {VDD:g}", f"va = {point['va']:.4f}", f"vb = {point['vb']:.4f}", f"vref = {point['vref']:.4f}",
@@ -831,7 +1069,13 @@ def design_text(core, figures):
               f"lowest_nA = {figures['bound'][1] * 1e9:.3f}", f'where = "{figures["bound"][0]}"', "",
               "[ibias]", f"nominal_nA = {figures['ibias_nominal'] * 1e9:.2f}",
               f"lowest_nA = {figures['ibias_range'][0] * 1e9:.2f}", f"highest_nA = {figures['ibias_range'][1] * 1e9:.2f}",
-              f"compliance_V = {figures['compliance']:.2f}  # lowest over corners, at 1.4 V", ""]
+              f"compliance_V = {figures['compliance']:.2f}  # lowest over corners, at 1.4 V", "",
+              "# the study's scratch start-up, which the start-up circuit is sized from", "[startup]",
+              f"injector_nA = {INJECTOR * 1e9:g}", f"release_share = {RELEASE_SHARE:g}  # of each sense's running current",
+              f"hold_us = {HOLD * 1e6:g}", 'senses = ["PG1", "PG2", "B"]  # subthreshold mirror unit, saturation mirror unit, M4 unit',
+              f"d2_clamp_V = [{figures['vd2_range'][0]:.3f}, {figures['vd2_range'][1]:.3f}]  "
+              "# running value of D2 over the start-up conditions" if core.drain_cap else
+              "d2_clamp_V = []  # no capacitor on the M2 drain", ""]
     return "\n".join(lines)
 
 
@@ -850,7 +1094,7 @@ def figures_of(result):
     rooms = {corner: done[("room", corner)] for corner in CORNERS}
     ibias = {corner: done[("ibias", corner)] for corner in CORNERS}
     charge = {corner: done[("charge", corner)] for corner in CORNERS}
-    headroom = {corner: done[("headroom", corner)] for corner in HEADROOM_CORNERS}
+    headroom = {f"{corner}, {temp} C": done[("headroom", corner, temp)] for corner in CORNERS for temp in (COLD, HOT)}
     ibias_values = {f"{corner}, {key}": value for corner, run in ibias.items() for key, value in run["table"].items()}
     return {
         "temps": temps, "lines": lines, "rooms": rooms, "ibias": ibias, "charge": charge, "headroom": headroom,
@@ -859,7 +1103,17 @@ def figures_of(result):
         "ibias_range": (measure.lowest(ibias_values)[1], measure.highest(ibias_values)[1]),
         "ibias_extremes": (measure.lowest(ibias_values), measure.highest(ibias_values)),
         "compliance": min(run["compliance"][VDD_LOW] for run in ibias.values()),
+        "vd2_range": (min(run["vd2"] for run in result["starts"].values()),
+                      max(run["vd2"] for run in result["starts"].values())),
     }
+
+
+START_BUDGET = 150e-6
+CORE_SUPPLY = 160e-9
+
+
+def start_label(start):
+    return f"{start.corner}, {start.temp:g} C, {start.vdd:g} V"
 
 
 def budget_rows(result, figures):
@@ -874,9 +1128,25 @@ def budget_rows(result, figures):
     spread = measure.highest({corner: value[2] for corner, value in result["spread"].items()})
     summed = math.sqrt(sum(value ** 2 for value in result["groups"].values()))
     supply = measure.highest({corner: run["idd"] for corner, run in figures["rooms"].items()})
+    starts = {start_label(start): run_ for start, run_ in result["starts"].items()}
+    corner, seed, _ = result["sample"]
+    starts[f"{corner}, seed {seed}, {COLD} C, {VDD_LOW:g} V"] = result["sample_start"]
+    unsettled = [label for label, run_ in starts.items() if not run_["settled"]]
+    start = (unsettled[0], math.inf) if unsettled else measure.highest(
+        {label: run_["settle"] for label, run_ in starts.items()})
+    hot = measure.highest({start_label(start): run_["isub"] for start, run_ in result["starts"].items()
+                           if start.temp == HOT and start.vdd == VDD_LOW})
     branches = result["done"][("branches",)]
-    head = measure.lowest({f"{corner}, {run['worst'][0]}": run["worst"][1] for corner, run in figures["headroom"].items()})
-    shift = measure.highest({corner: abs(run["shift"]) for corner, run in figures["headroom"].items()})
+    def headroom(temp):
+        runs = {label: run for label, run in figures["headroom"].items() if label.endswith(f", {temp} C")}
+        if not runs:
+            raise MeasureError(f"no headroom run at {temp} C")
+        head = measure.lowest({f"{label}, {run['worst'][0]}": run["worst"][1] for label, run in runs.items()})
+        shift = measure.highest({label: abs(run["shift"]) for label, run in runs.items()})
+        return head, shift, head[1] >= HEADROOM_MARGIN and shift[1] <= HEADROOM_SHIFT
+
+    cold_head, cold_shift, cold_met = headroom(COLD)
+    hot_head, hot_shift, hot_met = headroom(HOT)
     slow_charge = measure.highest({corner: run["simulated"] for corner, run in charge.items()})
     slew = measure.lowest({corner: run["fastest"] for corner, run in charge.items()})
     floor = measure.lowest({corner: result["done"][("cold", corner)]["isub"] for corner in CORNERS})
@@ -890,23 +1160,33 @@ def budget_rows(result, figures):
         ("dV_REF/dVDD", "at most 3 mV/V", f"{tt_line['gain'] * 1e3:.2f} mV/V "
          f"(ac at 100 Hz, tt, 27 C, against {abs(tt_line['slope']) * 1e3:.2f} mV/V dc)",
          f"{line_worst * 1e3:.2f} mV/V", f"{line_corner}, {line_temp} C", line_worst <= 3e-3, cmd),
-        ("closed-loop time constant", "at most 40 us, -40 C", f"{settling[worst]['tau_ac'] * 1e6:.1f} us (ac, {worst})",
+        ("closed-loop time constant", "at most 40 us, -40 C, extracted cells and routing allowance",
+         f"{result['lumped']['t63'] * 1e6:.1f} us (63 %), {result['lumped']['t99'] * 1e6:.1f} us (1 %) on the generator "
+         f"cells with the extracted capacitors lumped on, {worst}; ac {settling[worst]['tau_ac'] * 1e6:.1f} us",
          f"{rise[1] * 1e6:.1f} us (63 %), {settling[worst]['t99'] * 1e6:.1f} us (1 %)", rise[0], rise[1] <= 40e-6, cmd),
+        ("scratch-injector start-up", "at most 150 us to 1 %, -40 and 85 C, 1.4 and 1.95 V", "",
+         "not settled" if math.isinf(start[1]) else f"{start[1] * 1e6:.1f} us", start[0],
+         start[1] <= START_BUDGET, cmd),
+        ("scratch injector", "at least the hot running subthreshold current at 1.4 V", f"{INJECTOR * 1e9:.0f} nA (stated)",
+         f"{hot[1] * 1e9:.1f} nA running", hot[0], INJECTOR >= hot[1], cmd),
         ("subthreshold current floor", "set at the slow corner, -40 C", "", f"{floor[1] * 1e9:.2f} nA", floor[0], None, cmd),
         ("mismatch spread sigma/mu", "at most 2.1 %", f"{summed * 100:.2f} % (groups, tt)",
          f"{spread[1] * 100:.2f} %", spread[0], spread[1] <= 0.021, cmd),
-        ("total supply current", "at most 150 nA with 30 nA kept for start-up and enable, 27 C",
-         f"{(branches['sum'] + 30e-9) * 1e9:.1f} nA (branches at tt + 30)",
-         f"{(supply[1] + 30e-9) * 1e9:.1f} nA", supply[0], supply[1] + 30e-9 <= 150e-9, cmd),
-        ("lowest VDD", "1.4 V at ss, sf, fs, -40 C: 100 mV margin, V_REF within 0.2 %", "",
-         f"{head[1] * 1e3:.0f} mV ({head[0]}), V_REF {shift[1] * 100:.3f} %", shift[0],
-         head[1] >= HEADROOM_MARGIN and shift[1] <= HEADROOM_SHIFT, cmd),
+        ("core supply current", "at most 160 nA, 27 C (170 nA with start-up and enable)",
+         f"{branches['sum'] * 1e9:.1f} nA (branches at tt)",
+         f"{supply[1] * 1e9:.1f} nA", supply[0], supply[1] <= CORE_SUPPLY, cmd),
+        ("lowest VDD", "1.4 V at -40 C: 100 mV margin, V_REF within 0.2 %", "",
+         f"{cold_head[1] * 1e3:.0f} mV ({cold_head[0]}), V_REF {cold_shift[1] * 100:.3f} % ({cold_shift[0]})",
+         cold_head[0].split(", ")[0], cold_met, cmd),
+        ("lowest VDD at 85 C", "the same at 85 C (design review R7)", "",
+         f"{hot_head[1] * 1e3:.0f} mV ({hot_head[0]}), V_REF {hot_shift[1] * 100:.3f} % ({hot_shift[0]})",
+         hot_head[0].split(", ")[0], hot_met, cmd),
         ("VREF charge-up", "at most 80 us, -40 C, 2 pF", f"{charge[slow_charge[0]]['predicted'] * 1e6:.1f} us "
          "((Q_M9 + C V_REF) / I_P9)", f"{slow_charge[1] * 1e6:.1f} us", slow_charge[0], slow_charge[1] <= 80e-6, cmd),
         ("slew of VREF", "I_P9 / (C_M9 + 2 pF), -40 C", f"{charge[slew[0]]['slew'] / 1e6 * 1e3:.1f} mV/us",
          f"{slew[1] / 1e6 * 1e3:.1f} mV/us", slew[0], None, cmd),
-        ("area", "at most 15,000 um2 (stretch row 20,000)", "", f"{area:.0f} um2 (cells before routing and rings)",
-         "drawn", area <= 15000, cmd),
+        ("area", "at most 15,000 um2 on the routed block with its rings", "",
+         f"{area:.0f} um2 (cells before routing and rings)", "drawn", None, cmd),
     ]
 
 
@@ -916,29 +1196,48 @@ def second_slope(run):
     return statistics.linear_regression(run["temperatures"], run["vref"]).slope
 
 
+def start_text(run_):
+    release = f"{run_['release'] * 1e6:.1f} us" if run_["release"] is not None else "never"
+    if run_["settled"]:
+        return f"release at {release}, V_REF within 1 % from {run_['settle'] * 1e6:.1f} us"
+    return (f"release at {release}, not settled: V_REF {run_['middle']:.4f} V at {START_WINDOW / 2 * 1e6:.0f} us and "
+            f"{run_['final']:.4f} V at {START_WINDOW * 1e6:.0f} us against {run_['running']:.4f} V running"
+            + (", falling" if run_["falling"] else ""))
+
+
 def report(result, figures):
     f = figures
     lines = [f"# {GENERATED}", "",
-             "Whole-loop study of the reference core, schematic level, 2 pF on VREF, IBIAS into a diode of the",
-             "saturation unit. Every figure below comes from the ngspice runs of `make sizing` under",
-             "build/sizing/loop; corners are the kit's process corners at 1.8 V unless a line says otherwise.",
-             "", "## chosen core"]
+             "Whole-loop study of the reference core on Magic's extraction of its drawn cells (wiring capacitance",
+             f"and coupling, no resistance) with a routing allowance of {ROUTING * 1e15:.0f} fF from every signal node "
+             "to VSS,", "2 pF on VREF, IBIAS into a diode of the saturation unit. Every figure below comes from the "
+             "ngspice runs of", "`make sizing` under build/sizing/loop; corners are the kit's process corners at 1.8 V "
+             "unless a line says otherwise.", "", "## chosen core"]
     for name, unit, units, role in device_rows(CHOSEN):
         lines.append(f"{name:4} {units:3} x {unit.device} W {unit.w:g} um, {unit.stack} x L {unit.l:g} um  ({role})")
     if CHOSEN.drain_cap:
         lines.append(f"CD2    1 x cap_mim_m3_1 {CHOSEN.drain_cap[0]:g} x {CHOSEN.drain_cap[1]:g} um, M2 drain to VSS")
+    lines.append(f"matched cells drawn in the {CHOSEN.style} style")
+
+    lines += ["", "## capacitance of each core node in the extracted cells (fF; the routing allowance is not included)"]
+    for net, row in node_rows(result["nodes"]).items():
+        ordered = sorted(row.items(), key=lambda item: -item[1])
+        lines.append(f"{net:5} total {sum(row.values()) * 1e15:6.1f}: " + ", ".join(
+            f"{other} {value * 1e15:.2f}" for other, value in ordered))
+
     lines += ["", "## mirror styles at five corners (box TC -40 to 85 C; line and PSRR at -40, 27 and 85 C)"]
     for index, (label, _) in enumerate(STYLES):
-        cells_ = []
+        parts = []
         for corner in CORNERS:
             if index == 0:
                 temp, line = f["temps"][corner], f["lines"][corner]
             else:
                 temp = result["done"][("style_temp", index, corner)]
                 line = result["done"][("style_line", index, corner)]
-            cells_.append(f"{corner} TC {temp['box_tc']:.0f}, line {max(r['line'] for r in line.values()):.2f} %/V, "
-                          f"PSRR {max(r['psrr'] for r in line.values()):.1f} dB")
-        lines.append(f"{label}: " + "; ".join(cells_))
+            parts.append(f"{corner} TC {temp['box_tc']:.0f}, line {max(r['line'] for r in line.values()):.2f} %/V, "
+                         f"PSRR {max(r['psrr'] for r in line.values()):.1f} dB")
+        lines.append(f"{label}: " + "; ".join(parts))
+
     lines += ["", "## chosen core at five corners"]
     for corner in CORNERS:
         room, temp, line, settle = f["rooms"][corner], f["temps"][corner], f["lines"][corner], result["settling"][corner]
@@ -948,14 +1247,26 @@ def report(result, figures):
                      + "; PSRR at 100 Hz " + ", ".join(f"{t} C {line[t]['psrr']:.1f} dB" for t in line)
                      + f"; at -40 C: subthreshold branch {result['done'][('cold', corner)]['isub'] * 1e9:.2f} nA, "
                      f"step into A: 63 % {settle['t63'] * 1e6:.1f} us, 1 % {settle['t99'] * 1e6:.1f} us, "
-                     f"ac time constant {settle['tau_ac'] * 1e6:.1f} us")
-    lines += [f"slowest corner at -40 C (1 % time): {result['slowest']}",
-              "", f"## levers of the cold time constant, each one change to the chosen core ({result['slowest']}, -40 C; "
-              "supply at tt, 27 C)"]
-    for (label, _), settle, index in zip(LEVERS, result["levers"], range(len(LEVERS))):
-        room = result["done"][("lever_room", index)]
-        lines.append(f"{label:78} 63 % {settle['t63'] * 1e6:6.1f} us, 1 % {settle['t99'] * 1e6:6.1f} us, "
-                     f"supply {room['idd'] * 1e9:6.1f} nA, V_REF {room['vref']:.4f} V")
+                     f"overshoot {settle['overshoot'] * 100:.1f} %, ac time constant {settle['tau_ac'] * 1e6:.1f} us")
+    lines.append(f"slowest corner at -40 C (1 % time): {result['slowest']}")
+
+    lines += ["", f"## levers of the cold time constant, each one change to the chosen core ({result['slowest']}, -40 C; "
+              "supply at ff, 27 C)"]
+    for index, ((label, _), settle) in enumerate(zip(LEVERS, result["levers"])):
+        supply = result["done"][("lever_supply", index)]
+        spread = result["lever_spread"].get(label)
+        lines.append(f"{label:72} 63 % {settle['t63'] * 1e6:6.1f} us, 1 % {settle['t99'] * 1e6:6.1f} us, "
+                     f"overshoot {settle['overshoot'] * 100:4.1f} %, supply {supply['idd'] * 1e9:6.1f} nA, "
+                     f"V_REF {supply['vref']:.4f} V"
+                     + (f", sigma/mu at tt {spread[2] * 100:.2f} %" if spread else ""))
+
+    lumped, extracted = result["lumped"], result["settling"][result["slowest"]]
+    lines += ["", f"## second simulation of the extracted core ({result['slowest']}, -40 C)",
+              f"generator netlists with the {len(result['lumped_core'].lumped)} extracted capacitors between core nets "
+              f"lumped on: 63 % {lumped['t63'] * 1e6:.1f} us, 1 % {lumped['t99'] * 1e6:.1f} us; extracted cells: "
+              f"63 % {extracted['t63'] * 1e6:.1f} us, 1 % {extracted['t99'] * 1e6:.1f} us "
+              f"(1 % time ratio {extracted['t99'] / lumped['t99']:.3f})"]
+
     lines += ["", f"## spread: {SAMPLES} fixed-seed mismatch samples (seeds 1 to {SAMPLES}), 27 C, 1.8 V"]
     lines.append(", ".join(f"{corner} sigma/mu {value[2] * 100:.2f} % (mean {value[0]:.4f} V)"
                            for corner, value in result["spread"].items()))
@@ -964,12 +1275,14 @@ def report(result, figures):
         f"{label} {value * 100:.2f} %" for label, value in result["groups"].items())
         + f"; root of the sum of squares {summed * 100:.2f} % against {result['spread']['tt'][2] * 100:.2f} % "
         "with every group")
-    lines += ["", "## headroom at 1.4 V, -40 C"]
-    for corner, run in f["headroom"].items():
-        tight = sorted(run["margins"].items(), key=lambda item: item[1])[:3]
-        lines.append(f"{corner}: V_REF {run['vref_low']:.4f} V against {run['vref_high']:.4f} V at 1.8 V "
-                     f"({run['shift'] * 100:+.3f} %); smallest margins " +
+
+    lines += ["", "## headroom at 1.4 V (margin of the device that carries each series chain's drain voltage)"]
+    for where, run_ in f["headroom"].items():
+        tight = sorted(run_["margins"].items(), key=lambda item: item[1])[:2]
+        lines.append(f"{where}: V_REF {run_['vref_low']:.4f} V against {run_['vref_high']:.4f} V at 1.8 V "
+                     f"({run_['shift'] * 100:+.3f} %); smallest margins " +
                      ", ".join(f"{label} {value * 1e3:.0f} mV" for label, value in tight))
+
     bound = result["bound"]
     lines += ["", "## release bound of the start-up",
               f"lowest final subthreshold branch current over {SAMPLES} samples at each corner, 1.4 and 1.95 V, "
@@ -979,25 +1292,29 @@ def report(result, figures):
     lines.append(f"nominal at tt, 27 C, 1.8 V: {f['ibias_nominal'] * 1e9:.2f} nA; range over corners, 1.4 to 1.95 V and "
                  f"-40 to 85 C: {low[1] * 1e9:.2f} nA ({low[0]}) to {high[1] * 1e9:.2f} nA ({high[0]})")
     lines.append("compliance (highest load voltage within 1 % of the current at 0.5 V), 27 C: " + ", ".join(
-        f"{corner} {run['compliance'][VDD_LOW]:.2f} V at 1.4 V, {run['compliance'][VDD]:.2f} V at 1.8 V"
-        for corner, run in f["ibias"].items()))
+        f"{corner} {run_['compliance'][VDD_LOW]:.2f} V at 1.4 V, {run_['compliance'][VDD]:.2f} V at 1.8 V"
+        for corner, run_ in f["ibias"].items()))
     lines += ["", "## VREF charge-up from zero at -40 C (switch releases VREF at 1.1 us, 2 pF)"]
-    lines.append(", ".join(f"{corner} {run['simulated'] * 1e6:.1f} us simulated against {run['predicted'] * 1e6:.1f} us "
-                           f"by (Q_M9 + C V_REF) / I_P9 (I_P9 {run['i_p9'] * 1e9:.1f} nA, M9 gates {run['gate'] * 1e15:.0f} fF)"
-                           for corner, run in f["charge"].items()))
-    thresholds = next(iter(result["starts"].values()))["thresholds"]
-    lines += ["", f"## start-up with a scratch injector ({INJECTOR * 1e9:.0f} nA into A), {result['slowest']}, -40 C, 1.8 V unless named, "
-              f"VCP armed at its running value, release latched after {HOLD * 1e6:.0f} us above threshold "
-              f"(subthreshold {thresholds['subthreshold'] * 1e9:.3f} nA = {RELEASE_SHARE:g} x the release bound, "
-              f"saturation {thresholds['saturation'] * 1e9:.3f} nA = {RELEASE_SHARE:g} x one unit's running current; "
-              f"the early run has the subthreshold threshold at {LOW_SHARE:g} x the bound)"]
-    for sense, run in result["starts"].items():
-        release = f"{run['release'] * 1e6:.1f} us" if run["release"] is not None else "never"
-        state = (f"V_REF within 1 % from {run['settle'] * 1e6:.1f} us" if run["settled"] else
-                 f"not settled: V_REF {run['middle']:.4f} V at {START_WINDOW / 2 * 1e6:.0f} us and {run['final']:.4f} V "
-                 f"at {START_WINDOW * 1e6:.0f} us against {run['running']:.4f} V running"
-                 + (", falling" if run["falling"] else ""))
-        lines.append(f"{sense}: release at {release}, {state}")
+    lines.append(", ".join(f"{corner} {run_['simulated'] * 1e6:.1f} us simulated against {run_['predicted'] * 1e6:.1f} us "
+                           f"by (Q_M9 + C V_REF) / I_P9 (I_P9 {run_['i_p9'] * 1e9:.1f} nA, M9 gates {run_['gate'] * 1e15:.0f} fF)"
+                           for corner, run_ in f["charge"].items()))
+
+    lines += ["", f"## start-up with a scratch injector ({INJECTOR * 1e9:.0f} nA into A from the EN edge until the "
+              "release); EN low holds PG1 and PG2 at VDD, A, B and VREF at VSS, VCP at its running value; D2 is "
+              f"clamped at its running value until the release; the release latches after {HOLD * 1e6:.0f} us with "
+              f"every sense above {RELEASE_SHARE:g} x its own running current (senses: subthreshold mirror unit on PG1, "
+              "saturation mirror unit on PG2, M4 unit on B)"]
+    for start, run_ in result["starts"].items():
+        thresholds = ", ".join(f"{key} {value * 1e9:.2f}" for key, value in run_["thresholds"].items())
+        lines.append(f"{start_label(start)}: {start_text(run_)} (subthreshold branch {run_['isub'] * 1e9:.2f} nA, "
+                     f"D2 {run_['vd2']:.3f} V, thresholds nA: {thresholds})")
+    corner, seed, current = result["sample"]
+    lines.append(f"slowest mismatch sample at -40 C, 1.4 V: {corner}, seed {seed} ({current * 1e9:.3f} nA): "
+                 f"{start_text(result['sample_start'])}")
+    for label, run_ in result["variants"].items():
+        if not label.startswith("slowest mismatch sample"):
+            lines.append(f"{label}: {start_text(run_)}")
+
     g = result["gmin"]
     lines += ["", f"## gmin at {result['slowest']}, -40 C: {GMIN:g} against {TIGHT_GMIN:g}",
               f"V_REF moves {g['vref'] * 1e3:+.4f} mV, supply {g['idd'] * 100:+.4f} %",

@@ -81,6 +81,24 @@ def settling(times, values, start, band=0.01):
     return t63 - start, t_band, change
 
 
+def overshoot(times, values, start):
+    """The largest excursion of a step response beyond its final value, in the sense of its change,
+    as a share of that change; 0 when the response never passes its final value. The final value
+    is the last sample, as in settling()."""
+    increasing(times, "the times of a step response")
+    if len(times) != len(values) or len(times) < 10:
+        raise MeasureError("a step response needs at least 10 samples, as many values as times")
+    finite(values, "the values of a step response")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"the step at {start:g} s lies outside the window {times[0]:g} to {times[-1]:g} s")
+    initial = [value for time, value in zip(times, values) if time <= start][-1]
+    change = values[-1] - initial
+    if abs(change) < SMALLEST_CHANGE:
+        raise MeasureError(f"the response changes by {change:.3g} V, too little to time")
+    beyond = max((value - values[-1]) / change for time, value in zip(times, values) if time > start)
+    return max(beyond, 0.0)
+
+
 def ac_time_constant(frequencies, magnitudes):
     """1 / (2 pi f3) of a low-pass response, where f3 is the frequency at which the magnitude falls
     to 1/sqrt(2) of its value at the lowest frequency, interpolated linearly in log f."""
