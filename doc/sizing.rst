@@ -903,7 +903,8 @@ What each change buys, judged on the 1 % time:
   TC or spread (the cascodes, bias and capacitor group gives 0.01 %): 0.2,
   0.4 and 0.6 pF take the 63 % time from 42.6 to 35.1, 24.6 and 21.1 us,
   without overshoot. At 0.8 pF the step overshoots by 16 %, a sign that the
-  loop loses its damping there.
+  loop loses its damping there. A scratch rerun of that lever's deck with
+  ngspice's own ``meas`` of the peak and the end value gave 15.97 %.
 - Sizes on node A. Half-width cascodes change nothing, and one-gate
   subthreshold mirror units gain 2 us of the 63 % time for 0.5 % more
   spread at tt. Shorter subthreshold units at the same W/L speed the loop
