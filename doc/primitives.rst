@@ -59,7 +59,10 @@ bar above the diffusion.
 
 W and L must lie on the 5 nm grid. A bad parameter stops the generator with an
 error that names the cell and the limit, and nothing is written, also when
-the bad cell comes after good ones in the list of cells.
+the bad cell comes after good ones in the list of cells. A size that is text,
+a bool, NaN or infinite is refused as not a finite number, and a whole number
+too large for a float (such as 10**400) as too large a number, in every
+generator and in the guard ring, whose opening is also capped at 2 mm.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +163,15 @@ island style can draw.
 
 Units are dealt to the grid nearest its centre first. A side with an odd
 count takes the free slot nearest the centre, and the rest go in pairs of
-slots that mirror each other through the centre. For an even N the small
+slots that mirror each other through the centre. The sides take their turns
+in their own order (a mirror's diode first) on every grid that is tried.
+Only when that order places the set on none of them are the other turn
+orders tried, up to 720 of them, so a set that the own order places keeps
+its pattern. ``[2, 3, 1]`` is such a set: with the single output dealt first
+and the diode second it fits one column, the outputs within one pitch of the
+diode. Every set of a diode of one or two units with one to three outputs of
+one to four units (168 sets) is placed in both styles, against 135 with the
+own order alone, and ``tests/test_placement.py`` counts the refusals. For an even N the small
 side of a pair is one unit. An odd N has no such pattern with one small
 unit, so the small side is then two units. The large side always has N
 times as many units. The first entry of a mirror's unit counts is the
@@ -328,7 +339,11 @@ units are dealt by the matched array's own placement code
 (``matched.place`` and ``matched.fill``): an exact common centroid where the
 counts allow one, else every net within one pitch of T1, and with dummies a
 ring of dummy units on all four edges. ``[1, 4]`` gives one row (T2, T2, T1,
-T2, T2) and ``[1, 8]`` a 3 × 3 grid with T1 in the middle.
+T2, T2) and ``[1, 8]`` a 3 × 3 grid with T1 in the middle. ``[2, 2, 1]``
+gives one row (T2, T1, T3, T1, T2) with all three nets on one centroid,
+which only a turn order with T3 first finds. Every set of T1 of one or two
+units with one to three more nets of 1, 2, 4 or 8 units (168 sets) is
+placed, against 126 with the own order alone.
 
 Every row of units sits on a met3 strip that surrounds each capm by 0.14 um,
 and a met3 spine at the right joins the strips of a grid with more than one
@@ -771,7 +786,10 @@ Checks and faults
 Sign-off runs DRC, LVS and extraction on every listed cell. In the run named
 above, all 26 cells are clean in DRC, and the 24 cells that hold devices
 pass LVS. The full run of 2026-12-25 after the two units of the sizing study
-were added gives 28 cells clean in DRC and 26 that pass LVS. LVS refuses the two guard rings, because their netlist
+were added gives 28 cells clean in DRC and 26 that pass LVS. The run of
+2026-12-25 after the ``[2, 3, 1]`` mirror and the ``[2, 2, 1]`` MIM array
+were added, the two sets that only another turn order places, gives 30
+cells clean in DRC and 28 that pass LVS. LVS refuses the two guard rings, because their netlist
 holds no device. That item is open in the pending list with a ``tool:``
 reason, and our own ring netlist check stands in for it. That check runs
 Magic's extraction on the streamed ring and passes only when the cell has one
@@ -804,13 +822,18 @@ cannot see.
 
 A composed cell has a third fault that leaves its ring out. LVS has no
 reason to fail there, so that fault runs ``make check-rings``, which must
-fail and print OUTSIDE. A fault of one more kind cuts the space between
-stacked gates from 210 nm to 200 nm in the generator, which the DRC of the
-8-stack must catch. In the run named above, all 52 faults of the cells that
+fail and print OUTSIDE. A fault of one more kind cuts a spacing in a
+generator below its rule, which DRC must catch. One cuts the space between
+stacked gates from 210 nm to 200 nm, caught by the DRC of the 8-stack
+(poly.2), and one cuts the space between neighbouring capm units of the MIM
+generator from 840 nm to 800 nm, caught by the DRC of
+``locan_mim_w5_l5_221`` (capm.2a). In the run named above, all 52 faults of the cells that
 hold devices, including the three ring deletions and the spacing fault, were
 caught. With the two units of the sizing study added, the full run of
 2026-12-25 caught 56 of 60 faults, and so did the full run on the compact
 matched cells, with all 28 cells clean in DRC and the same 26 passing LVS.
+With the two cells of the turn-order placement and the capm spacing fault
+added, the run of 2026-12-25 caught 61 of 65 faults.
 The four ring faults cannot be caught, because a ring has no device
 and one net (a wider strip leaves LVS nothing to compare, and there is no
 second label to swap with). They are written anyway and listed as misses in

@@ -43,7 +43,7 @@ def test_smallest_unit_passes_and_one_step_below_fails(device):
 
 
 @pytest.mark.parametrize("kind", [PairParams, MirrorParams])
-@pytest.mark.parametrize("w", [float("nan"), "1"])
+@pytest.mark.parametrize("w", [float("nan"), "1", 10 ** 400, True])
 def test_garbled_unit_width_fails(kind, w):
     with pytest.raises(ParameterError, match="W = "):
         kind("t", "nfet_01v8", w=w, l=1).check()

@@ -55,6 +55,8 @@ BAD = {
     "w_text": {"w": "5"},
     "l_bool": {"l": True},
     "w_missing": {"w": None},
+    "w_huge": {"w": 10 ** 400},
+    "l_huge": {"l": 10 ** 400},
     "counts_empty": {"counts": ()},
     "counts_zero": {"counts": (1, 0)},
     "counts_negative": {"counts": (-1,)},
@@ -93,7 +95,7 @@ def test_counts_that_no_grid_keeps_together_are_refused():
 # NAMES
 
 def test_listed_names_carry_their_parameters():
-    assert len(MIMS) == 3
+    assert len(MIMS) == 4
     for params in MIMS:
         assert params.name == mim.cell_name(params.w, params.l, params.counts, params.dummies)
 
@@ -151,7 +153,7 @@ def test_port_layers():
 
 # PATTERNS
 
-@pytest.mark.parametrize("counts", [(1, 1), (1, 4), (1, 8), (1, 1, 2, 4)], ids=str)
+@pytest.mark.parametrize("counts", [(1, 1), (1, 4), (1, 8), (1, 1, 2, 4), (2, 2, 1), (1, 8, 1), (2, 8, 1)], ids=str)
 @pytest.mark.parametrize("dummies", [False, True], ids=["plain", "dummies"])
 def test_every_net_within_one_pitch_of_t1(counts, dummies):
     info = sidecar_of(unit(counts=counts, dummies=dummies))
@@ -163,10 +165,11 @@ def test_every_net_within_one_pitch_of_t1(counts, dummies):
         assert ((x - first[0]) / pitch_x) ** 2 + ((y - first[1]) / pitch_y) ** 2 <= 1 + 1e-9, net
 
 
-@pytest.mark.parametrize("counts", [(1, 4), (1, 8), (2, 2), (4, 4)], ids=str)
+@pytest.mark.parametrize("counts", [(1, 4), (1, 8), (2, 2), (4, 4), (2, 2, 1)], ids=str)
 def test_even_patterns_share_one_centroid(counts):
     centre = centres(sidecar_of(unit(counts=counts)))
-    assert centre["T2"] == pytest.approx(centre["T1"], abs=1e-6)
+    for net in centre:
+        assert centre[net] == pytest.approx(centre["T1"], abs=1e-6), net
 
 
 @pytest.mark.parametrize("counts", [(1, 4), (1, 8), (1, 1, 2, 4), (2, 3, 5)], ids=str)

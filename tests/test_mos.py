@@ -96,6 +96,17 @@ def test_garbled_size_fails(key, value):
         smallest("nfet_01v8", **{key: value}).check()
 
 
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_a_whole_number_too_large_for_a_float_is_refused(key):
+    with pytest.raises(ParameterError, match=f"{key.upper()} = a whole number of 1329 bits, must be a finite"):
+        smallest("nfet_01v8", **{key: 10 ** 400}).check()
+
+
+def test_a_large_whole_number_that_a_float_holds_is_judged_by_its_size():
+    with pytest.raises(ParameterError, match="outside"):
+        smallest("nfet_01v8", w=10 ** 300).check()
+
+
 @pytest.mark.parametrize("key", ["stack", "fingers"])
 @pytest.mark.parametrize("value", [float("nan"), "2", True, 2.0])
 def test_garbled_count_fails(key, value):

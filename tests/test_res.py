@@ -84,6 +84,20 @@ def test_nan_fails(key):
     refused(f"{key.upper()} = nan", **{key: math.nan})
 
 
+@pytest.mark.parametrize("key, value", [("w", math.nan), ("l", math.nan), ("w", math.inf), ("l", -math.inf),
+                                        ("w", "0.35"), ("l", "13.5"), ("w", True), ("l", True), ("l", None)])
+def test_a_length_or_width_that_is_no_finite_number_says_so(key, value):
+    with pytest.raises(ParameterError, match=f"{key.upper()} = .* is not a finite number of um") as caught:
+        string(**{key: value}).check()
+    assert "outside" not in str(caught.value) and " um is" not in str(caught.value)
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_a_whole_number_too_large_for_a_float_is_refused(key):
+    with pytest.raises(ParameterError, match=f"{key.upper()} = a whole number of 1329 bits is too large"):
+        string(**{key: 10 ** 400}).check()
+
+
 @pytest.mark.parametrize("key, value", [("w", "0.35"), ("l", "13.5"), ("segments", "4"), ("taps", "2"),
                                         ("taps", ("2",)), ("segments", 4.0)])
 def test_text_or_fraction_fails(key, value):

@@ -34,6 +34,27 @@ def test_off_grid_opening_fails(key):
         params.check()
 
 
+@pytest.mark.parametrize("key", ["inner_w", "inner_h"])
+@pytest.mark.parametrize("value, says", [(float("nan"), "not a finite number"), (float("inf"), "not a finite number"),
+                                         ("2", "not a finite number"), (True, "not a finite number"),
+                                         (None, "not a finite number"), (10 ** 400, "too large")])
+def test_a_garbled_opening_is_refused(key, value, says):
+    params = RingParams("r", "ptap", inner_w=2, inner_h=2)
+    setattr(params, key, value)
+    with pytest.raises(ParameterError, match=f"{key} = .* {says}"):
+        params.check()
+
+
+@pytest.mark.parametrize("key", ["inner_w", "inner_h"])
+def test_largest_opening_passes_and_one_step_above_fails(key):
+    params = RingParams("r", "ptap", inner_w=2, inner_h=2)
+    setattr(params, key, ring.MAX_OPENING / 1000)
+    params.check()
+    setattr(params, key, ring.MAX_OPENING / 1000 + 0.005)
+    with pytest.raises(ParameterError, match="above"):
+        params.check()
+
+
 def test_unknown_kind_fails():
     with pytest.raises(ParameterError, match="unknown ring"):
         RingParams("r", "nokit", inner_w=2, inner_h=2).check()

@@ -46,6 +46,9 @@ CELLS = [
     mim.MimParams("locan_mim_w5_l5_1", "cap_mim_m3_1", w=5, l=5, counts=(1,)),
     mim.MimParams("locan_mim_w5_l5_14_d", "cap_mim_m3_1", w=5, l=5, counts=(1, 4), dummies=True),
     mim.MimParams("locan_mim_w10_l10_18_d", "cap_mim_m3_1", w=10, l=10, counts=(1, 8), dummies=True),
+    # count sets that only a turn order other than their own places
+    matched.MirrorParams("locan_mirror_nfet_01v8_w1_l2_231", "nfet_01v8", w=1, l=2, counts=(2, 3, 1)),
+    mim.MimParams("locan_mim_w5_l5_221", "cap_mim_m3_1", w=5, l=5, counts=(2, 2, 1)),
 ]
 
 # the cells that a ring may hold come from the composed cell's own map

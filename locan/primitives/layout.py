@@ -10,9 +10,26 @@ class ParameterError(ValueError):
     pass
 
 
+def number_problem(value):
+    """Why a value cannot be a size (not a number, not finite, too large for a float), or None."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        return "is not a finite number"
+    try:
+        return None if math.isfinite(value) else "is not a finite number"
+    except OverflowError:
+        return "is too large a number"
+
+
 def real(value):
     """A finite int or float, and not a bool: the only kind of number that a size may be."""
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    return number_problem(value) is None
+
+
+def shown(value):
+    """A parameter as a message prints it, a whole number too long to read by its size."""
+    if isinstance(value, int) and not isinstance(value, bool) and value.bit_length() > 64:
+        return f"a whole number of {value.bit_length()} bits"
+    return repr(value)
 
 
 def check_device(name, device, devices):

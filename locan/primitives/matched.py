@@ -14,6 +14,7 @@ TRUNK_CLEAR = 400           # from the first diffusion to the nearest trunk
 TRUNK_PITCH = CONTACT + LI_SPACE
 PAD = CONTACT + 2 * POLY_ENCLOSURE
 SEARCH_SLOTS = 8            # extra grid slots tried beyond the unit count
+MAX_ORDERS = 720            # turn orders tried for dealing, all of them up to six groups
 DIODE_BUS = "G_DIODE"
 MAX_UNITS = 64
 STYLES = ("compact", "island")
@@ -110,8 +111,12 @@ def centroid(slots):
     return (sum(r for r, _ in slots) / len(slots), sum(c for _, c in slots) / len(slots))
 
 
-def deal(groups, rows, cols):
-    """Give each group its slots, nearest the centre first and in mirrored pairs."""
+def deal(groups, rows, cols, order=None):
+    """Give each group its slots, nearest the centre first and in mirrored pairs, the groups taking
+    their turns in the given order (their own by default); returns them in their own order."""
+    if order is not None:
+        placed = deal([groups[index] for index in order], rows, cols)
+        return placed and {group: placed[group] for group, _ in groups}
     middle = ((rows - 1) / 2, (cols - 1) / 2)
     order = sorted(itertools.product(range(rows), range(cols)),
                    key=lambda p: ((p[0] - middle[0]) ** 2 + (p[1] - middle[1]) ** 2, p))
@@ -149,15 +154,26 @@ def mirror_fits(placed):
     return all(distance(centroid(slots), diode) <= 1 + 1e-9 for slots in groups[1:])
 
 
+def orders(groups):
+    """Turn orders for dealing: the groups' own order, then every other one up to MAX_ORDERS in all."""
+    return itertools.islice(itertools.permutations(range(len(groups))), MAX_ORDERS)
+
+
 def place(name, groups, fits):
     total = sum(count for _, count in groups)
+    grids = []
     for area in range(total, total + SEARCH_SLOTS + 1):
-        shapes = sorted(((rows, area // rows) for rows in range(1, area + 1)
+        grids += sorted(((rows, area // rows) for rows in range(1, area + 1)
                          if area % rows == 0 and rows <= area // rows), key=lambda s: s[1] - s[0])
-        for rows, cols in shapes:
-            placed = deal(groups, rows, cols)
-            if placed and fits(placed):
-                return rows, cols, placed
+    # the groups' own order on every grid first, so that a set that it places keeps its pattern
+    for first in (True, False):
+        for rows, cols in grids:
+            for order in orders(groups):
+                if (order == tuple(range(len(groups)))) != first:
+                    continue
+                placed = deal(groups, rows, cols, order)
+                if placed and fits(placed):
+                    return rows, cols, placed
     raise ParameterError(f"{name}: no grid up to {total + SEARCH_SLOTS} slots keeps the centroids together")
 
 
@@ -228,20 +244,29 @@ def compact_array(name, groups, fits, build, cascode, dummies):
     total = sum(count for _, count in groups)
     pair = fits is pair_fits
     best = None
-    for rows, cols in compact.candidates(total, pair):
-        placed = deal(groups, rows, cols)
-        if not placed or not fits(placed):
-            continue
-        array = build(fill(rows, cols, placed, border=False))
-        columns = compact.compose(array, cascode, dummies, Unit)
-        if columns is None:
-            continue
-        result = compact.plan(array, columns, array.ports, pair)
-        if result is None or not compact.add_taps(result):
-            continue
-        key = (compact.area(result), cols, rows)
-        if best is None or key < best[0]:
-            best = (key, array, result)
+    own = tuple(range(len(groups)))
+    # the groups' own order first, so that a set that it places keeps its pattern; other orders only
+    # when it places none
+    for first in (True, False):
+        for rows, cols in compact.candidates(total, pair):
+            for order in orders(groups):
+                if (order == own) != first:
+                    continue
+                placed = deal(groups, rows, cols, order)
+                if not placed or not fits(placed):
+                    continue
+                array = build(fill(rows, cols, placed, border=False))
+                columns = compact.compose(array, cascode, dummies, Unit)
+                if columns is None:
+                    continue
+                result = compact.plan(array, columns, array.ports, pair)
+                if result is None or not compact.add_taps(result):
+                    continue
+                key = (compact.area(result), cols, rows)
+                if best is None or key < best[0]:
+                    best = (key, array, result)
+        if best is not None:
+            break
     if best is None:
         raise ParameterError(f"{name}: no compact grid keeps the centroids together within the latch-up reach "
                              "of its taps")

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from locan.primitives import matched
-from locan.primitives.layout import GRID, Layout, ParameterError, check_counts, check_device, real, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, check_counts, check_device, real, shown, write_views
 
 DEVICES = {"cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1"}
 SIDE_MIN = 1000             # capm.1
@@ -48,7 +48,7 @@ class MimParams:
         for key in ("w", "l"):
             value = getattr(self, key)
             if not real(value):
-                raise ParameterError(f"{self.name}: {key.upper()} = {value!r} is not a size in um")
+                raise ParameterError(f"{self.name}: {key.upper()} = {shown(value)} is not a size in um")
             nm = value * 1000
             if nm < SIDE_MIN or nm > SIDE_MAX:
                 raise ParameterError(f"{self.name}: {key.upper()} = {value} um is outside "

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from locan.primitives.layout import GRID, Layout, ParameterError, check_device, real, snap, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, check_device, real, shown, snap, write_views
 
 # name: gate, diffusion, diffusion contact, tap, tap contact, well, L min (nm)
 DEVICES = {
@@ -60,7 +60,7 @@ class MosParams:
         for key in ("w", "l"):
             value = getattr(self, key)
             if not real(value):
-                raise ParameterError(f"{self.name}: {key.upper()} = {value!r}, must be a finite number of um")
+                raise ParameterError(f"{self.name}: {key.upper()} = {shown(value)}, must be a finite number of um")
         l_min = DEVICES[self.device][6]
         w_nm, l_nm = self.w_nm, self.l_nm
         if w_nm < W_MIN or w_nm > W_MAX:

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from locan.primitives import mos
-from locan.primitives.layout import GRID, Layout, ParameterError, real, snap, write_views
+from locan.primitives.layout import GRID, Layout, ParameterError, number_problem, shown, snap, write_views
 from locan.primitives.mos import CONTACT, METAL_ENCLOSURE, METAL_WIDTH
 
 DEVICE = "res_xhigh_po"
@@ -34,10 +34,15 @@ class ResParams:
         if self.device != DEVICE:
             raise ParameterError(f"{self.name}: unknown device {self.device!r}, expected {DEVICE}")
         widths = ", ".join(f"{width / 1000:g}" for width in WIDTHS)
-        if not real(self.w) or nm(self.w) not in WIDTHS or abs(nm(self.w) - self.w * 1000) > 1e-6:
+        for key in ("w", "l"):
+            value = getattr(self, key)
+            problem = number_problem(value)
+            if problem:
+                raise ParameterError(f"{self.name}: {key.upper()} = {shown(value)} {problem} of um")
+        if nm(self.w) not in WIDTHS or abs(nm(self.w) - self.w * 1000) > 1e-6:
             raise ParameterError(f"{self.name}: W = {self.w!r} um is not a width that the kit models "
                                  f"({widths} um)")
-        if not real(self.l) or not L_MIN <= nm(self.l) <= L_MAX:
+        if not L_MIN <= nm(self.l) <= L_MAX:
             raise ParameterError(f"{self.name}: L = {self.l!r} um is outside {L_MIN / 1000} to "
                                  f"{L_MAX / 1000:g} um")
         if nm(self.l) % GRID or abs(nm(self.l) - self.l * 1000) > 1e-6:

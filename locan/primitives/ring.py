@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from locan.primitives.layout import Layout, ParameterError, write_views
+from locan.primitives.layout import Layout, ParameterError, number_problem, shown, write_views
 
 # name: tap, tap contact, well, smallest opening (nm)
 KINDS = {
@@ -8,6 +8,7 @@ KINDS = {
     "nwell": ("nsd", "nsc", "nwell", 1270),      # n-well spacing across the opening
 }
 PORTS = ("B",)
+MAX_OPENING = 2_000_000     # nm, far beyond any block of the library
 
 # DRAWING RULES (nm)
 CONTACT = 170
@@ -30,7 +31,12 @@ class RingParams:
             raise ParameterError(f"{self.name}: unknown ring {self.kind!r}, expected one of {', '.join(KINDS)}")
         for key in ("inner_w", "inner_h"):
             value = getattr(self, key)
+            problem = number_problem(value)
+            if problem:
+                raise ParameterError(f"{self.name}: {key} = {shown(value)} {problem} of um")
             nm = round(value * 1000)
+            if nm > MAX_OPENING:
+                raise ParameterError(f"{self.name}: {key} = {value} um is above {MAX_OPENING / 1000:g} um")
             smallest = KINDS[self.kind][3]
             if nm < smallest:
                 raise ParameterError(f"{self.name}: {key} = {value} um is below {smallest / 1000} um "
