@@ -3,7 +3,7 @@ Primitive library
 
 Every device of a LOCAN block is an instance of one of our own primitive
 cells. Each primitive is a Python generator in ``locan/primitives``. For one
-set of parameters it writes three views under ``build``:
+set of parameters it writes four views under ``build``:
 
 - ``tcl/CELL.tcl``, a Magic script that draws the cell with box, paint and
   label commands and then saves ``mag/CELL.mag`` and ``gds/CELL.gds``
@@ -11,6 +11,7 @@ set of parameters it writes three views under ``build``:
 - ``tags/CELL.json``, a sidecar with the devices, their merged size and the
   bounding box of the diffusion (for the matched cells, one entry per unit,
   tagged sensitive, which the ring check reads)
+- ``sym/CELL.sym``, an xschem symbol made from the netlist (see Symbols)
 
 No kit macro or kit device generator is used. The layout and the netlist come
 from the same parameters, so they can only disagree through a bug in the
@@ -416,6 +417,57 @@ not compare the body terminal, so a string whose p-tap were missing would
 still pass LVS; the latch-up test asks for diffusion only in cells with
 transistors and so does not look for it either. That is a weakness of the
 checks that this library has today.
+
+Symbols
+-------
+
+After the other views of a cell, ``python3 -m locan.primitives.cells``
+writes its xschem symbol, ``build/sym/CELL.sym``
+(``locan/primitives/symbol.py``). The symbol is made from the cell's own
+netlist file, and its pins are the ports of the ``.subckt CELL`` line, so
+the symbol and the netlist cannot disagree. A netlist with no such line or
+with two of them, or a line with no port, a repeated port or a parameter,
+stops the generator, and no symbol is written.
+
+Every pin is a pin box (``dir=inout``) on a plain rectangle. The first half
+of the ports is placed top down on the left and the rest top down on the right,
+with the cell name above the rectangle and the instance name below it.
+xschem expands ``@pinlist`` in the order in which the pin boxes are stored
+in the file, or, when every pin carries ``sim_pinnumber``, in the order of
+that number. We do both: the boxes are written in ``.subckt`` order and
+numbered from 1 in that order. The global attributes of a symbol are:
+
+- ``type=subcircuit`` and ``template="name=X1"``
+- ``format="@name @pinlist CELL"`` with the cell name written out, so an
+  instance is netlisted as ``X1``, its nets in ``.subckt`` order and the cell
+  name, whatever file name the symbol is placed under
+- ``spice_primitive=true``, so that xschem writes the instance line only
+
+Without ``spice_primitive``, xschem looks for ``CELL.sch``, finds none and
+writes an empty ``.subckt CELL`` into the block netlist next to the
+generator's. A block netlist must therefore include ``build/spice/CELL.spice``
+for every cell that it places. Note that a ringed cell's netlist already
+holds the subcircuit of the cell inside the ring, so that cell's own file
+must not be included a second time.
+
+``tests/test_symbols.py`` compares the pins of the symbol text with the
+``.subckt`` line for ten cells of every kind and for every cell that the
+command writes, and checks that the bad netlists above raise an error and
+write no symbol. It then places seven listed cells (a unit device, a pair
+and a ringed pair, two mirrors, a MIM array and a resistor string with taps)
+in a schematic written at test time, with a net label of its own on every
+pin, and netlists it with the xschem on the path (3.4.7) in batch mode::
+
+    xschem --rcfile RCFILE -n -s -q -x -r -o DIR -N placed.spice placed.sch
+
+The rc file sets ``XSCHEM_LIBRARY_PATH`` to the symbol folder and to
+xschem's own library, for ``devices/lab_pin.sym``. ``HOME`` is a temporary
+folder that holds an empty ``.xschem``, so no user configuration is read and
+xschem does not stop for want of that folder. Every instance line
+must hold the instance name, the test's net of each port in ``.subckt``
+order and the cell name, and the netlist must hold no ``.subckt`` of a
+placed cell. A missing xschem or a netlist that xschem did not write fails
+the test.
 
 Value benches
 -------------
@@ -871,6 +923,6 @@ must fail.
 Not built yet
 -------------
 
-The xschem symbols of the primitives are not built yet, and six listed unit
-devices that no design uses yet have no drain-current bench. Both are listed
-in the pending list, with the binary MIM sets that miss the ratio bound.
+Six listed unit devices that no design uses yet have no drain-current
+bench. They are listed in the pending list, with the binary MIM sets that
+miss the ratio bound.

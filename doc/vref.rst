@@ -163,13 +163,19 @@ to 85 °C. Its further rules are:
 - It releases below the lowest final core current found over the mismatch
   samples at every corner, VDD and temperature. A threshold close to the
   nominal current would never be reached on some dies, because a 5 mV pair
-  offset lowers the final current by about 10 %. The sizing study puts that
-  bound at 0.641 nA of the subthreshold branch (fs, −40 °C, 1.4 V), and
-  ``design/vref.toml`` holds it.
+  offset lowers the final current by about 10 %. The sizing study on the
+  extracted cells puts that bound at 0.860 nA of the subthreshold branch
+  (fs, −40 °C, 1.4 V, seed 24 of 40), and ``design/vref.toml`` holds it.
 - The release is sensed on the subthreshold branch, a current that flows
   only when both branches run, and it must hold for some microseconds
-  before it takes effect. The study's scratch injector latched after 10 us
-  and settled in 111.9 us at fs, −40 °C.
+  before it takes effect. The study's scratch start-up waits until a PG1
+  sense, a PG2 sense and a copy of M4 on B each pass half of their own
+  running currents for 10 us. With a 90 nA injector it settled within
+  99.7 us at every corner, at −40 and 85 °C and at 1.4 and 1.95 V, and in
+  128.5 us on the slowest mismatch sample (fs, −40 °C, 1.4 V).
+- The capacitor of about 0.6 pF on the M2 drain makes D2 a start-up node.
+  The study clamps D2 at its running value (0.28 to 0.33 V over corners,
+  temperature and VDD) from the edge until the release.
 - VCP is a start-up node. With B at VSS the bias string holds VCP near VDD,
   the saturation cascodes are off and the core has a second zero state. EN
   low arms VCP near its running value, never at a rail, and the start-up

@@ -59,6 +59,18 @@ def test_routing_allowance_on_every_routed_node_and_lumped_caps_added():
     assert "CR_" not in loop.core_netlist(replace(GEN, routing=0))
 
 
+@pytest.mark.parametrize("label", [label for label, _ in loop.LEVERS + loop.STYLES])
+def test_every_connection_gives_each_port_of_its_cell_one_net(label):
+    core = replace(dict(loop.LEVERS + loop.STYLES)[label], extracted=False)
+    parts = loop.cells(core)
+    placed = loop.connections(core)
+    assert len({instance for instance, _, _, _ in placed}) == len(placed)
+    for instance, role, nets, _ in placed:
+        ports = extract.subckt(loop.cell_text(parts[role]), parts[role].name)[0]
+        assert len(nets) == len(ports), instance
+        assert set(nets) <= set(loop.PORTS.split()) | {"D3"}, instance
+
+
 def test_pmos_bulks_are_ports_of_every_cell():
     # a bulk named vdd inside a subcircuit of our own would be a local net
     text = loop.core_netlist(GEN)

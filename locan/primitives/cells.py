@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from locan.primitives import composed, matched, mim, mos, res, ring
+from locan.primitives import composed, matched, mim, mos, res, ring, symbol
 from locan.primitives.layout import ParameterError
 
 PAIR_MV = matched.PairParams("locan_pair_nfet_g5v0d10v5_w2_l2_n8_d", "nfet_g5v0d10v5", w=2, l=2,
@@ -84,7 +84,7 @@ def every_cell():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write Magic Tcl, SPICE and sidecar views of primitive cells.")
+    parser = argparse.ArgumentParser(description="Write Magic Tcl, SPICE, sidecar and xschem views of primitive cells.")
     parser.add_argument("--root", default="build")
     parser.add_argument("--list", action="store_true", help="print every cell that make builds and stop")
     parser.add_argument("--parts", metavar="CELL", help="print the cells that CELL places and stop")
@@ -124,6 +124,7 @@ def main(argv=None):
         return 2
     for params in chosen:
         build(params, args.root)
+        symbol.write(params.name, args.root)
     return 0
 
 

@@ -214,6 +214,31 @@ SUBCKT = "locan_vref_core"
 PORTS = "VDD VSS VREF IBIAS A B PG1 PG2 VCP D2"
 
 
+def connections(core):
+    """(instance, role, nets in the order of the cell's ports, comment) of every cell that the core
+    places: the one description of the core's wiring, which the study's netlist and the block's
+    schematic both read."""
+    parts = cells(core)
+    cascode_gate = ["VCP"] if core.sub_cascoded else []
+    placed = [("XM12", "subthreshold_pair", ["A", "A", "D2", "B", "VSS", "VSS"], ""),
+              ("XM34", "saturation_pair", ["D3", "A", "B", "B", "VSS", "VSS"], ""),
+              ("XC2", "cascode_m2", ["PG1", "A", "D2", "VSS"], ""),
+              ("XC3", "cascode_m3", ["PG2", "A", "D3", "VSS"], ""),
+              ("XPS", "subthreshold_mirror", ["PG1", "A", *cascode_gate, "VDD", "VDD"], ""),
+              ("XPT", "saturation_mirror", ["PG2", "B", "VREF", "IBIAS", *(["VCP"] if core.sat_cascoded else []),
+                                            "VDD", "VDD"], "")]
+    if "bias_diode" in parts:
+        placed += [("XPB", "bias_diode", ["VCP", "VCP", "VDD", "VDD"], ""),
+                   ("XMB", "bias_sink", ["VCP", "B", "VSS", "VSS"], "")]
+    else:
+        placed.append(("XMB", "cascode_m2", ["VCP", "VSS", "VSS", "VSS"],
+                       "no cascode bias: VCP meets only an idle device, so the port has a DC path"))
+    if "drain_cap" in parts:
+        placed.append(("XCD2", "drain_cap", ["D2", "VSS"], ""))
+    placed += [(f"XM9_{index}", "load", ["VREF", "VREF", "VSS", "VSS"], "") for index in range(1, core.load_units + 1)]
+    return placed
+
+
 def core_netlist(core, quiet=()):
     """The cells and the core subcircuit; cells of the roles in quiet have their mismatch switched
     off (mismatch_factor = 0 inside them). D2, the drain of M2, is a port because the start-up
@@ -229,22 +254,11 @@ def core_netlist(core, quiet=()):
             text = text[:end + 1] + ".param mismatch_factor=0\n" + text[end + 1:]
         texts.append(text.rstrip())
     n = {role: params.name for role, params in parts.items()}
-    sub_gate = "VCP" if core.sub_cascoded else None
-    lines = [f"* core of the reference, {GENERATED}", f".subckt {SUBCKT} {PORTS}",
-             f"XM12 A A D2 B VSS VSS {n['subthreshold_pair']}",
-             f"XM34 D3 A B B VSS VSS {n['saturation_pair']}",
-             f"XC2 PG1 A D2 VSS {n['cascode_m2']}",
-             f"XC3 PG2 A D3 VSS {n['cascode_m3']}",
-             f"XPS PG1 A {sub_gate + ' ' if sub_gate else ''}VDD VDD {n['subthreshold_mirror']}",
-             f"XPT PG2 B VREF IBIAS {'VCP ' if core.sat_cascoded else ''}VDD VDD {n['saturation_mirror']}"]
-    if "bias_diode" in n:
-        lines += [f"XPB VCP VCP VDD VDD {n['bias_diode']}", f"XMB VCP B VSS VSS {n['bias_sink']}"]
-    else:
-        lines += ["* no cascode bias: VCP meets only an idle device, so the port has a DC path",
-                  "XMB VCP VSS VSS VSS " + n["cascode_m2"]]
-    if "drain_cap" in n:
-        lines.append(f"XCD2 D2 VSS {n['drain_cap']}")
-    lines += [f"XM9_{index} VREF VREF VSS VSS {n['load']}" for index in range(1, core.load_units + 1)]
+    lines = [f"* core of the reference, {GENERATED}", f".subckt {SUBCKT} {PORTS}"]
+    for instance, role, nets, comment in connections(core):
+        if comment:
+            lines.append(f"* {comment}")
+        lines.append(f"{instance} {' '.join(nets)} {n[role]}")
     if core.routing:
         lines.append("* routing allowance of the study, not part of the block")
         lines += [f"CR_{node} {node} VSS {core.routing:g}" for node in ROUTED]
@@ -317,18 +331,9 @@ def walk(prefix="", extra=()):
 # Extracted cells name their devices X0, X1 and so on, so a device is found by the nets of its terminals
 # inside its cell, which the generator's netlist and the extraction share.
 
-INSTANCES = {"xm12": "subthreshold_pair", "xm34": "saturation_pair", "xc2": "cascode_m2", "xc3": "cascode_m3",
-             "xps": "subthreshold_mirror", "xpt": "saturation_mirror", "xpb": "bias_diode", "xmb": "bias_sink"}
-
-
 def instance_roles(core):
     """{instance of the core: role of its cell} for every transistor cell that the core places."""
-    parts = cells(core)
-    roles = {instance: role for instance, role in INSTANCES.items() if role in parts}
-    if "bias_sink" not in parts:
-        roles["xmb"] = "cascode_m2"
-    roles.update({f"xm9_{index}": "load" for index in range(1, core.load_units + 1)})
-    return roles
+    return {instance.lower(): role for instance, role, _, _ in connections(core) if role != "drain_cap"}
 
 
 def cell_devices(core, role):
@@ -830,13 +835,8 @@ INSIDE = "inside a cell"
 
 def placements(core):
     """(instance, cell, nets) of every cell placed in the core subcircuit."""
-    _, body = extract.subckt(core_netlist(replace(core, extracted=False, routing=0, lumped=())), SUBCKT)
-    found = []
-    for line in body:
-        fields = line.split()
-        if fields[0][0].upper() == "X":
-            found.append((fields[0].lower(), fields[-1], fields[1:-1]))
-    return found
+    names = {role: params.name for role, params in cells(core).items()}
+    return [(instance.lower(), names[role], list(nets)) for instance, role, nets, _ in connections(core)]
 
 
 def node_capacitance(core):
