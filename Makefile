@@ -9,7 +9,7 @@ CONFIGS = signoff/primitives.toml signoff/vref.toml
 
 .PHONY: all views layouts relayout patches check-rings sizing test clean
 
-all: layouts
+all: layouts build/spice/locan_vref_core.spice
 
 # VIEWS FROM THE GENERATORS
 views: build/views.stamp
@@ -48,6 +48,24 @@ relayout:
 patches: build/views.stamp
 	$(PYTHON) tests/faults/make_patches.py
 
+# SCHEMATIC OF THE REFERENCE CORE
+# xschem runs under a home of its own under build/, so no user configuration is read. top_is_subckt
+# writes the top level as a .subckt. A symbol that xschem cannot find only leaves a comment in the
+# netlist and exit status 0, so the netlist is searched for one.
+XSCHEM_RUN = build/xschem
+XSCHEM_LOG = build/log/locan_vref_core.xschem.log
+
+build/spice/locan_vref_core.spice: xschem/locan_vref_core.sch build/views.stamp
+	@mkdir -p $(XSCHEM_RUN)/home/.xschem build/spice build/log
+	@printf '%s\n' 'set XSCHEM_LIBRARY_PATH "$(CURDIR)/build/sym:$${XSCHEM_SHAREDIR}/xschem_library"' \
+		'set top_is_subckt 1' > $(XSCHEM_RUN)/xschemrc
+	@rm -f $@
+	HOME=$(CURDIR)/$(XSCHEM_RUN)/home xschem --rcfile $(XSCHEM_RUN)/xschemrc -n -s -q -x -r \
+		-o $(CURDIR)/build/spice -N locan_vref_core.spice $(CURDIR)/$< < /dev/null > $(XSCHEM_LOG) 2>&1 \
+		|| { cat $(XSCHEM_LOG); rm -f $@; exit 1; }
+	@test -s $@ || { echo "error: xschem wrote no $@"; cat $(XSCHEM_LOG); exit 1; }
+	@! grep "IS MISSING" $@ || { echo "error: $@ places a symbol that xschem did not find"; rm -f $@; exit 1; }
+
 # GUARD RINGS AROUND THE TAGGED DEVICES
 RING_GDS = build/gds
 RING_TAGS = build/tags
@@ -62,10 +80,12 @@ check-rings: layouts
 
 # SIZING STUDY
 # Part 1 rewrites design/zero_tc.toml, design/sizing.txt and the unit device benches, part 2
-# design/vref.toml (the final sizes) and design/loop.txt, all from ngspice runs of the kit.
+# design/vref.toml (the final sizes) and design/loop.txt, all from ngspice runs of the kit. The
+# core's schematic, xschem/locan_vref_core.sch, is then rewritten from the new sizes.
 sizing: $(VENV)/ready
 	$(TEST_PYTHON) -m locan.sizing.design
 	$(TEST_PYTHON) -m locan.sizing.loop
+	$(TEST_PYTHON) xschem/make_core.py
 
 # TESTS AND SIGN-OFF
 $(VENV)/ready:

@@ -8,9 +8,10 @@ Voltage Reference Generator" (Sections III to VII). The sensor-node front end
 that uses it wakes for short bursts, so start-up after an enable edge matters
 as much as the static figures. Every device of the block is an instance of a
 LOCAN primitive, and every size is read from ``design/vref.toml``. This note
-describes the block as planned and sized. Its sizing is done at schematic
-level (see Sizing of the reference core), and its start-up circuit,
-schematic, layout and benches are not built yet.
+describes the block as planned and sized. Its sizing is done on the core
+of extracted cells (see Sizing of the reference core), and the schematic of
+the core is drawn (Schematic of the core, below). The start-up and enable
+circuit, the block schematic, the layout and the benches are not built yet.
 
 Design
 ------
@@ -102,6 +103,38 @@ L = 10 um), because saturation at tens of nA needs a W/L near 1/120.
    * - PB, MB
      - cascode bias
      - diode string at VCP, MB with its gate on B
+
+Schematic of the core
+~~~~~~~~~~~~~~~~~~~~~
+
+The core is drawn in ``xschem/locan_vref_core.sch``. The sheet holds one
+instance of each cell that the core places, under the study's instance
+names (XM12, XM34, XC2, XC3, XPS, XPT, XPB, XMB, XCD2 and XM9_1), a net
+label on every pin and the ports VDD, VSS, VREF, IBIAS, A, B, PG1, PG2, VCP
+and D2 as iopins. It is not edited by hand. ``xschem/make_core.py`` writes
+it from ``locan.sizing.loop.connections``, the description of the wiring
+that the study's netlist is also made from, after checking that the
+``[cells]`` table of ``design/vref.toml`` gives the study's cell for every
+role. ``make sizing`` runs the script after the study. The cells of the core
+are not listed primitives yet, so ``make`` writes no symbol of them, and
+their symbols (from ``locan.primitives.symbol``) are embedded in the sheet.
+A listed cell is placed from ``build/sym`` instead.
+
+``make`` netlists the sheet with xschem into
+``build/spice/locan_vref_core.spice``. The rc file sets ``top_is_subckt``, so
+the top level is written as ``.subckt locan_vref_core`` rather than commented
+out, and the port order comes from ``sim_pinnumber`` on the iopins, numbered
+in the order of the study's ``.subckt`` line. Note that xschem takes the
+order from a ``locan_vref_core.sym`` on the library path when there is one,
+so a symbol of the core must keep the same pin order.
+
+``tests/test_core_schematic.py`` checks that the committed sheet is what the
+script writes now, netlists it and compares the result with the study's
+netlist of the core (generator netlists, no routing allowance) through
+``locan.sizing.schematic.compare``. The two ``locan_vref_core`` subcircuits
+must have the same port order and the same instances, each with the same
+nets in order, cell and parameters. Instance names are compared without
+case. The first difference is named in the error.
 
 Ports
 -----
@@ -396,7 +429,8 @@ rows below are those of the specification table.
 Status
 ------
 
-The block, its benches and its views (symbol, LEF, Verilog-A model and
+The schematic of the core is drawn. The block, with its start-up and enable
+circuit, its benches and its views (symbol, LEF, Verilog-A model and
 datasheet) are not built yet. Each open item is listed in the pending list
 with its reason. A row of the table that fails is listed under ``vref:spec``,
 and an unbuilt part under a ``locan:`` key. The six rules that came from the
