@@ -841,7 +841,10 @@ pass LVS. The full run of 2026-12-25 after the two units of the sizing study
 were added gives 28 cells clean in DRC and 26 that pass LVS. The run of
 2026-12-25 after the ``[2, 3, 1]`` mirror and the ``[2, 2, 1]`` MIM array
 were added, the two sets that only another turn order places, gives 30
-cells clean in DRC and 28 that pass LVS. LVS refuses the two guard rings, because their netlist
+cells clean in DRC and 28 that pass LVS. With the ten cells of the reference
+core listed as well (the two pairs, the two mirrors, M9, the two cascodes,
+the bias diode and sink, and the 17 x 17 um capacitor on the M2 drain), the
+run of 2026-12-25 gives 40 cells clean in DRC and 38 that pass LVS. LVS refuses the two guard rings, because their netlist
 holds no device. That item is open in the pending list with a ``tool:``
 reason, and our own ring netlist check stands in for it. That check runs
 Magic's extraction on the streamed ring and passes only when the cell has one
@@ -885,7 +888,8 @@ caught. With the two units of the sizing study added, the full run of
 2026-12-25 caught 56 of 60 faults, and so did the full run on the compact
 matched cells, with all 28 cells clean in DRC and the same 26 passing LVS.
 With the two cells of the turn-order placement and the capm spacing fault
-added, the run of 2026-12-25 caught 61 of 65 faults.
+added, the run of 2026-12-25 caught 61 of 65 faults, and with the cells of
+the reference core 81 of 85.
 The four ring faults cannot be caught, because a ring has no device
 and one net (a wider strip leaves LVS nothing to compare, and there is no
 second label to swap with). They are written anyway and listed as misses in

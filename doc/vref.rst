@@ -115,10 +115,10 @@ and D2 as iopins. It is not edited by hand. ``xschem/make_core.py`` writes
 it from ``locan.sizing.loop.connections``, the description of the wiring
 that the study's netlist is also made from, after checking that the
 ``[cells]`` table of ``design/vref.toml`` gives the study's cell for every
-role. ``make sizing`` runs the script after the study. The cells of the core
-are not listed primitives yet, so ``make`` writes no symbol of them, and
-their symbols (from ``locan.primitives.symbol``) are embedded in the sheet.
-A listed cell is placed from ``build/sym`` instead.
+role. ``make sizing`` runs the script after the study. Every cell of the
+core is a listed primitive, so the sheet places it from ``build/sym``. A cell
+that a new sizing brings and that is not listed yet has its symbol (from
+``locan.primitives.symbol``) embedded in the sheet until it is listed.
 
 ``make`` netlists the sheet with xschem into
 ``build/spice/locan_vref_core.spice``. The rc file sets ``top_is_subckt``, so

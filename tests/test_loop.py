@@ -23,6 +23,13 @@ def test_every_role_of_the_core_has_its_own_cell():
     assert len(names) == len(set(names))
 
 
+def test_every_cell_of_the_chosen_core_is_a_listed_primitive():
+    from locan.primitives import cells as listed
+    by_name = {params.name: params for params in listed.CELLS}
+    for role, params in loop.cells(loop.CHOSEN).items():
+        assert by_name.get(params.name) == params, role
+
+
 def test_two_roles_on_one_cell_are_refused():
     same = replace(GEN, bias_sink=GEN.load)
     with pytest.raises(loop.FitError, match="share a cell"):

@@ -49,6 +49,19 @@ CELLS = [
     # count sets that only a turn order other than their own places
     matched.MirrorParams("locan_mirror_nfet_01v8_w1_l2_231", "nfet_01v8", w=1, l=2, counts=(2, 3, 1)),
     mim.MimParams("locan_mim_w5_l5_221", "cap_mim_m3_1", w=5, l=5, counts=(2, 2, 1)),
+    # the cells of the reference core, as design/vref.toml names them
+    matched.PairParams("locan_pair_nfet_g5v0d10v5_w2p8_l8_n8_d", "nfet_g5v0d10v5", w=2.8, l=8, ratio=8, dummies=True),
+    matched.PairParams("locan_pair_nfet_01v8_w0p42_l10_s5_n2", "nfet_01v8", w=0.42, l=10, stack=5, ratio=2),
+    matched.MirrorParams("locan_mirror_pfet_01v8_lvt_w0p42_l11_s2_11", "pfet_01v8_lvt", w=0.42, l=11, stack=2,
+                         counts=(1, 1)),
+    matched.MirrorParams("locan_mirror_pfet_01v8_lvt_w0p42_l11_s2_84102_c", "pfet_01v8_lvt", w=0.42, l=11, stack=2,
+                         counts=(8, 4, 10, 2), cascode=True),
+    mos.MosParams("locan_nfet_01v8_w0p42_l10_s5", "nfet_01v8", w=0.42, l=10, stack=5),
+    mos.MosParams("locan_nfet_01v8_lvt_w1_l1", "nfet_01v8_lvt", w=1, l=1),
+    mos.MosParams("locan_nfet_01v8_lvt_w4_l1", "nfet_01v8_lvt", w=4, l=1),
+    mos.MosParams("locan_pfet_01v8_lvt_w0p42_l20_s32", "pfet_01v8_lvt", w=0.42, l=20, stack=32),
+    mos.MosParams("locan_nfet_01v8_w0p42_l10_s20", "nfet_01v8", w=0.42, l=10, stack=20),
+    mim.MimParams("locan_mim_w17_l17_1", "cap_mim_m3_1", w=17, l=17, counts=(1,)),
 ]
 
 # the cells that a ring may hold come from the composed cell's own map
