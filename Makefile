@@ -7,9 +7,9 @@ CELLS := $(shell $(PYTHON) -m locan.primitives.cells --list)
 RINGED := $(shell $(PYTHON) -m locan.primitives.cells --ringed)
 CONFIGS = signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all views layouts relayout patches check-rings sizing test clean
+.PHONY: all views layouts relayout patches check-rings sizing vref-sheet test clean
 
-all: layouts build/spice/locan_vref_core.spice
+all: layouts build/spice/locan_vref_core.spice build/spice/vref.spice
 
 # VIEWS FROM THE GENERATORS
 views: build/views.stamp
@@ -48,23 +48,39 @@ relayout:
 patches: build/views.stamp
 	$(PYTHON) tests/faults/make_patches.py
 
-# SCHEMATIC OF THE REFERENCE CORE
+# SCHEMATICS OF THE REFERENCE CORE AND BLOCK
 # xschem runs under a home of its own under build/, so no user configuration is read. top_is_subckt
 # writes the top level as a .subckt. A symbol that xschem cannot find only leaves a comment in the
-# netlist and exit status 0, so the netlist is searched for one.
+# netlist and exit status 0, so the netlist is searched for one. $(1) is the sheet, $(2) the netlist.
 XSCHEM_RUN = build/xschem
-XSCHEM_LOG = build/log/locan_vref_core.xschem.log
-
-build/spice/locan_vref_core.spice: xschem/locan_vref_core.sch build/views.stamp
-	@mkdir -p $(XSCHEM_RUN)/home/.xschem build/spice build/log
+define XSCHEM_NETLIST
+	@mkdir -p $(XSCHEM_RUN)/home/.xschem $(dir $(2)) build/log
 	@printf '%s\n' 'set XSCHEM_LIBRARY_PATH "$(CURDIR)/build/sym:$${XSCHEM_SHAREDIR}/xschem_library"' \
 		'set top_is_subckt 1' > $(XSCHEM_RUN)/xschemrc
-	@rm -f $@
+	@rm -f $(2)
 	HOME=$(CURDIR)/$(XSCHEM_RUN)/home xschem --rcfile $(XSCHEM_RUN)/xschemrc -n -s -q -x -r \
-		-o $(CURDIR)/build/spice -N locan_vref_core.spice $(CURDIR)/$< < /dev/null > $(XSCHEM_LOG) 2>&1 \
-		|| { cat $(XSCHEM_LOG); rm -f $@; exit 1; }
-	@test -s $@ || { echo "error: xschem wrote no $@"; cat $(XSCHEM_LOG); exit 1; }
-	@! grep "IS MISSING" $@ || { echo "error: $@ places a symbol that xschem did not find"; rm -f $@; exit 1; }
+		-o $(CURDIR)/$(dir $(2)) -N $(notdir $(2)) $(CURDIR)/$(1) < /dev/null > build/log/$(notdir $(2)).log 2>&1 \
+		|| { cat build/log/$(notdir $(2)).log; rm -f $(2); exit 1; }
+	@test -s $(2) || { echo "error: xschem wrote no $(2)"; cat build/log/$(notdir $(2)).log; exit 1; }
+	@! grep "IS MISSING" $(2) || { echo "error: $(2) places a symbol that xschem did not find"; rm -f $(2); exit 1; }
+endef
+
+build/spice/locan_vref_core.spice: xschem/locan_vref_core.sch build/views.stamp
+	$(call XSCHEM_NETLIST,$<,$@)
+
+# The block's netlist is xschem's netlist of the sheet followed by the .subckt of every cell that it
+# places, so that a bench or signoff finds every subcircuit in the one file.
+build/spice/vref.spice: build/xschem/vref.spice xschem/make_vref.py
+	$(PYTHON) xschem/make_vref.py --assemble $< $@
+
+build/xschem/vref.spice: xschem/vref.sch build/views.stamp
+	$(call XSCHEM_NETLIST,$<,$@)
+
+# Rewrites the block's sheet from design/vref.toml and netlists it, as make sizing does after the
+# study, and as a fault on the size file needs.
+vref-sheet: $(VENV)/ready
+	$(TEST_PYTHON) xschem/make_vref.py
+	$(MAKE) --no-print-directory build/spice/vref.spice
 
 # GUARD RINGS AROUND THE TAGGED DEVICES
 RING_GDS = build/gds
@@ -86,6 +102,7 @@ sizing: $(VENV)/ready
 	$(TEST_PYTHON) -m locan.sizing.design
 	$(TEST_PYTHON) -m locan.sizing.loop
 	$(TEST_PYTHON) xschem/make_core.py
+	$(TEST_PYTHON) xschem/make_vref.py
 
 # TESTS AND SIGN-OFF
 $(VENV)/ready:

@@ -198,9 +198,12 @@ under its own ``locan:review:`` key until its bench or check exists.
      - EN low drives every start-up, cascode and local-rail node to its
        armed state. The enable bench runs on, off, on with a short off time
        (100 us) and a long one, and reports the slowest settling.
-     - Not built yet. The rule is placed in the block description (section
-       Start-up and enable), and the case is listed as pending.
-     - The enable bench with both off times comes with the benches.
+     - Built. EN low empties the sense node S, fills T, opens the injector
+       switch with its drain end at VDD and arms VCP; D2 is clamped from
+       the edge (Nanopower voltage reference, Start-up and enable).
+     - The enable bench re-enables after 10 us and after 100 us off and
+       reports the slowest of the three edges (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic): 59.5 us at
+       27 °C, 83.7 us at −40 °C, 153.2 us at the limits.
    * - 2.3
      - Start-up is never run at the supply limits, and the crossing run
        cannot see a dead core. Every start-up row runs at 1.8 V. At sf,
@@ -211,13 +214,13 @@ under its own ``locan:review:`` key until its bench or check exists.
      - The startup and enable benches also run at 1.4 and 1.95 V and at −40
        and 85 °C in all five corners. Each run compares its settling with
        200 us and VREF with its expected running value.
-     - Not built yet. The specification table now holds the rows
-       startup_ramp_limits and startup_enable_limits (1.4 and 1.95 V, −40
-       and 85 °C, 2 pF on VREF), which are pending until their benches
-       exist.
-     - The rows startup_ramp_limits and startup_enable_limits of the
-       specification table, at every corner, once the startup and enable
-       benches are built.
+     - Built: the startup and enable benches run at 1.4 and 1.95 V, −40
+       and 85 °C in every corner. A dead core fails: the post refuses an
+       operating point under 10 nA, and a run outside the band at the end
+       of a window reads the window's length.
+     - The rows startup_ramp_limits (157.6 us at ss, −40 °C, 1.4 V) and
+       startup_enable_limits (153.2 us at fs, 85 °C, 1.95 V) on the
+       schematic (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic); the rows stay pending for the layout.
    * - 2.4
      - The IBIAS current is never measured, limited or handed on. The plan
        gives it no nominal value, range or compliance voltage.
@@ -237,10 +240,10 @@ under its own ``locan:review:`` key until its bench or check exists.
      - medium
      - The line figure uses max − min of VREF over the whole sweep from 1.4
        to 1.95 V, so it is never negative.
-     - Not built yet. The rule is placed in the block description (section
-       Benches), and the case is listed as pending.
-     - Unit tests of the line post script with a falling curve and a humped
-       one come with the benches, as does the line row at five corners.
+     - Built: the line bench's post, ``locan.post.line``.
+     - tests/test_line.py (a falling and a humped curve, both orders of the
+       widest excursion); the line row at five corners, 0.180 %/V at ss
+       (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 2.6
      - VREF has no load limit, and settling is shown only with 100 fF. A
        gate stack of eight 1 um x 12 um devices is about 0.8 pF, and 5 pF
@@ -248,12 +251,12 @@ under its own ``locan:review:`` key until its bench or check exists.
      - medium
      - The port table sets a maximum load of 2 pF on VREF. The startup and
        enable benches use it, and the datasheet prints it.
-     - Not built yet. The six settling rows of the specification table
-       now load VREF with 2 pF through the bench parameter cload, and stay
-       pending until their benches exist.
-     - The rows startup_ramp, startup_enable, their _cold and _limits
-       rows, each with cload = 2p. The limit enters the datasheet with the
-       block's views.
+     - Built in the benches: the settling rows load VREF with cload = 2p,
+       every other bench with 100 fF.
+     - The startup and enable benches in the rows startup_ramp,
+       startup_enable, their _cold and _limits rows and
+       startup_enable_mismatch (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic). The datasheet is not built
+       (locan:views:vref_datasheet).
 
 Review of the changed plan
 --------------------------
@@ -284,9 +287,11 @@ whole-loop study (``make sizing``, reported in ``design/loop.txt``).
      - The gates of MC2 and MC3 are on node A, never on VREF. The release
        is sensed on the subthreshold branch (finding 14). The cascode bias
        VCP brings a zero state of its own (review of the chosen core, R1).
-     - tests/test_loop.py checks that both cascode gates are on A. The
-       study's injector runs start from the EN-low state. The startup and
-       enable rows come with the benches.
+     - tests/test_loop.py checks that both cascode gates are on A, and
+       tests/test_vref_schematic.py that the block's core equals the
+       study's. The startup and enable benches measure VREF, which stays
+       at zero in that state, so the second zero state would read the
+       window's length; no run of the rows did (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 11
      - The VREF charge-up left out the gate of M9. A long M9 fed its final
        current took 284 us alone and 529 us with 2 pF at fs, −40 °C.
@@ -311,8 +316,10 @@ whole-loop study (``make sizing``, reported in ``design/loop.txt``).
      - The release bound is taken over 40 samples at every corner, at 1.4
        and 1.95 V and at −40 and 85 °C, and is written into
        ``design/vref.toml``.
-     - The study's mismatch runs: 0.641 nA at fs, −40 °C, 1.4 V. The release
-       bench and its two rows come with the benches (pending).
+     - The study's mismatch runs: 0.641 nA at fs, −40 °C, 1.4 V. The block's
+       start-up has no fixed current threshold (Nanopower voltage reference,
+       Start-up and enable). The release bench and its two rows are not
+       built (locan:review:release_under_mismatch).
    * - 14
      - A release sensed on the saturation branch let the core fall back to
        the zero state.
@@ -322,14 +329,17 @@ whole-loop study (``make sizing``, reported in ``design/loop.txt``).
      - The study's injector runs at fs, −40 °C: 111.9 us released on both
        senses, 201.0 us on the saturation sense alone. This core did not
        fall back, so the run shows the cost of that release and not the
-       loss that the review found.
+       loss that the review found. The block releases on the PG1 and PG2
+       senses in series and on the B sense; the startup and enable rows
+       run it (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 15
      - A cascode bias armed at a rail kicked the subthreshold mirror gate to
        2.16 V, and one armed at VDD never started.
      - high
      - VCP is armed at its running value while EN is low.
-     - The study's injector runs arm VCP that way. The enable rows, with
-       the re-enables, come with the benches.
+     - The block arms VCP with two diodes against PB while EN is low, and
+       pulls it down on A until the release. The enable bench with its
+       re-enables after 10 and 100 us off (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
 
 Review of the chosen core
 -------------------------
@@ -363,14 +373,16 @@ the arming of VCP.
        start-up circuit must pull it there during a ramp as well and release
        it with the injector. The running VDD − VCP lies between 0.69 and
        1.01 V over corners, VDD and temperature.
-     - Pending until the start-up circuit exists
-       (locan:review:vcp_zero_state). The study's injector runs arm VCP.
+     - The block's VCP arm and pull-down (Nanopower voltage reference,
+       Start-up and enable). A ramp with EN tied to VDD, where VCP follows
+       VDD up, is the startup bench: 157.6 us at worst
+       (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - R2
      - VCP armed at VSS kicks PG2 to 2.03 to 2.07 V and the core did not
        start within 300 us.
      - medium
      - Never arm VCP at a rail. This is finding 15 applied to VCP.
-     - The enable rows with a probe on PG2 (pending).
+     - The enable rows (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic); PG2 is not probed by the bench.
    * - R3
      - The capacitor on the M2 drain feeds the release sense. Its charging
        current flows through P5 while B is at VSS, up to 76 times the final
@@ -388,7 +400,9 @@ the arming of VCP.
      - medium
      - Removed with the capacitor. The node remains in the core with its
        own junction and gate charge only.
-     - The enable bench with both off times (pending).
+     - The enable bench with its re-enables after 10 and 100 us off; with
+       the capacitor kept in the chosen core, D2 is clamped from the edge
+       (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - R5
      - Start-up leaves little margin, and the VREF charge-up at ss, −40 °C
        came to about 88 us by hand with k = 1.
@@ -433,7 +447,8 @@ the arming of VCP.
        applies.
      - low
      - Removed with the capacitor for the part due to it.
-     - The enable bench's t_settle_bias (pending).
+     - The enable bench's t_settle_bias: 202 us at fs with 100 fF on VREF,
+       a miss of the stretch row bias_settle (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - R11
      - Line and supply rejection with the uncascoded P6.
      - none
@@ -493,11 +508,11 @@ signal node (Sizing of the reference core, The whole loop).
      - The plan's fixes: VCP armed to track VDD, release thresholds as
        shares of running currents, the injector sized at 85 °C and 1.4 V.
        The study's scratch start-up follows the last two.
-     - The start-up circuit is not drawn, so startup_ramp_limits and
-       startup_enable_limits have no bench (locan:review:startup_at_supply_limits,
-       locan:review:vcp_zero_state). The study's scratch start-up, with
-       its thresholds at half of each running current, settles at every
-       corner at −40 and 85 °C and 1.4 and 1.95 V within 65.4 to 99.7 us.
+     - The startup and enable benches at the limits, rows
+       startup_ramp_limits and startup_enable_limits: 157.6 and 153.2 us at
+       worst (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic). The block's VCP arm tracks VDD only in part
+       and its release has no fixed threshold (Nanopower voltage reference,
+       Start-up and enable).
    * - 18
      - Removing the A to PG1 coupling alone cannot reach 40 us: it saves
        about 11 us of the 63 % time, and A to B, A to D2 and the buses of B
@@ -516,10 +531,10 @@ signal node (Sizing of the reference core, The whole loop).
      - high
      - The injector is sized against the hot running current at 1.4 V.
      - The study's injector of 90 nA against 84.4 nA running at sf, 85 °C,
-       1.4 V (budget met). With the release on three senses the study's
-       20 nA variant at sf, 85 °C released at 52.2 us and settled at
-       63.9 us, so it no longer shows the fault there; the rows with a
-       transistor start-up are pending.
+       1.4 V. The block's injector at 85 °C and 1.4 V: the startup and
+       enable benches settle within 110.6 and 135.5 us at worst (ss),
+       rows startup_ramp_limits and startup_enable_limits
+       (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 20
      - Slow dies in the cold: a mismatch sample at fs, −40 °C, 1.4 V runs
        at 0.641 nA against 1.68 nA, and no row had mismatch in a
@@ -529,8 +544,9 @@ signal node (Sizing of the reference core, The whole loop).
        on its slowest sample.
      - The study's slowest sample (fs, seed 24, 0.860 nA) settles at
        128.5 us, within 150 us; with 0.4 pF on D2 it took 150.9 us, which is
-       why 0.6 pF was chosen. The row has no bench yet
-       (vref:spec:startup_enable_mismatch).
+       why 0.6 pF was chosen. The enable bench on 10 samples in ss, sf and
+       fs at −40 °C, 1.4 V, row startup_enable_mismatch: 176.5 us at fs,
+       sample 5 (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 21
      - The supply budget of 150 nA with 30 nA kept for start-up was broken
        (173 nA), and the current levers would break the row.
@@ -560,4 +576,6 @@ signal node (Sizing of the reference core, The whole loop).
        the slowest sample: 128.5 us at worst. Without the clamp the study
        settled at 97.8 us against 93.5 us at ss, −40 °C, 1.4 V, and on the
        PG1 and PG2 senses alone at 146.0 us against 65.4 us at sf, 85 °C,
-       1.4 V. The clamp in transistors is for the block schematic.
+       1.4 V. The block clamps D2 with a diode of the MC3 cell through a
+       switch on STR; the startup and enable rows run it
+       (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).

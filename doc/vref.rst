@@ -8,10 +8,11 @@ Voltage Reference Generator" (Sections III to VII). The sensor-node front end
 that uses it wakes for short bursts, so start-up after an enable edge matters
 as much as the static figures. Every device of the block is an instance of a
 LOCAN primitive, and every size is read from ``design/vref.toml``. This note
-describes the block as planned and sized. Its sizing is done on the core
-of extracted cells (see Sizing of the reference core), and the schematic of
-the core is drawn (Schematic of the core, below). The start-up and enable
-circuit, the block schematic, the layout and the benches are not built yet.
+describes the block as sized and drawn as a schematic. Its sizing is done
+on the core of extracted cells (see Sizing of the reference core), the
+schematic of the core is drawn (Schematic of the core, below), and the block's
+schematic adds the start-up and enable circuit (Start-up and enable). The
+benches run on the block's schematic netlist; the layout is not built yet.
 
 Design
 ------
@@ -136,6 +137,26 @@ must have the same port order and the same instances, each with the same
 nets in order, cell and parameters. Instance names are compared without
 case. The first difference is named in the error.
 
+Schematic of the block
+~~~~~~~~~~~~~~~~~~~~~~
+
+``xschem/vref.sch`` is the block: the core's cells, placed flat from the same
+description of the wiring (``locan.sizing.loop.connections``) with the sizes
+read from ``design/vref.toml``, and the start-up and enable cells of the
+table in ``xschem/make_vref.py``, which writes the sheet. The script refuses
+a size file whose device table and ``[cells]`` table disagree, so a size is
+never changed without its cell. ``make`` netlists the sheet with xschem into
+``build/xschem/vref.spice`` and then appends the ``.subckt`` of every cell
+that it places, each once and each from ``build/spice``, into
+``build/spice/vref.spice``, the netlist that signoff and the benches read.
+The subcircuit is ``vref`` with the ports VDD, VSS, EN, VREF and IBIAS, and
+the nodes A, B, PG1, PG2, VCP and D2 keep the study's names.
+``tests/test_vref_schematic.py`` checks that the committed sheet is what the
+script writes, that every placed cell is a listed primitive with no ``m=``
+and no element other than a subcircuit call, and that the core part of
+xschem's netlist equals the study's netlist instance by instance
+(``locan.sizing.schematic.compare_part``).
+
 Ports
 -----
 
@@ -174,53 +195,128 @@ they are labelled.
 Start-up and enable
 -------------------
 
-EN high runs the reference. EN low turns every branch off and must meet
-these rules:
+EN high runs the reference. The block's sheet, ``xschem/vref.sch``, holds
+the core (placed from the study's description of its wiring) and the
+start-up and enable circuit of the table ``STARTUP`` in
+``xschem/make_vref.py``, which writes the sheet. Every device is an instance
+of a listed primitive. The logic is made of 0.42/0.15 um units, and every
+switch on a core node is a 0.42/1 um unit.
 
-- The pMOS mirror gates are pulled to VDD and nodes A, B and VREF to VSS,
-  so the core rests in its zero state.
-- Every start-up, cascode and local-rail node is also driven to its armed
-  state, so a re-enable after a short off time starts exactly like a cold
-  enable.
-- The start-up sense branch and the injector are gated off. Otherwise the
-  injector sees the zero state and drives node A against its pull-down
-  (about 2 uA for a W/L = 1/100 device).
-- The internal EN inverter is a CMOS inverter of unit devices and draws no
-  static current.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
 
-The start-up circuit senses the zero state and injects current into node A.
-It must start the core after a VDD ramp with EN tied high and after an EN
-edge with VDD steady, in every corner, at VDD from 1.4 to 1.95 V and from −40
-to 85 °C. Its further rules are:
+   * - Devices
+     - Cell
+     - Role
+   * - XIE_P, XIE_N
+     - pfet_01v8 and nfet_01v8, 0.42/0.15 um
+     - the EN inverter, output ENB; a CMOS inverter draws no static current
+   * - XSPG1, XSPG2
+     - pfet_01v8, 0.42/1 um
+     - EN low pulls PG1 and PG2 to VDD
+   * - XSA, XSB, XSR
+     - nfet_01v8, 0.42/1 um
+     - EN low (ENB high) pulls A, B and VREF to VSS
+   * - XINJ, XINJS
+     - pfet_01v8_lvt, 16 gates of 0.42/20 um, gate on VSS; pfet_01v8,
+       0.42/1 um
+     - the injector: the long device is always on and is switched into A
+       at its drain end by XINJS while GINJ is low
+   * - XQ1, XQ2, XCS
+     - pfet_01v8_lvt, 2 gates of 0.42/11 um (a P5 unit and a P7 unit);
+       MIM 5 x 5 um
+     - the PG1 and PG2 senses in series charge the capacitor on node S
+   * - XRS
+     - nfet_01v8, 0.42/1 um
+     - EN low empties S
+   * - XQ3, XRT, XCT
+     - nfet_01v8, 5 gates of 0.42/10 um (an M4 unit); pfet_01v8,
+       0.42/1 um; MIM 5 x 5 um from T to VDD
+     - the B sense empties node T, which EN low fills and which the MIM
+       carries up with VDD during a ramp
+   * - XIT, XNR, XNG, XIS
+     - 0.42/0.15 um units
+     - TB = not T, RELB = NAND(S, TB), GINJ = NAND(EN, RELB), STR = not GINJ
+   * - XD2S, XD2C
+     - nfet_01v8, 0.42/1 um; nfet_01v8_lvt 4/1 um as a diode (the MC3
+       cell)
+     - while STR is high, D2 is clamped by the diode
+   * - XVA1, XVA2, XVA3, XVA4
+     - two nfet_01v8 0.42/1 um switches; the MB cell and the MC2 cell as
+       diodes in series
+     - while EN is low or STR is high, the diodes pull VCP down against PB
+   * - XVS, XVK
+     - nfet_01v8, 0.42/1 um; nfet_01v8, 14 gates of 0.42/10 um, gate on A
+     - while STR is high, VCP is pulled down further as A rises
 
-- It releases below the lowest final core current found over the mismatch
-  samples at every corner, VDD and temperature. A threshold close to the
-  nominal current would never be reached on some dies, because a 5 mV pair
-  offset lowers the final current by about 10 %. The sizing study on the
-  extracted cells puts that bound at 0.860 nA of the subthreshold branch
-  (fs, −40 °C, 1.4 V, seed 24 of 40), and ``design/vref.toml`` holds it.
-- The release is sensed on the subthreshold branch, a current that flows
-  only when both branches run, and it must hold for some microseconds
-  before it takes effect. The study's scratch start-up waits until a PG1
-  sense, a PG2 sense and a copy of M4 on B each pass half of their own
-  running currents for 10 us. With a 90 nA injector it settled within
-  99.7 us at every corner, at −40 and 85 °C and at 1.4 and 1.95 V, and in
-  128.5 us on the slowest mismatch sample (fs, −40 °C, 1.4 V).
-- The capacitor of about 0.6 pF on the M2 drain makes D2 a start-up node.
-  The study clamps D2 at its running value (0.28 to 0.33 V over corners,
-  temperature and VDD) from the edge until the release.
-- VCP is a start-up node. With B at VSS the bias string holds VCP near VDD,
-  the saturation cascodes are off and the core has a second zero state. EN
-  low arms VCP near its running value, never at a rail, and the start-up
-  circuit pulls it there during a VDD ramp too.
-- Settling within 200 us is met by the speed of the loop, with a closed-loop
-  time constant of at most 40 us at the slow-nMOS corner and −40 °C.
-- At the operating point the injector carries less than 1 % of its branch
-  current on every mismatch sample.
-- The injector's off-state leakage stays below 1 % of the core branch
-  current at the ff corner and 85 °C, so it does not bend the temperature
-  curve. The benches print this leakage.
-- The standing current of the sense branch counts in the supply budget.
+EN low puts every node in its armed state, so that a re-enable after a
+short off time starts like the first edge:
+
+- PG1 and PG2 are at VDD and A, B and VREF at VSS, so every branch of the
+  core is off.
+- S is empty and T is full, so the release logic says "not started".
+- GINJ is high (EN low forces the NAND), so the injector switch is open,
+  and the injector's drain end INJD sits at VDD, with no path for current.
+  At the edge the current flows into A from the first moment, without
+  waiting for the channel of the long device to charge.
+- VCP sits where PB balances the arm diodes. The diodes are the MB cell and
+  the MC2 cell, so the arm follows corner and temperature roughly as the
+  running VCP does. Operating-point runs of the arm made while the circuit
+  was chosen (scratch runs, not committed) put it within −0.14 to +0.18 V
+  of the running value at 1.8 V in the five corners at −40, 27 and 85 °C,
+  0.18 V under it at fs, 85 °C, 1.95 V, and up to 0.37 V over it at 1.4 V
+  and −40 °C, where the pull-down on A takes over. It does not track VDD
+  fully, which is why the pull-down on A exists. The arm draws about
+  1.8 nA at tt, 27 °C, most of the power-down current.
+- D2 keeps the value at which the core left it; the clamp sets it at the
+  edge.
+
+After the EN edge, or during a VDD ramp with EN tied to VDD, GINJ is low
+and STR high until the release. The injector drives A, the arm and the
+pull-down on A bring VCP down so that the cascodes of P7 to P10 conduct,
+and D2 is held near its running value by the clamp diode, so that the
+capacitor on D2 does not stall the loop after the release (design review,
+finding 23).
+
+The release waits for two conditions. S must charge to the switching point
+of the NAND through the PG1 and PG2 senses in series, which conduct only
+while both mirror gates are pulled down; the 5 x 5 um capacitor on S makes
+this take some microseconds, which is the hold. T must be emptied by the M4
+copy on B, which conducts only once the saturation mirror feeds B. The T
+condition is the one that matters in a ramp: there the clamp's current
+through MC2 pulls PG1 down, and S charges with B still at VSS, so without T
+the injector would stop before the core runs. The sense branch has no
+standing current: S has no path to VSS while EN is high, and XQ1 and XQ2
+stop conducting once S reaches VDD. No sense is held to a fixed current
+threshold, so nothing in the release depends on the running current's
+value: it is a ratio only in the sense that each copy conducts in
+proportion to its own branch. The release bound of ``design/vref.toml``
+(0.860 nA) is therefore not a threshold of this circuit; what it must hold
+is that the released core keeps running, which the transient rows check on
+every run and the mismatch row on ten samples in each slow corner.
+
+Once released, S stays at VDD and T at VSS while the core runs, so the
+start-up stays released. A core that falls back to zero after the release
+would not be restarted until EN falls; no run of the rows showed a fall
+back.
+
+The rules that the plan sets, and how they stand:
+
+- EN low arms every start-up and cascode node: built as above. The enable
+  bench re-enables after 10 us and after 100 us off.
+- The injector is gated by EN and carries no current at the operating
+  point: its switch is open. Its off-state leakage at 85 °C is printed by
+  the temp bench as a share of the M1 current.
+- The sense branch's standing current counts in the supply row: it has
+  none once S is full.
+- The injector is strong enough at 85 °C and 1.4 V: there the slowest
+  start-up took 135.5 us after the enable edge and 110.6 us after a ramp,
+  both at ss (signoff run of 2026-12-25, Results on the schematic).
+- The plan asked for release thresholds as shares of running currents. The
+  circuit has no fixed threshold at all; it waits for the chain of senses
+  and a hold. This is a different reading of the rule, written here so
+  that a review can judge it.
 
 Bias output
 -----------
@@ -276,9 +372,10 @@ TC, line figure, settling time) is a Python module run as the bench's
        value
    * - enable
      - t_settle, t_settle_bias
-     - EN runs on, off, on with VDD steady, with an off time of 100 us and
-       with a long off time, and the slowest settling after a rising edge
-       is reported
+     - EN rises at 5 us, falls at 605 us, rises after 10 us off, falls at
+       1215 us and rises after 100 us off, with VDD steady; the slowest
+       settling after the three rising edges is reported, each measured up
+       to the next fall (or to the end of the 2 ms run)
    * - pd
      - idd
      - EN low, supply current in nA
@@ -312,6 +409,81 @@ before the edge.
 The startup and enable benches load VREF with 2 pF, the limit of the port
 table. Every other bench loads VREF with 100 fF. Every bench loads IBIAS with
 a diode-connected nFET.
+
+The benches are ``benches/vref_*.sp``. The settling time is taken by
+``locan.post.settle``: the deck prints the operating value of VREF and the
+supply current at it, the post refuses a run whose operating point draws
+under 10 nA (a core in its zero state), and takes the last time that VREF
+leaves 1 % of its operating value in each window, with the crossing found
+by linear interpolation between samples; a window still outside at its end
+gives its length. The transients use ``method=gear`` with a 2 us largest
+step. One thread a run comes from the ``.spiceinit`` that signoff writes for
+its runs (``set num_threads=1``, read in its run folders on 2026-12-25). The temp bench prints the injector's off-state current at 85 °C and
+its share of the M1 current, and the op bench the sense branch's and the
+injector's currents at the operating point.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/vref.toml`` on 2026-12-25 held every row to the
+schematic netlist (the ROW/schematic items). The worst corner of each row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Row
+     - Worst value
+     - Where
+   * - supply_current
+     - 143.8 nA
+     - ff, 27 °C, 1.8 V (118.3 to 143.8 nA)
+   * - tc
+     - 102.6 ppm/°C
+     - sf (74.7 to 102.6)
+   * - line
+     - 0.180 %/V
+     - ss
+   * - psrr
+     - −59.5 dB
+     - ss
+   * - startup_ramp
+     - 102.6 us
+     - ss
+   * - startup_enable
+     - 59.5 us
+     - sf
+   * - startup_ramp_cold
+     - 142.3 us
+     - ss, −40 °C
+   * - startup_enable_cold
+     - 83.7 us
+     - sf, −40 °C
+   * - startup_ramp_limits
+     - 157.6 us
+     - ss, −40 °C, 1.4 V
+   * - startup_enable_limits
+     - 153.2 us
+     - fs, 85 °C, 1.95 V
+   * - startup_enable_mismatch
+     - 176.5 us
+     - fs, −40 °C, 1.4 V, sample 5 of 10
+   * - powerdown_current (stretch)
+     - 3.34 nA
+     - ff (1.00 to 3.34 nA)
+   * - bias_settle (stretch)
+     - 202 us, missed
+     - fs, 100 fF on VREF
+
+With the subthreshold width ratio halved (the fault of the specification)
+the same run read a box TC of 296 to 621 ppm/°C, so spec:tc catches it. The
+injector's off-state current at 85 °C was at most 0.029 pA (fs), 4.0e-5 %
+of the M1 current; at the operating point at 27 °C the injector carried at
+most 1.3e-4 pA (fs) and the sense branch at most 0.36 pA (sf), from the op
+bench run with ``signoff sim signoff/vref.toml op --schematic`` the same
+day. bias_settle is a stretch row and is listed as missed: IBIAS flows
+through a cascode on VCP, which recovers slowly from the start-up's
+pull-down (see Start-up and enable).
 
 Besides the gated rows, the startup and enable benches run at the four
 combinations of VDD 1.4 and 1.95 V with −40 and 85 °C, in all five corners.

@@ -17,8 +17,12 @@ def test_every_cell_is_listed():
     assert config()["library"]["cells"] == [cell.name for cell in cells.CELLS]
 
 
+def block_config():
+    return tomllib.loads((ROOT / "signoff" / "vref.toml").read_text())
+
+
 def test_every_patch_has_one_fault_and_back():
-    entries = config()["fault"]
+    entries = config()["fault"] + block_config()["fault"]
     patched = sorted(entry["patch"] for entry in entries)
     assert len(set(patched)) == len(patched)
     on_disk = sorted(str(path.relative_to(ROOT)) for path in FAULTS.glob("*.patch"))
@@ -62,3 +66,11 @@ def test_width_patch_moves_merged_width_by_three_percent():
             assert (wider * count - cell.w_nm) * 100 >= 3 * cell.w_nm
     assert make_patches.grow(420) == 435
     assert make_patches.grow(1000) == 1030
+
+
+def test_the_ratio_fault_of_the_specification_fails_the_tc_row():
+    entries = {entry["name"]: entry for entry in block_config()["fault"]}
+    entry = entries["subthreshold_ratio_halved"]
+    assert entry["fails"] == "spec:tc"
+    assert entry["patch"] == "tests/faults/subthreshold_ratio_halved.patch"
+    assert entry["build"] == "make vref-sheet"

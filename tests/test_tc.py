@@ -142,9 +142,18 @@ def test_bad_file_fails(tmp_path, text, message):
 
 # COMMAND LINE
 
+CLEAN_LOG = "Circuit: temp\nNo. of Data Rows : 26\n"
+
+
+def clean_log(folder):
+    path = folder / "run.log"
+    path.write_text(CLEAN_LOG)
+    return str(path)
+
+
 def test_main_prints_tc(tmp_path, capsys):
     path = write_curve(tmp_path / "curve.txt", TEMPERATURES, linear(20e-6))
-    assert tc.main([str(path)]) == 0
+    assert tc.main([str(path), "--log", clean_log(tmp_path)]) == 0
     name, equals, number = capsys.readouterr().out.split()
     assert (name, equals) == ("tc", "=")
     assert float(number) == pytest.approx(linear_tc(20e-6), rel=1e-5)
@@ -152,6 +161,7 @@ def test_main_prints_tc(tmp_path, capsys):
 
 def test_main_reads_signoff_dir(tmp_path, capsys, monkeypatch):
     write_curve(tmp_path / "temp.txt", TEMPERATURES, linear(-20e-6))
+    clean_log(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert tc.main(["--name", "tc_falling"]) == 0
     assert capsys.readouterr().out == f"tc_falling = {linear_tc(-20e-6):.6g}\n"
@@ -160,7 +170,7 @@ def test_main_reads_signoff_dir(tmp_path, capsys, monkeypatch):
 def test_main_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "temp.txt"
     path.write_text(" -40 1.2\n 27 abc\n")
-    assert tc.main([str(path)]) == 1
+    assert tc.main([str(path), "--log", clean_log(tmp_path)]) == 1
     assert capsys.readouterr().err.startswith("error: ")
 
 
@@ -168,3 +178,18 @@ def test_main_without_file_or_signoff_dir_fails(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tc.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log", ["Warning : Nodeset on non-existent node - xdut.a, ignored\n",
+                                 "Error: unknown subckt: xdut\n"])
+def test_main_fails_on_a_log_that_names_a_missing_node(tmp_path, capsys, log):
+    path = write_curve(tmp_path / "temp.txt", TEMPERATURES, linear(20e-6))
+    (tmp_path / "run.log").write_text(log)
+    assert tc.main([str(path), "--log", str(tmp_path / "run.log")]) == 1
+    assert "ngspice says" in capsys.readouterr().err
+
+
+def test_main_without_a_log_fails(tmp_path, capsys):
+    path = write_curve(tmp_path / "temp.txt", TEMPERATURES, linear(20e-6))
+    assert tc.main([str(path), "--log", str(tmp_path / "missing.log")]) == 1
+    assert "cannot be read" in capsys.readouterr().err

@@ -51,17 +51,19 @@ def pins(text):
     return found
 
 
-def schematic_text(core=loop.CHOSEN):
-    parts = loop.cells(core)
+def sheet_text(script, ports, placed):
+    """The text of a sheet: ports as iopins numbered in the order given (xschem orders the ports of
+    the top .subckt by sim_pinnumber), and each (instance, params, nets, comment) of placed as its
+    cell's symbol with a net label on every pin."""
     listed = library.every_cell()
     text = [f"v {{{symbol.XSCHEM_FORMAT}",
-            "* written by xschem/make_core.py from design/vref.toml, do not edit",
+            f"* written by xschem/{script} from design/vref.toml, do not edit",
             "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 
     # PORTS
-    # xschem orders the ports of the top .subckt by sim_pinnumber. A locan_vref_core.sym on the
-    # library path would set the order instead, so none must be written.
-    for number, port in enumerate(loop.PORTS.split(), start=1):
+    # A symbol of the sheet's own name on the library path would set the order instead, so none
+    # must be written.
+    for number, port in enumerate(ports, start=1):
         text.append(f"C {{devices/iopin.sym}} {PORT_X} {(number - 1) * PORT_PITCH} 0 0 "
                     f"{{name=p{number} lab={port} sim_pinnumber={number}}}")
 
@@ -69,12 +71,11 @@ def schematic_text(core=loop.CHOSEN):
     # make writes symbols only of the listed primitives, so a cell that the list does not hold
     # carries its symbol embedded in the sheet.
     labels = 0
-    for index, (instance, role, nets, comment) in enumerate(loop.connections(core)):
-        params = parts[role]
+    for index, (instance, params, nets, comment) in enumerate(placed):
         drawn = symbol.symbol(params.name, loop.generator_text(params))
         found = pins(drawn)
         if len(found) != len(nets):
-            raise SheetError(f"{instance}: {params.name} has {len(found)} pins and the core gives {len(nets)} nets")
+            raise SheetError(f"{instance}: {params.name} has {len(found)} pins and the sheet gives {len(nets)} nets")
         x, y = (index % COLUMNS) * COLUMN, (index // COLUMNS) * ROW
         if comment:
             text.append(f"T {{{comment}}} {x - 60} {y - 80} 0 0 0.2 0.2 {{}}")
@@ -87,6 +88,16 @@ def schematic_text(core=loop.CHOSEN):
             text.append(f"C {{devices/lab_pin.sym}} {x + pin_x:g} {y + pin_y:g} 0 {1 if pin_x > 0 else 0} "
                         f"{{name=l{labels} lab={net}}}")
     return "\n".join(text) + "\n"
+
+
+def core_placed(core=loop.CHOSEN):
+    """(instance, params, nets, comment) of every cell of the core, from the study's description."""
+    parts = loop.cells(core)
+    return [(instance, parts[role], nets, comment) for instance, role, nets, comment in loop.connections(core)]
+
+
+def schematic_text(core=loop.CHOSEN):
+    return sheet_text("make_core.py", loop.PORTS.split(), core_placed(core))
 
 
 def main():

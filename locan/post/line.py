@@ -4,11 +4,11 @@ import os
 import sys
 from pathlib import Path
 
+from locan.post.log import check_log
 from locan.post.tc import CurveError, checked, read_curve
 
 LOW, HIGH, NOMINAL = 1.4, 1.95, 1.8     # V, the span of the line row and the supply of its reference value
 EDGE = 1e-6                             # V, how near a sweep point must come to an end of the span
-LOG_FAULTS = ("non-existent node", "could not find a valid modelname", "unknown subckt", "error")
 
 
 def line_figure(supplies, values):
@@ -26,17 +26,6 @@ def line_figure(supplies, values):
     if not nominal[0] > 0:
         raise CurveError(f"V_REF at {NOMINAL:g} V is {nominal[0]:g} V, not positive")
     return (max(inside) - min(inside)) / nominal[0] / (HIGH - LOW) * 100
-
-
-def check_log(path):
-    """ngspice only warns on a probe or a .nodeset of a missing net, so the run's log is read for it."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise CurveError(f"{path}: cannot be read ({error.strerror or error})")
-    for line in text.lower().splitlines():
-        if any(fault in line for fault in LOG_FAULTS):
-            raise CurveError(f"{path}: ngspice says {line.strip()!r}")
 
 
 def main(argv=None):

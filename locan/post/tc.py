@@ -136,17 +136,21 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/temp.txt)")
     parser.add_argument("--column", type=int, default=1, help="column that holds the value")
     parser.add_argument("--name", default="tc", help="name printed before the figure")
+    parser.add_argument("--log", help="ngspice log of the run, read for missing nets (default $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    path = args.file
-    if path is None:
-        signoff_dir = os.environ.get("SIGNOFF_DIR")
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    path, log = args.file, args.log
+    if path is None or log is None:
         if not signoff_dir:
-            print("error: no FILE given and SIGNOFF_DIR is not set", file=sys.stderr)
+            print("error: give FILE and --log, or set SIGNOFF_DIR", file=sys.stderr)
             return 1
-        path = Path(signoff_dir) / "temp.txt"
+        path = path or Path(signoff_dir) / "temp.txt"
+        log = log or Path(signoff_dir) / "run.log"
 
     try:
+        from locan.post.log import check_log         # log imports this module
+        check_log(log)
         tc = box_tc(*read_curve(path, args.column))
     except CurveError as error:
         print(f"error: {error}", file=sys.stderr)

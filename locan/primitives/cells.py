@@ -62,6 +62,14 @@ CELLS = [
     mos.MosParams("locan_pfet_01v8_lvt_w0p42_l20_s32", "pfet_01v8_lvt", w=0.42, l=20, stack=32),
     mos.MosParams("locan_nfet_01v8_w0p42_l10_s20", "nfet_01v8", w=0.42, l=10, stack=20),
     mim.MimParams("locan_mim_w17_l17_1", "cap_mim_m3_1", w=17, l=17, counts=(1,)),
+    # the start-up and enable cells of the reference block, as xschem/make_vref.py places them
+    mos.MosParams("locan_pfet_01v8_w0p42_l0p15", "pfet_01v8", w=0.42, l=0.15),
+    mos.MosParams("locan_nfet_01v8_w0p42_l0p15", "nfet_01v8", w=0.42, l=0.15),
+    mos.MosParams("locan_pfet_01v8_w0p42_l1", "pfet_01v8", w=0.42, l=1),
+    mos.MosParams("locan_nfet_01v8_w0p42_l1", "nfet_01v8", w=0.42, l=1),
+    mos.MosParams("locan_pfet_01v8_lvt_w0p42_l11_s2", "pfet_01v8_lvt", w=0.42, l=11, stack=2),
+    mos.MosParams("locan_pfet_01v8_lvt_w0p42_l20_s16", "pfet_01v8_lvt", w=0.42, l=20, stack=16),
+    mos.MosParams("locan_nfet_01v8_w0p42_l10_s14", "nfet_01v8", w=0.42, l=10, stack=14),
 ]
 
 # the cells that a ring may hold come from the composed cell's own map

@@ -112,3 +112,27 @@ def compare(expected, found, name):
         if want.parameters != got.parameters:
             raise SchematicError(f".subckt {name}: {got.name} carries {' '.join(got.parameters) or 'no parameter'}, "
                                  f"expected {' '.join(want.parameters) or 'no parameter'}")
+
+
+def compare_part(expected, expected_name, found, found_name):
+    """Every instance of .subckt expected_name of the expected text must stand in .subckt found_name
+    of the found text under the same name, with the same cell, nets in order and parameters; the
+    found subcircuit may hold more. Nets are compared by name, so the expected subcircuit's ports
+    must carry the names of the found one's nets. Raises SchematicError at the first difference."""
+    _, expected_instances = read_subckt(expected, expected_name, "expected text")
+    _, found_instances = read_subckt(found, found_name, "found text")
+    if not expected_instances:
+        raise SchematicError(f".subckt {expected_name} of the expected text places nothing")
+    for key, want in expected_instances.items():
+        if key not in found_instances:
+            raise SchematicError(f".subckt {found_name}: {want.name} is missing")
+        got = found_instances[key]
+        if want.cell.lower() != got.cell.lower():
+            raise SchematicError(f".subckt {found_name}: {got.name} places {got.cell or 'no subcircuit'}, "
+                                 f"expected {want.cell or 'no subcircuit'}")
+        if lower(want.nets) != lower(got.nets):
+            raise SchematicError(f".subckt {found_name}: {got.name} is on {' '.join(got.nets)}, expected "
+                                 f"{' '.join(want.nets)}")
+        if want.parameters != got.parameters:
+            raise SchematicError(f".subckt {found_name}: {got.name} carries {' '.join(got.parameters) or 'no parameter'}, "
+                                 f"expected {' '.join(want.parameters) or 'no parameter'}")
