@@ -7,7 +7,7 @@ CELLS := $(shell $(PYTHON) -m locan.primitives.cells --list)
 RINGED := $(shell $(PYTHON) -m locan.primitives.cells --ringed)
 CONFIGS = signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all views layouts relayout patches check-rings sizing vref-sheet test clean
+.PHONY: all views layouts relayout patches check-rings sizing vref-sheet mc test clean
 
 all: layouts build/spice/locan_vref_core.spice build/spice/vref.spice
 
@@ -103,6 +103,13 @@ sizing: $(VENV)/ready
 	$(TEST_PYTHON) -m locan.sizing.loop
 	$(TEST_PYTHON) xschem/make_core.py
 	$(TEST_PYTHON) xschem/make_vref.py
+
+# MONTE CARLO OF THE BLOCK
+# 300 mismatch samples and 300 of global and local variation at tt, 27 C, and the release check's
+# 40 samples at -40 and 85 C and 1.4 and 1.95 V in every corner, on the schematic netlist; rewrites
+# design/mc.txt. It takes about 25 minutes on six cores.
+mc: build/spice/vref.spice
+	$(PYTHON) -m locan.vref.mc
 
 # TESTS AND SIGN-OFF
 $(VENV)/ready:

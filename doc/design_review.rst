@@ -120,9 +120,11 @@ it. None of these tests exists yet, except the LVS faults of finding 5.
      - medium
      - The spread is budgeted at σ/µ of at most 2.1 % from the kit's
        coefficients, mainly through the area of M1, M2 and the mirror units.
-     - The spread row (40 samples at five corners) and ``make mc`` with 300
-       samples come with the benches. The predicted spread comes with the
-       sizing study.
+     - The spread row (40 samples at five corners): σ/µ 1.73 % at sf, the
+       worst corner, on the block's schematic (signoff run of 2026-12-25).
+       ``make mc`` on 2026-12-25: 1.343 % over 300 mismatch samples and
+       1.651 % over 300 samples of global and local variation at tt
+       (design/mc.txt).
    * - 8
      - TC budget on the wrong VREF. The budget assumed 0.8 V, but the
        zero-TC point with an nfet_01v8 M9 lies at 0.63 to 0.74 V. There a
@@ -184,11 +186,18 @@ under its own ``locan:review:`` key until its bench or check exists.
        over mismatch samples at every corner, VDD and temperature. Settling
        is met by the speed of the loop. At the operating point the injector
        must carry less than 1 % of its branch current on every sample.
-     - Not built yet. The rule is placed in the block description (section
-       Start-up and enable), and the case is listed as pending.
-     - The release run comes with the benches. It takes the mismatch
-       samples at every corner, VDD and temperature and prints the lowest
-       final core current and the largest injector share.
+     - Built differently: the block's start-up has no current threshold
+       (Nanopower voltage reference, Start-up and enable), and the injector
+       is switched off, not throttled, at the release. The final current is
+       still held above the study's release bound.
+     - The release bench (the mc deck on 10 mismatch samples in every
+       corner at −40 and 85 °C, 1.4 and 1.95 V) and its two rows of our
+       own, release_current (at least 0.860 nA) and release_injector_share
+       (at most 1 %), in signoff/vref.toml; ``make mc`` runs 40 samples at
+       each condition and reports both (design/mc.txt): over 40 samples
+       the lowest final current is 0.8499 nA (fs, −40 °C, 1.4 V), under the
+       bound, a listed miss (locan:vref:release_bound_on_40_samples); the
+       largest injector share is 6.7e-5 %.
    * - 2.2
      - A re-enable after a short off time can find the start-up circuit
        still released. EN low gates only the sense branch, and the sense
@@ -229,10 +238,13 @@ under its own ``locan:review:`` key until its bench or check exists.
        voltage. A bias bench measures the current over VDD, temperature,
        corners and load voltage. The datasheet and the Verilog-A model
        carry IBIAS.
-     - Not built yet. The rule is placed in the block description (section
-       Bias output), and the case is listed as pending.
-     - The bias bench comes with the benches. IBIAS enters the datasheet and
-       the Verilog-A model with the block's views.
+     - Built in the benches: the port table gives IBIAS's nominal value,
+       range and compliance from the block's ibias and compliance benches.
+     - The stretch rows bias_current (5.61 to 10.05 nA over corners, 1.4 to
+       1.95 V and −40 to 85 °C) and ibias_compliance (1.157 V at 1.4 V,
+       1.557 V at 1.8 V, fs), signoff sim on 2026-12-25 on the schematic.
+       The datasheet and the Verilog-A model are not built
+       (locan:views:vref_datasheet, locan:views:vref_verilog_a).
    * - 2.5
      - The line figure is signed. A falling VREF gives a negative figure
        that meets the 1 %/V maximum whatever its slope, and the two ends of
@@ -441,7 +453,9 @@ the arming of VCP.
        capacitance or leakage.
      - low
      - None in the study. Extraction adds them.
-     - The extracted-netlist benches of the block (pending).
+     - The extracted-netlist benches of the block; the layout is not built
+       (locan:vref:layout), so every bench runs on the schematic netlist,
+       which has no junction areas.
    * - R10
      - IBIAS settles 6 to 56 us after VREF, so bias_settle fails where R3
        applies.

@@ -183,9 +183,11 @@ Ports
    * - IBIAS
      - output
      - sources a quarter of M3's current into a diode-connected nMOS of the
-       user: 7.67 nA at tt, 27 °C, 1.8 V, from 5.61 nA (ss, −40 °C, 1.4 V)
-       to 10.06 nA (ff, 85 °C, 1.95 V), within 1 % of its value at 0.5 V
-       up to a load voltage of 1.14 V at VDD = 1.4 V and 1.54 V at 1.8 V
+       user: 7.68 nA at tt, 27 °C, 1.8 V, from 5.61 nA (ss, −40 °C, 1.4 V)
+       to 10.05 nA (ff, 85 °C, 1.95 V), within 1 % of its value at 0.5 V
+       up to a load voltage of 1.157 V at VDD = 1.4 V and 1.557 V at
+       1.8 V (both at fs, the lowest corner); from the ibias and compliance
+       benches on the block's schematic (signoff sim signoff/vref.toml on 2026-12-25, schematic)
 
 Nodes A and B and the gates of the mirror diodes P5 and P7 are labelled on
 metal in the top cell, though they are not ports. Bench probes and
@@ -322,15 +324,19 @@ Bias output
 -----------
 
 P10 sources a quarter of M3's current at IBIAS. It biases the
-charge-sensitive amplifier of the next release. Its nominal value, its range
-and its compliance voltage in the port table come from the sizing study's
-schematic runs (``make sizing``, reported in ``design/loop.txt``), with the
-current into a diode of the saturation unit. They are entered in the
-datasheet once the bias bench has measured them on the block.
-
-The bias bench measures IBIAS over VDD, temperature, corners and load
-voltage. The Verilog-A model carries IBIAS as well as VREF. The settling of
-IBIAS after the enable edge is the stretch row bias_settle.
+charge-sensitive amplifier of the next release. The ibias bench measures it
+into a diode of the saturation unit at 1.4, 1.8 and 1.95 V and −40, 27 and
+85 °C in every corner (the stretch row bias_current), and the compliance
+bench sweeps a voltage source on IBIAS from 0.5 V to VDD at 1.4 and 1.8 V
+(a stretch row of our own, ibias_compliance). The port table gives their
+figures. The sizing study's schematic runs (``make sizing``, reported in
+``design/loop.txt``) gave 7.67 nA nominal, 5.61 to 10.06 nA and a
+compliance of 1.14 V at 1.4 V and 1.54 V at 1.8 V; the block's benches give
+7.68 nA, 5.61 to 10.05 nA and 1.157 V and 1.557 V. The two agree within
+0.2 % in current and 17 mV in compliance; the block's start-up devices
+leave IBIAS unchanged. The datasheet and the Verilog-A model, which carry
+IBIAS, are not built. The settling of IBIAS after the enable edge is the
+stretch row bias_settle.
 
 Benches
 -------
@@ -364,7 +370,9 @@ TC, line figure, settling time) is a Python module run as the bench's
        capacitor
    * - noise
      - vn_rms
-     - ``.noise`` at VREF, integrated from 10 Hz to 10 kHz, in uV
+     - ``.noise`` at VREF, integrated from 10 Hz to 10 kHz, in uV; the post
+       fails on a density that is not positive or not a number anywhere,
+       and on its own integral differing from ngspice's by more than 5 %
    * - startup
      - t_settle
      - VDD ramps from 0 to ``{vdd}`` in 10 us with EN tied to VDD, time from
@@ -381,16 +389,23 @@ TC, line figure, settling time) is a Python module run as the bench's
      - EN low, supply current in nA
    * - mc
      - vref
-     - operating point with mismatch, 40 fixed-seed samples in every corner
+     - operating point with mismatch, 40 fixed-seed samples in every corner;
+       also prints the subthreshold branch current and the injector's share
+       of it
    * - release
-     - core current, injector share
-     - operating point with the same mismatch samples in every corner, at
-       VDD of 1.4, 1.8 and 1.95 V and at −40, 27 and 85 °C, printing the
-       lowest final core current and the largest injector share of its
-       branch current
-   * - bias
-     - ibias
-     - IBIAS over VDD, temperature, corners and load voltage
+     - isub_na, injector_share
+     - the mc deck on 10 mismatch samples in every corner at −40 and 85 °C
+       and 1.4 and 1.95 V, for the two release rows of our own
+       (release_current at least 0.860 nA, the bound of
+       ``design/vref.toml``, and release_injector_share at most 1 %);
+       ``make mc`` runs 40 samples at each
+   * - ibias
+     - i_out
+     - IBIAS into a diode of the saturation unit, in nA
+   * - compliance
+     - compliance_v
+     - IBIAS into a voltage source swept from 0.5 V to VDD; the highest load
+       voltage at which it stays within 1 % of its value at 0.5 V
 
 The line figure is never negative, so a falling VREF and a humped curve are
 both counted in full. Its post script has unit tests with a falling curve
@@ -426,7 +441,8 @@ Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/vref.toml`` on 2026-12-25 held every row to the
-schematic netlist (the ROW/schematic items). The worst corner of each row:
+schematic netlist (the ROW/schematic items). The worst corner of each row
+(the last run of the day, on two cores, spec in 18.6 minutes):
 
 .. list-table::
    :header-rows: 1
@@ -468,9 +484,27 @@ schematic netlist (the ROW/schematic items). The worst corner of each row:
    * - startup_enable_mismatch
      - 176.5 us
      - fs, −40 °C, 1.4 V, sample 5 of 10
+   * - spread
+     - σ/µ 1.73 %
+     - sf, 40 samples (1.43 to 1.73 % over the corners)
+   * - release_current (ours)
+     - 0.882 nA, at least 0.860
+     - fs, −40 °C, 1.4 V, sample 5 of 10
+   * - release_injector_share (ours)
+     - 5.4e-5 %, at most 1 %
+     - fs, 85 °C, 1.95 V
    * - powerdown_current (stretch)
      - 3.34 nA
      - ff (1.00 to 3.34 nA)
+   * - noise (stretch)
+     - 160.2 uV
+     - ss (149.3 to 160.2 uV)
+   * - bias_current (stretch)
+     - 5.61 to 10.05 nA
+     - ss, −40 °C, 1.4 V to ff, 85 °C, 1.95 V
+   * - ibias_compliance (stretch, ours)
+     - 1.157 V at 1.4 V
+     - fs (1.557 V at 1.8 V)
    * - bias_settle (stretch)
      - 202 us, missed
      - fs, 100 fF on VREF
@@ -493,10 +527,33 @@ listed in the pending list with its reason.
 
 Before the corners count as closed, the shortest bench is run once outside CI
 at the crossings that the ranges allow (slow and cold, fast and hot at the
-lowest supply, passives against transistors). The ``make mc`` target runs 300
-mismatch samples and, separately, 300 samples of global and local variation.
-Both spreads are reported in the datasheet, and the gated row uses the
-signoff samples.
+lowest supply, passives against transistors). That run is not made yet
+(locan:vref:crossings).
+
+``make mc`` (``locan.vref.mc``) runs 300 mismatch samples (the kit's tt_mm
+section) and, separately, 300 samples of global and local variation (the
+kit's mc section, which draws process variation only, with MC_MM_SWITCH set
+to 1 after it so that mismatch is drawn too), both at tt, 27 °C, 1.8 V, and
+the release check's 40 samples in every corner at −40 and 85 °C and 1.4
+and 1.95 V: 1,400 operating points on the schematic netlist, one ngspice
+thread each in its own folder under build/mc, fixed seeds 1 to N. It wrote
+``design/mc.txt`` on 2026-12-25 in 22 minutes on six cores:
+
+- mismatch alone: σ/µ 1.343 % (3σ/µ 4.03 %), V_REF 0.7247 to 0.7849 V over
+  300 samples; its first 40 samples give 1.323 %. The spread row's own 40
+  samples in signoff gave 1.57 % at tt and 1.73 % at sf, the worst corner
+  (signoff run of 2026-12-25): signoff's samples are other draws, and the
+  two 40-sample figures at tt differ by 19 %, about 1.7 times the relative
+  uncertainty of a 40-sample σ (11 %).
+- global and local variation: σ/µ 1.651 % (3σ/µ 4.95 %), V_REF 0.7254 to
+  0.7914 V.
+- release check: the lowest final subthreshold current is 0.8499 nA (fs,
+  −40 °C, 1.4 V, seed 6), under the 0.860 nA bound that the row
+  release_current holds on its ten CI samples (listed miss
+  locan:vref:release_bound_on_40_samples); the largest injector share is
+  6.7e-5 % (fs, 85 °C, 1.95 V).
+
+The datasheet that will cite both spreads is not built.
 
 Limits
 ------

@@ -22,6 +22,8 @@ make test
 
 `make sizing` reruns the sizing study of the reference core from the kit's models. Its first part (zero-TC sizing with plain mirrors) rewrites design/zero_tc.toml, design/sizing.txt and the unit device benches; its second part (the whole loop at five corners, on the core built from Magic's extraction of the drawn cells with a routing allowance) rewrites design/vref.toml, the final sizes, and design/loop.txt. The second part draws and extracts 29 cells under build/sizing/loop/cells and makes 790 ngspice runs, one thread each, as many at once as the process has cores; it took 10.2 minutes on 8 cores on 2026-12-25, and the first part makes 20 more. It is not needed for set-up, because its outputs are committed and the tests check them.
 
+`make mc` runs the block's larger Monte Carlo set on its schematic netlist (300 mismatch samples, 300 of global and local variation, and 40 samples at each end of the supply and temperature ranges in every corner for the start-up release check) and rewrites design/mc.txt; it took 22 minutes on six cores on 2026-12-25 and is not part of CI, which runs the 40-sample spread row and 10-sample release rows through signoff.
+
 `make` generates the views and draws every layout under build/, and netlists the schematics of the reference core and of the block with xschem (the block's netlist, build/spice/vref.spice, carries the .subckt of every cell that it places). The generators need only the standard library. `make test` installs the packages of pyproject.toml in build/venv, runs the tests with that interpreter, then the guard-ring check on the cells that hold a ring, and then `signoff run` on signoff/primitives.toml and signoff/vref.toml.
 
 ## Sign-off
@@ -36,12 +38,13 @@ CI runs .ci/run. It checks the tools and the PDK and calls `make test` under an 
 | --- | --- |
 | locan/primitives | Generators of the primitive cells |
 | locan/sizing | The sizing study of the reference core: device sweeps and fits (`fit`), the core's equations in sympy (`model`), the choice of pair and sizes with the core's ngspice runs (`design`), the unit device benches that it writes (`units`), the whole-loop study at five corners (`loop`), the Magic extraction of its cells (`extract`), the comparison of the core schematic with its netlist (`schematic`) and its measurements (`measure`); `make sizing` runs `design` and then `loop`, and rewrites the core schematic |
-| locan/post | Post-processing of bench results: the box-method TC (`tc`), the line figure (`line`), the settling time of the start-up and enable benches (`settle`) and the run-log check that they share (`log`) |
-| design | `vref.toml`, the one size file of the reference, with `loop.txt`, the report of the whole-loop study; `zero_tc.toml` and `sizing.txt`, the sizes and report of the first part; all written by `make sizing` |
+| locan/vref | `make mc`: the block's larger Monte Carlo runs on its schematic netlist (300 mismatch samples, 300 of global and local variation, and the release check's 40 samples at the ends of the supply and temperature ranges in every corner), reported in design/mc.txt (`mc`) |
+| locan/post | Post-processing of bench results: the box-method TC (`tc`), the line figure (`line`), the settling time of the start-up and enable benches (`settle`), the integrated noise (`noise`), the compliance voltage of IBIAS (`compliance`) and the run-log check that they share (`log`) |
+| design | `vref.toml`, the one size file of the reference, with `loop.txt`, the report of the whole-loop study, and `mc.txt`, the report of `make mc`; `zero_tc.toml` and `sizing.txt`, the sizes and report of the first part; all but `mc.txt` written by `make sizing` |
 | xschem | `locan_vref_core.sch`, the schematic of the reference core, and `make_core.py`, which writes it from the study's wiring; `vref.sch`, the block (core, start-up and enable), and `make_vref.py`, which writes it from design/vref.toml and its own table of start-up devices (both run by `make sizing`; `make vref-sheet` reruns the second); `make` netlists both into build/spice |
 | locan/checks | Our own layout checks: `ring_enclosure` (tagged devices inside a closed guard ring, run by `make check-rings`) and `ring_net` (a lone guard ring extracts to one net and no device, run under pytest) |
 | signoff | Sign-off configurations, limits and the pending list; primitives.values.toml holds the rows of the value benches, written by `python3 -m locan.primitives.benches`, and primitives.units.toml those of the unit device benches, written by `make sizing` |
-| benches | ngspice decks of the value benches of the passive primitives (written by `locan.primitives.benches`), of the unit device benches (written by `make sizing`) and of the reference block (`vref_*.sp`: op, temp, line, psrr, pd, startup, enable) |
+| benches | ngspice decks of the value benches of the passive primitives (written by `locan.primitives.benches`), of the unit device benches (written by `make sizing`) and of the reference block (`vref_*.sp`: op, temp, line, psrr, pd, startup, enable, mc, noise, ibias, compliance) |
 | tests | pytest tests of the generators and blocks |
 | tests/cases | Test inputs that we write, and the scripts that generate them at test time |
 | tests/faults | Fault patches of the layouts, which sign-off must catch |
