@@ -330,8 +330,11 @@ whole-loop study (``make sizing``, reported in ``design/loop.txt``).
        ``design/vref.toml``.
      - The study's mismatch runs: 0.641 nA at fs, −40 °C, 1.4 V. The block's
        start-up has no fixed current threshold (Nanopower voltage reference,
-       Start-up and enable). The release bench and its two rows are not
-       built (locan:review:release_under_mismatch).
+       Start-up and enable). The release bench and its rows release_current
+       and release_injector_share: 0.882 nA and 5.4e-5 % at worst over 10
+       samples (signoff run of 2026-12-25); ``make mc`` over 40 samples
+       finds 0.8499 nA at fs, −40 °C, 1.4 V (listed miss
+       locan:vref:release_bound_on_40_samples).
    * - 14
      - A release sensed on the saturation branch let the core fall back to
        the zero state.

@@ -658,11 +658,11 @@ rows below are those of the specification table.
 Status
 ------
 
-The schematic of the core is drawn. The block, with its start-up and enable
-circuit, its benches and its views (symbol, LEF, Verilog-A model and
-datasheet) are not built yet. Each open item is listed in the pending list
-with its reason. A row of the table that fails is listed under ``vref:spec``,
-and an unbuilt part under a ``locan:`` key. The six rules that came from the
-second review of the plan are among them, and the cases behind them are
-recorded in the design review of the reference plan, section Second review
-of the plan.
+The block is drawn as a schematic of primitives, with its start-up and enable
+circuit, and every row of the table runs on its schematic netlist at the five
+corners through its benches (Results on the schematic). The layout, and so
+every row on an extracted netlist, the area row and the views (symbol of the
+block, LEF, Verilog-A model and datasheet) are not built yet. Each open item
+is listed in the pending list with its reason: a row of the table that has
+no extracted netlist is listed under ``vref:spec``, an unbuilt part or a
+listed miss under a ``locan:`` key.
