@@ -515,7 +515,20 @@ injector's off-state current at 85 °C was at most 0.029 pA (fs), 4.0e-5 %
 of the M1 current; at the operating point at 27 °C the injector carried at
 most 1.3e-4 pA (fs) and the sense branch at most 0.36 pA (sf), from the op
 bench run with ``signoff sim signoff/vref.toml op --schematic`` the same
-day. bias_settle is a stretch row and is listed as missed: IBIAS flows
+day.
+
+The noise figure is checked against a hand estimate for one device only.
+At tt, 27 °C and 10 kHz, where the spectrum is white (1.07 uV/√Hz at VREF),
+ngspice's noise run with every device's part printed (a scratch run of the
+noise deck, not committed) gives M1 the largest single part,
+0.408 uV/√Hz. By hand, M1 in weak inversion at 18.4 nA has a drain noise of
+√(2qI) = 77 fA/√Hz and g_m = I/(n·U_T) = 0.55 uS (n = 1.3), so it moves the
+A–B voltage of the subthreshold pair by 0.14 uV/√Hz; the loop turns a change
+of that voltage into V_REF with the factor √(k/S9)/(1/√S3 − 1/√S4) = 2.24
+of the V_REF equation (k = 1.25, K = 4 by currents), which gives
+0.31 uV/√Hz, 0.77 of ngspice's part. A factor of 2 in the noise run would
+show here; the other devices (the M3 stack, P5 and P6 next) and the flicker
+part below 1 kHz have no hand estimate (locan:vref:noise_second_estimate). bias_settle is a stretch row and is listed as missed: IBIAS flows
 through a cascode on VCP, which recovers slowly from the start-up's
 pull-down (see Start-up and enable).
 
