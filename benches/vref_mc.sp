@@ -10,7 +10,7 @@ Xuser ib ib 0 0 locan_nfet_01v8_w0p42_l10_s5
 Vdd vdd 0 dc {vdd}
 .param cload=100f
 Cload vref 0 {cload}
-.nodeset v(xdut.a)=0.73 v(xdut.b)=0.62 v(vref)=0.76 v(xdut.pg1)=1.15 v(xdut.pg2)=1.3 v(xdut.vcp)=0.96
+.nodeset v(xdut.a)=0.73 v(xdut.b)=0.62 v(vref)=0.76 v(xdut.pg1)=1.15 v(xdut.pg2)=1.3 v(xdut.vcp)=0.96 v(xdut.s)=1.4 v(xdut.t)=0
 .option gmin=1e-15
 .control
 save all @m.xdut.xinj.x1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xq1.x1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm12.xm1_1_1.msky130_fd_pr__nfet_g5v0d10v5[id]

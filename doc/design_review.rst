@@ -211,8 +211,8 @@ under its own ``locan:review:`` key until its bench or check exists.
        switch with its drain end at VDD and arms VCP; D2 is clamped from
        the edge (Nanopower voltage reference, Start-up and enable).
      - The enable bench re-enables after 10 us and after 100 us off and
-       reports the slowest of the three edges (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic): 59.5 us at
-       27 °C, 83.7 us at −40 °C, 153.2 us at the limits.
+       reports the slowest of the three edges (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic): 58.4 us at
+       27 °C, 72.5 us at −40 °C, 136.3 us at the limits.
    * - 2.3
      - Start-up is never run at the supply limits, and the crossing run
        cannot see a dead core. Every start-up row runs at 1.8 V. At sf,
@@ -227,8 +227,8 @@ under its own ``locan:review:`` key until its bench or check exists.
        and 85 °C in every corner. A dead core fails: the post refuses an
        operating point under 10 nA, and a run outside the band at the end
        of a window reads the window's length.
-     - The rows startup_ramp_limits (157.6 us at ss, −40 °C, 1.4 V) and
-       startup_enable_limits (153.2 us at fs, 85 °C, 1.95 V) on the
+     - The rows startup_ramp_limits (153.1 us at ss, 85 °C, 1.4 V) and
+       startup_enable_limits (136.3 us at ff, 85 °C, 1.95 V) on the
        schematic (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic); the rows stay pending for the layout.
    * - 2.4
      - The IBIAS current is never measured, limited or handed on. The plan
@@ -254,7 +254,7 @@ under its own ``locan:review:`` key until its bench or check exists.
        to 1.95 V, so it is never negative.
      - Built: the line bench's post, ``locan.post.line``.
      - tests/test_line.py (a falling and a humped curve, both orders of the
-       widest excursion); the line row at five corners, 0.180 %/V at ss
+       widest excursion); the line row at five corners, 0.155 %/V at ss
        (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 2.6
      - VREF has no load limit, and settling is shown only with 100 fF. A
@@ -390,7 +390,8 @@ the arming of VCP.
        1.01 V over corners, VDD and temperature.
      - The block's VCP arm and pull-down (Nanopower voltage reference,
        Start-up and enable). A ramp with EN tied to VDD, where VCP follows
-       VDD up, is the startup bench: 157.6 us at worst
+       VDD up, is the startup bench: 153.1 us at worst, and 141.8 us on the
+       mismatch samples of the row startup_ramp_mismatch
        (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - R2
      - VCP armed at VSS kicks PG2 to 2.03 to 2.07 V and the core did not
@@ -464,7 +465,7 @@ the arming of VCP.
        applies.
      - low
      - Removed with the capacitor for the part due to it.
-     - The enable bench's t_settle_bias: 202 us at fs with 100 fF on VREF,
+     - The enable bench's t_settle_bias: 221.1 us at fs with 100 fF on VREF,
        a miss of the stretch row bias_settle (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - R11
      - Line and supply rejection with the uncascoded P6.
@@ -526,7 +527,7 @@ signal node (Sizing of the reference core, The whole loop).
        shares of running currents, the injector sized at 85 °C and 1.4 V.
        The study's scratch start-up follows the last two.
      - The startup and enable benches at the limits, rows
-       startup_ramp_limits and startup_enable_limits: 157.6 and 153.2 us at
+       startup_ramp_limits and startup_enable_limits: 153.1 and 136.3 us at
        worst (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic). The block's VCP arm tracks VDD only in part
        and its release has no fixed threshold (Nanopower voltage reference,
        Start-up and enable).
@@ -549,7 +550,7 @@ signal node (Sizing of the reference core, The whole loop).
      - The injector is sized against the hot running current at 1.4 V.
      - The study's injector of 90 nA against 84.4 nA running at sf, 85 °C,
        1.4 V. The block's injector at 85 °C and 1.4 V: the startup and
-       enable benches settle within 110.6 and 135.5 us at worst (ss),
+       enable benches settle within 153.1 and 133.1 us at worst (ss),
        rows startup_ramp_limits and startup_enable_limits
        (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 20
@@ -562,7 +563,7 @@ signal node (Sizing of the reference core, The whole loop).
      - The study's slowest sample (fs, seed 24, 0.860 nA) settles at
        128.5 us, within 150 us; with 0.4 pF on D2 it took 150.9 us, which is
        why 0.6 pF was chosen. The enable bench on 10 samples in ss, sf and
-       fs at −40 °C, 1.4 V, row startup_enable_mismatch: 176.5 us at fs,
+       fs at −40 °C, 1.4 V, row startup_enable_mismatch: 164.3 us at fs,
        sample 5 (signoff run signoff/vref.toml on 2026-12-25, on the block's schematic).
    * - 21
      - The supply budget of 150 nA with 30 nA kept for start-up was broken

@@ -846,10 +846,10 @@ core listed as well (the two pairs, the two mirrors, M9, the two cascodes,
 the bias diode and sink, and the 17 x 17 um capacitor on the M2 drain), the
 run of 2026-12-25 gives 40 cells clean in DRC and 38 that pass LVS. With the
 seven cells of the block's start-up and enable circuit listed too (0.42/0.15
-and 0.42/1 um units of both types, a P5 unit, the 16-gate injector and the
-14-gate pull-down on VCP), the run of 2026-12-25 gives 47 cells clean in DRC,
-45 that pass LVS and 95 of 99 faults caught, the four misses being the
-guard rings' own. LVS refuses the two guard rings, because their netlist
+and 0.42/1 um units of both types, a P5 unit, the 16-gate injector, the
+10-gate pull-down on VCP and the 25 x 25 um capacitor on VCP), the run of
+2026-12-25 gives 48 cells clean in DRC, 46 that pass LVS and 97 of 101 faults
+caught, the four misses being the guard rings' own. LVS refuses the two guard rings, because their netlist
 holds no device. That item is open in the pending list with a ``tool:``
 reason, and our own ring netlist check stands in for it. That check runs
 Magic's extraction on the streamed ring and passes only when the cell has one

@@ -249,8 +249,11 @@ switch on a core node is a 0.42/1 um unit.
        diodes in series
      - while EN is low or STR is high, the diodes pull VCP down against PB
    * - XVS, XVK
-     - nfet_01v8, 0.42/1 um; nfet_01v8, 14 gates of 0.42/10 um, gate on A
+     - nfet_01v8, 0.42/1 um; nfet_01v8, 10 gates of 0.42/10 um, gate on A
      - while STR is high, VCP is pulled down further as A rises
+   * - XCV
+     - MIM 25 x 25 um from VCP to VSS
+     - keeps VCP from following VDD up during a ramp
 
 EN low puts every node in its armed state, so that a re-enable after a
 short off time starts like the first edge:
@@ -279,7 +282,17 @@ and STR high until the release. The injector drives A, the arm and the
 pull-down on A bring VCP down so that the cascodes of P7 to P10 conduct,
 and D2 is held near its running value by the clamp diode, so that the
 capacitor on D2 does not stall the loop after the release (design review,
-finding 23).
+finding 23). During a VDD ramp with EN tied high there is no EN-low arm: the
+cascode gates couple VCP up with VDD, and without the capacitor XCV the
+pull-downs needed up to about 60 us at −40 °C and 1.4 V to bring it back,
+so that the ramp on mismatch samples in the slow corners took up to
+242.8 us. Three changes were tried on the ramp-mismatch row of our own
+(startup_ramp_mismatch) and the enable rows, each a signoff sim of a scratch
+netlist on 2026-12-25 (not committed): 25 x 25 um on VCP alone brought the
+ramp within 172.3 us but the enable mismatch row to 214.8 us; 17 x 17 um
+alone left the ramp at 212.5 us (ss); 25 x 25 um with the pull-down on A
+shortened from 14 to 10 gates met both (figures in Results on the
+schematic), and is the circuit drawn.
 
 The release waits for two conditions. S must charge to the switching point
 of the NAND through the PG1 and PG2 senses in series, which conduct only
@@ -313,7 +326,7 @@ The rules that the plan sets, and how they stand:
 - The sense branch's standing current counts in the supply row: it has
   none once S is full.
 - The injector is strong enough at 85 °C and 1.4 V: there the slowest
-  start-up took 135.5 us after the enable edge and 110.6 us after a ramp,
+  start-up took 133.1 us after the enable edge and 153.1 us after a ramp,
   both at ss (signoff run of 2026-12-25, Results on the schematic).
 - The plan asked for release thresholds as shares of running currents. The
   circuit has no fixed threshold at all; it waits for the chain of senses
@@ -431,8 +444,11 @@ supply current at it, the post refuses a run whose operating point draws
 under 10 nA (a core in its zero state), and takes the last time that VREF
 leaves 1 % of its operating value in each window, with the crossing found
 by linear interpolation between samples; a window still outside at its end
-gives its length. The transients use ``method=gear`` with a 2 us largest
-step. One thread a run comes from the ``.spiceinit`` that signoff writes for
+gives its length. Every ``.nodeset`` also puts the start-up in its released state (S at
+1.4 V, T at 0 V): with EN high the two nodes have no DC path but the
+sense devices, and an operating point that found them the other way
+would have the injector on. The transients use ``method=gear`` with a 2 us
+largest step. One thread a run comes from the ``.spiceinit`` that signoff writes for
 its runs (``set num_threads=1``, read in its run folders on 2026-12-25). The temp bench prints the injector's off-state current at 85 °C and
 its share of the M1 current, and the op bench the sense branch's and the
 injector's currents at the operating point.
@@ -442,7 +458,8 @@ Results on the schematic
 
 ``signoff run signoff/vref.toml`` on 2026-12-25 held every row to the
 schematic netlist (the ROW/schematic items). The worst corner of each row
-(the last run of the day, on two cores, spec in 18.6 minutes):
+(the last run of the day, with the capacitor on VCP, spec in 7.9 minutes on
+six cores):
 
 .. list-table::
    :header-rows: 1
@@ -458,32 +475,35 @@ schematic netlist (the ROW/schematic items). The worst corner of each row
      - 102.6 ppm/°C
      - sf (74.7 to 102.6)
    * - line
-     - 0.180 %/V
+     - 0.155 %/V
      - ss
    * - psrr
      - −59.5 dB
      - ss
    * - startup_ramp
-     - 102.6 us
-     - ss
+     - 60.0 us
+     - sf
    * - startup_enable
-     - 59.5 us
+     - 58.4 us
      - sf
    * - startup_ramp_cold
-     - 142.3 us
-     - ss, −40 °C
+     - 81.7 us
+     - sf, −40 °C
    * - startup_enable_cold
-     - 83.7 us
+     - 72.5 us
      - sf, −40 °C
    * - startup_ramp_limits
-     - 157.6 us
-     - ss, −40 °C, 1.4 V
+     - 153.1 us
+     - ss, 85 °C, 1.4 V
    * - startup_enable_limits
-     - 153.2 us
-     - fs, 85 °C, 1.95 V
+     - 136.3 us
+     - ff, 85 °C, 1.95 V
    * - startup_enable_mismatch
-     - 176.5 us
+     - 164.3 us
      - fs, −40 °C, 1.4 V, sample 5 of 10
+   * - startup_ramp_mismatch (ours)
+     - 141.8 us
+     - sf, −40 °C, 1.4 V, sample 5 of 10
    * - spread
      - σ/µ 1.73 %
      - sf, 40 samples (1.43 to 1.73 % over the corners)
@@ -497,8 +517,8 @@ schematic netlist (the ROW/schematic items). The worst corner of each row
      - 3.34 nA
      - ff (1.00 to 3.34 nA)
    * - noise (stretch)
-     - 160.2 uV
-     - ss (149.3 to 160.2 uV)
+     - 161.3 uV
+     - ss (150.2 to 161.3 uV; 155.5 uV at tt)
    * - bias_current (stretch)
      - 5.61 to 10.05 nA
      - ss, −40 °C, 1.4 V to ff, 85 °C, 1.95 V
@@ -506,7 +526,7 @@ schematic netlist (the ROW/schematic items). The worst corner of each row
      - 1.157 V at 1.4 V
      - fs (1.557 V at 1.8 V)
    * - bias_settle (stretch)
-     - 202 us, missed
+     - 221.1 us, missed
      - fs, 100 fF on VREF
 
 With the subthreshold width ratio halved (the fault of the specification)
@@ -550,7 +570,10 @@ to 1 after it so that mismatch is drawn too), both at tt, 27 °C, 1.8 V, and
 the release check's 40 samples in every corner at −40 and 85 °C and 1.4
 and 1.95 V: 1,400 operating points on the schematic netlist, one ngspice
 thread each in its own folder under build/mc, fixed seeds 1 to N. It wrote
-``design/mc.txt`` on 2026-12-25 in 22 minutes on six cores:
+``design/mc.txt`` on 2026-12-25 in 22 minutes on six cores, before the
+capacitor on VCP and the 10-gate pull-down were drawn; neither carries
+current at the operating point, and the spread row read the same 1.73 % at
+sf before and after the change:
 
 - mismatch alone: σ/µ 1.343 % (3σ/µ 4.03 %), V_REF 0.7247 to 0.7849 V over
   300 samples; its first 40 samples give 1.323 %. The spread row's own 40

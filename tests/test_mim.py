@@ -95,7 +95,7 @@ def test_counts_that_no_grid_keeps_together_are_refused():
 # NAMES
 
 def test_listed_names_carry_their_parameters():
-    assert len(MIMS) == 5
+    assert len(MIMS) == 6
     for params in MIMS:
         assert params.name == mim.cell_name(params.w, params.l, params.counts, params.dummies)
 

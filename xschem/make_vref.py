@@ -45,7 +45,8 @@ MIRROR_UNIT = ("mos", "pfet_01v8_lvt", 0.42, 11, 2)         # one unit of P5 to 
 SATURATION_UNIT = ("mos", "nfet_01v8", 0.42, 10, 5)         # one unit of M3, M4 and M9
 BIAS_SINK = ("mos", "nfet_01v8", 0.42, 10, 20)              # the cell of MB
 INJECTOR = ("mos", "pfet_01v8_lvt", 0.42, 20, 16)
-VCP_SINK = ("mos", "nfet_01v8", 0.42, 10, 14)
+VCP_SINK = ("mos", "nfet_01v8", 0.42, 10, 10)
+VCP_CAP = ("mim", "cap_mim_m3_1", 25, 25, 1)
 ARM_DIODE = ("mos", "nfet_01v8_lvt", 1, 1, 1)               # the cell of MC2
 CLAMP = ("mos", "nfet_01v8_lvt", 4, 1, 1)                   # the cell of MC3
 SENSE_CAP = ("mim", "cap_mim_m3_1", 5, 5, 1)
@@ -91,13 +92,15 @@ STARTUP = [
     ("XD2S", SWITCH_N, "D2 STR DC VSS", "D2 clamp switch"),
     ("XD2C", CLAMP, "DC DC VSS VSS", "D2 clamp diode"),
     # VCP arm: an MB cell and an MC2 cell as diodes in series pull VCP against PB while EN is low
-    # and until the release, and an M4-like stack on A pulls it until the release
+    # and until the release, and a stack of ten gates on A pulls it until the release
     ("XVA1", SWITCH_N, "VCP ENB VA VSS", "VCP arm switch, EN low"),
     ("XVA2", SWITCH_N, "VCP STR VA VSS", "VCP arm switch, until the release"),
     ("XVA3", BIAS_SINK, "VA VA VA2 VSS", "VCP arm diode, an MB cell"),
     ("XVA4", ARM_DIODE, "VA2 VA2 VSS VSS", "VCP arm diode, an MC2 cell"),
     ("XVS", SWITCH_N, "VCP STR VK VSS", "VCP pull-down switch, until the release"),
     ("XVK", VCP_SINK, "VK A VSS VSS", "VCP pull-down on A"),
+    # a capacitor from VCP to VSS, so that VCP does not follow VDD up during a ramp
+    ("XCV", VCP_CAP, "VCP VSS", "holds VCP down during a VDD ramp"),
 ]
 
 

@@ -273,8 +273,12 @@ C {devices/lab_pin.sym} -80 4420 0 0 {name=l179 lab=STR}
 C {devices/lab_pin.sym} 80 4400 0 1 {name=l180 lab=VK}
 C {devices/lab_pin.sym} 80 4420 0 1 {name=l181 lab=VSS}
 T {VCP pull-down on A} 340 4320 0 0 0.2 0.2 {}
-C {locan_nfet_01v8_w0p42_l10_s14.sym} 400 4400 0 0 {name=XVK}
+C {locan_nfet_01v8_w0p42_l10_s10.sym} 400 4400 0 0 {name=XVK}
 C {devices/lab_pin.sym} 320 4400 0 0 {name=l182 lab=VK}
 C {devices/lab_pin.sym} 320 4420 0 0 {name=l183 lab=A}
 C {devices/lab_pin.sym} 480 4400 0 1 {name=l184 lab=VSS}
 C {devices/lab_pin.sym} 480 4420 0 1 {name=l185 lab=VSS}
+T {holds VCP down during a VDD ramp} -60 4520 0 0 0.2 0.2 {}
+C {locan_mim_w25_l25_1.sym} 0 4600 0 0 {name=XCV}
+C {devices/lab_pin.sym} -80 4600 0 0 {name=l186 lab=VCP}
+C {devices/lab_pin.sym} 80 4600 0 1 {name=l187 lab=VSS}

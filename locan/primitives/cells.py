@@ -69,7 +69,8 @@ CELLS = [
     mos.MosParams("locan_nfet_01v8_w0p42_l1", "nfet_01v8", w=0.42, l=1),
     mos.MosParams("locan_pfet_01v8_lvt_w0p42_l11_s2", "pfet_01v8_lvt", w=0.42, l=11, stack=2),
     mos.MosParams("locan_pfet_01v8_lvt_w0p42_l20_s16", "pfet_01v8_lvt", w=0.42, l=20, stack=16),
-    mos.MosParams("locan_nfet_01v8_w0p42_l10_s14", "nfet_01v8", w=0.42, l=10, stack=14),
+    mos.MosParams("locan_nfet_01v8_w0p42_l10_s10", "nfet_01v8", w=0.42, l=10, stack=10),
+    mim.MimParams("locan_mim_w25_l25_1", "cap_mim_m3_1", w=25, l=25, counts=(1,)),
 ]
 
 # the cells that a ring may hold come from the composed cell's own map
