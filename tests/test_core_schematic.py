@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import shutil
@@ -7,6 +6,8 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 from locan.primitives import cells, symbol
 from locan.sizing import loop, schematic
@@ -19,10 +20,7 @@ SHEET = ROOT / "xschem" / "locan_vref_core.sch"
 
 @pytest.fixture(scope="module")
 def make_core():
-    spec = importlib.util.spec_from_file_location("make_core", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT)
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -7,6 +6,8 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 from locan.primitives import cells
 from locan.sizing import loop, schematic
@@ -22,10 +23,7 @@ RATIO_FAULT = ROOT / "tests" / "faults" / "subthreshold_ratio_halved.patch"
 
 @pytest.fixture(scope="module")
 def make_vref():
-    spec = importlib.util.spec_from_file_location("make_vref", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT)
 
 
 @pytest.fixture(scope="module")

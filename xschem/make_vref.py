@@ -169,11 +169,18 @@ def placed(core):
     return every
 
 
-def schematic_text(path=SIZES):
-    import make_core
+def load_core(path=SIZES):
     with open(path, "rb") as file:
-        sizes = tomllib.load(file)
-    return make_core.sheet_text("make_vref.py", PORTS, placed(core_of(sizes)))
+        return core_of(tomllib.load(file))
+
+
+def sheet_of(placements):
+    import make_core
+    return make_core.sheet_text("make_vref.py", PORTS, placements)
+
+
+def schematic_text(path=SIZES):
+    return sheet_of(placed(load_core(path)))
 
 
 # ASSEMBLY OF THE BLOCK NETLIST
@@ -217,13 +224,13 @@ def assemble(netlist, spice=SPICE):
     return "\n".join(parts) + "\n"
 
 
-def write_unlisted(core, spice=SPICE):
+def write_unlisted(placements, spice=SPICE):
     """The netlist of every placed cell that make does not build (a size file under test), written
     from its generator, so that the assembly finds it."""
     from locan.primitives import cells as library
     from locan.sizing import loop
     listed = library.every_cell()
-    for _, params, _, _ in placed(core):
+    for _, params, _, _ in placements:
         if params.name not in listed:
             Path(spice).mkdir(parents=True, exist_ok=True)
             (Path(spice) / f"{params.name}.spice").write_text(loop.generator_text(params))
@@ -239,9 +246,9 @@ def main(argv=None):
             Path(args.assemble[1]).write_text(text)
             print(f"wrote {args.assemble[1]}")
             return 0
-        text = schematic_text()
-        with open(SIZES, "rb") as file:
-            write_unlisted(core_of(tomllib.load(file)))
+        placements = placed(load_core())
+        text = sheet_of(placements)
+        write_unlisted(placements)
     except (SheetError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,11 +2,9 @@
 within BAND of its value at REFERENCE volts, every point from REFERENCE up counted."""
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from locan.post.log import check_log
+from locan.post.log import check_log, run_files
 from locan.post.tc import CurveError, read_curve
 
 REFERENCE = 0.5             # V, the load voltage of the reference current
@@ -50,13 +48,8 @@ def main(argv=None):
     parser.add_argument("--name", default="compliance_v", help="name printed before the figure, in V")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if (args.file is None or args.log is None) and not folder:
-        print("error: give --file and --log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    path = Path(args.file) if args.file else Path(folder) / "compliance.txt"
-    log = Path(args.log) if args.log else Path(folder) / "run.log"
     try:
+        path, log = run_files(args.file, args.log, "compliance.txt")
         check_log(log)
         voltages, currents = read_curve(path)
         figure = compliance(voltages, currents)

@@ -1,10 +1,8 @@
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from locan.post.log import check_log
+from locan.post.log import check_log, run_files
 from locan.post.tc import CurveError, checked, read_curve
 
 LOW, HIGH, NOMINAL = 1.4, 1.95, 1.8     # V, the span of the line row and the supply of its reference value
@@ -35,13 +33,8 @@ def main(argv=None):
     parser.add_argument("--name", default="line", help="name printed before the figure")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if (args.file is None or args.log is None) and not folder:
-        print("error: give FILE and --log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    path = Path(args.file) if args.file else Path(folder) / "line.txt"
-    log = Path(args.log) if args.log else Path(folder) / "run.log"
     try:
+        path, log = run_files(args.file, args.log, "line.txt", "FILE")
         check_log(log)
         figure = line_figure(*read_curve(path))
     except CurveError as error:

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 from locan.post.tc import CurveError
@@ -17,3 +18,13 @@ def check_log(path):
         if any(fault in line for fault in LOG_FAULTS):
             raise CurveError(f"{path}: ngspice says {line.strip()!r}")
     return text
+
+
+def run_files(file, log, default_name, file_flag="--file"):
+    """The data file and the run log of a post script: each as given, or else in $SIGNOFF_DIR (the
+    data file under default_name, the log as run.log); neither given nor SIGNOFF_DIR set fails."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if (file is None or log is None) and not folder:
+        raise CurveError(f"give {file_flag} and --log, or set SIGNOFF_DIR")
+    return (Path(file) if file else Path(folder) / default_name,
+            Path(log) if log else Path(folder) / "run.log")

@@ -8,11 +8,9 @@ total and ngspice's differ by more than TOLERANCE, so a total that ngspice took 
 or from a broken spectrum is not printed."""
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from locan.post.log import check_log
+from locan.post.log import check_log, run_files
 from locan.post.settle import printed
 from locan.post.tc import CurveError, read_curve
 
@@ -61,13 +59,8 @@ def main(argv=None):
     parser.add_argument("--name", default="vn_rms", help="name printed before the figure, in uV")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if (args.file is None or args.log is None) and not folder:
-        print("error: give --file and --log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    path = Path(args.file) if args.file else Path(folder) / "noise.txt"
-    log = Path(args.log) if args.log else Path(folder) / "run.log"
     try:
+        path, log = run_files(args.file, args.log, "noise.txt")
         text = check_log(log)
         total = printed(text, "onoise_total")
         own = integrated(*read_curve(path))

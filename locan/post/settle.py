@@ -8,12 +8,10 @@ taken as the value to settle to. A window whose waveform is still outside the ba
 the window's length, a lower bound that misses the row rather than leaving it without a value."""
 import argparse
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
-from locan.post.log import check_log
+from locan.post.log import check_log, run_files
 from locan.post.tc import CurveError, read_curve, real
 
 BAND = 0.01                 # of the operating value
@@ -110,13 +108,8 @@ def main(argv=None):
     parser.add_argument("--each", nargs="*", default=(), help="names of each window's figure, printed too")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if (args.file is None or args.log is None) and not folder:
-        print("error: give --file and --log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 1
-    path = Path(args.file) if args.file else Path(folder) / "settle.txt"
-    log = Path(args.log) if args.log else Path(folder) / "run.log"
     try:
+        path, log = run_files(args.file, args.log, "settle.txt")
         if args.each and len(args.each) != len(args.edges):
             raise CurveError(f"{len(args.each)} names for {len(args.edges)} edges")
         text = check_log(log)

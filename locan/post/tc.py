@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -139,17 +138,9 @@ def main(argv=None):
     parser.add_argument("--log", help="ngspice log of the run, read for missing nets (default $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    signoff_dir = os.environ.get("SIGNOFF_DIR")
-    path, log = args.file, args.log
-    if path is None or log is None:
-        if not signoff_dir:
-            print("error: give FILE and --log, or set SIGNOFF_DIR", file=sys.stderr)
-            return 1
-        path = path or Path(signoff_dir) / "temp.txt"
-        log = log or Path(signoff_dir) / "run.log"
-
     try:
-        from locan.post.log import check_log         # log imports this module
+        from locan.post.log import check_log, run_files     # log imports this module
+        path, log = run_files(args.file, args.log, "temp.txt", "FILE")
         check_log(log)
         tc = box_tc(*read_curve(path, args.column))
     except CurveError as error:

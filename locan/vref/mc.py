@@ -24,6 +24,8 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import date
 from pathlib import Path
 
+from locan.post.log import LOG_FAULTS
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "vref_mc.sp"
 NETLIST = ROOT / "build" / "spice" / "vref.spice"
@@ -96,7 +98,7 @@ def printed(text, names=NAMES):
     if missing:
         raise McError(f"the run prints no {', '.join(missing)}")
     for line in text.lower().splitlines():
-        if "non-existent node" in line or line.startswith("error"):
+        if any(fault in line for fault in LOG_FAULTS):
             raise McError(f"ngspice says {line.strip()!r}")
     return found
 
@@ -204,7 +206,7 @@ def report(results, samples, release_samples, when=None):
     global_local = [values["vref"] for _, values in by_kind.get("global", [])]
     if len(mismatch) != samples or len(global_local) != samples:
         raise McError(f"{len(mismatch)} mismatch and {len(global_local)} global samples, {samples} expected")
-    lines = [f"# written by locan.vref.mc (make mc), do not edit",
+    lines = ["# written by locan.vref.mc (make mc), do not edit",
              f"# make mc on {when or date.today().isoformat()}: {samples} samples a set, "
              f"{release_samples} a release condition, seeds 1 to N, on build/spice/vref.spice (the schematic)",
              "", "## V_REF at tt, 27 C, 1.8 V"]
