@@ -5,7 +5,8 @@ PACKAGES = numpy scipy sympy pytest
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell $(PYTHON) -m locan.primitives.cells --list)
 RINGED := $(shell $(PYTHON) -m locan.primitives.cells --ringed)
-CONFIGS = signoff/primitives.toml signoff/vref.toml
+GROUPS := $(shell $(PYTHON) -m locan.primitives.cells --groups)
+CONFIGS = $(GROUPS:%=signoff/primitives-%.toml) signoff/vref.toml
 
 .PHONY: all views layouts relayout patches check-rings sizing vref-sheet mc test clean
 
@@ -122,7 +123,9 @@ test: all $(VENV)/ready
 	$(MAKE) --no-print-directory check-rings
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || status=1; \
+		echo "== $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

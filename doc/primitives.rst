@@ -57,6 +57,9 @@ bar above the diffusion.
    * - dummies
      - on or off
      - one extra gate at each end
+   * - rows
+     - 1 to stack, a divisor of stack
+     - rows of a folded stack (see Folded stacks)
 
 W and L must lie on the 5 nm grid. A bad parameter stops the generator with an
 error that names the cell and the limit, and nothing is written, also when
@@ -124,6 +127,70 @@ latch-up test grows the reach of every tap contact over the diffusion of
 every listed cell and of several wide units, and planted layouts must fail
 it: a tall diffusion far from its tap, one band one grid step past the
 limit, a tap of the wrong kind, and an n-tap outside the well.
+
+Folded stacks
+-------------
+
+A long stack in one row is longer than a block is wide: the cascode bias
+diode of the reference (32 gates of 0.42/20 um) is 647 um long. With
+``rows`` above 1 the generator draws the stack as a serpentine. Row 0 starts
+at the S column on the left and runs right, row 1 comes back, and so on,
+each row holding ``stack / rows`` gates on a strip of its own with a contact
+column at each end. Where the chain turns, the two end columns are joined by
+one li strap across the gap between the rows, so the internal nodes are the
+same as in one row and the netlist is unchanged, name aside. The cell name
+ends in ``_r`` and the row count.
+
+Every row keeps the levels of a single row and its own body tap, so the
+latch-up reach is that of one row. The tap contacts stop 0.4 um short of
+each end, which leaves li.3 spacing to the straps that cross the tap. The
+G and B buses of every row meet on two metal2 trunks at the left, as in a
+banded unit. S leaves on the bottom row, and D on the top row at the end
+where the chain stops (left for an even row count, right for an odd one).
+All four ports are labelled at the left end of their buses.
+
+The generator refuses a row count that is not a whole number from 1 to the
+stack count, one that does not divide the stack, and a fold of a unit with
+more than one finger, with dummies or drawn in bands. It also refuses a row
+whose gates span less than 0.55 um, the length that the shortened tap
+contacts and the gate contact between the two straps need.
+
+.. list-table:: Folded cells of the block against their one-row cells (GDS box read with KLayout, make on 2026-12-25)
+   :header-rows: 1
+
+   * - Cell
+     - Rows
+     - Box (um)
+     - One-row box (um)
+   * - locan_pfet_01v8_lvt_w0p42_l20_s32_r16 (cascode bias diode PB)
+     - 16
+     - 42.06 × 61.36
+     - 647.45 × 3.61
+   * - locan_pfet_01v8_lvt_w0p42_l20_s16_r8 (injector)
+     - 8
+     - 42.06 × 30.56
+     - 324.09 × 3.61
+   * - locan_nfet_01v8_w0p42_l10_s20_r5 (bias sinks)
+     - 5
+     - 42.43 × 18.95
+     - 204.82 × 3.56
+   * - locan_nfet_01v8_w0p42_l10_s10_r5 (VCP pull-down)
+     - 5
+     - 22.00 × 18.95
+     - 102.72 × 3.56
+
+The row counts put the three longest stacks at about 42 um wide, so that
+they stack in one column of the floorplan. A folded box is 10 to 14 % larger
+in area than its one-row box, because every row carries its own tap and
+buses. The one-row cells stay listed. ``tests/test_mos.py`` checks the
+refusals, that folding leaves the netlist as it was, one tap and one strip
+per row, the straps on alternating sides and the D port on the top row. It
+also draws 60 unit devices from a fixed seed, with row counts among them,
+and each must be refused with a parameter error or be drawn with every
+diffusion within the latch-up reach and the netlist of its one-row stack.
+Of those 60, 28 are drawn, 11 of them folded. All 28 were clean in DRC and
+LVS in a scratch sign-off run outside CI (``--only drc,lvs``, 2026-12-25),
+which is a score of that draw and no gate.
 
 Guard rings
 -----------
@@ -356,6 +423,27 @@ apart), reached by a via4 on each stub, and each net has a met4 trunk at the
 left of the plate that joins its tracks. A dummy's top plate drops through
 one via3 onto a met3 tab of the plate just above it, so every dummy is
 shorted to BOT.
+
+A strip that measures more than 3 um both ways is wide metal3 to the kit
+(Magic finds it by shrinking and growing met3 by 1.5 um). Every row of two
+or more units with L of 2.725 um or more has such a strip. Met3 that lies
+within 0.4 um of wide met3 must keep 0.4 um from other such met3 (met3.3c),
+and wide met3 keeps 0.4 um from unrelated met3 (met3.3d). The array draws
+no met3 track. The only separate met3 near a strip are the dummies' tabs
+and the spine, so the strips reach at least 0.4 um past the tabs in the
+last column. This lengthens the strips only for units narrower than
+1.115 um with a dummy in the last column.
+
+At W = 1 um the tab in the last column used to stand 0.34 um from the
+spine. The 1 × 3.46 um [1, 1, 4] array with dummies
+(``locan_mim_w1_l3p46_114_d``) had six met3.3c errors in Magic 8.3.629's
+full DRC style, two at each gap (one on the tab, one on the spine) in the
+three rows below the top, and it has none now. ``tests/test_mim_drc.py``
+runs that array and thirteen more, with 1 to 30 um sides and one to four
+nets, through the full style and asserts no error. It also puts the old
+spacing back once and sees the six errors return. The array is now a
+listed cell of the MIM group with its two faults and value rows. The other
+listed arrays have units of 5 um and more and are drawn as before.
 
 The tracks of a ratioed array keep 3 um from the plate below them. A track's
 capacitance to the plate adds to its net by route length and not by unit
@@ -608,7 +696,9 @@ locan_nfet_g5v0d10v5_w2_l8, were added later that day, and their areas come
 from ``signoff run signoff/primitives.toml --only drc,lvs``. The matched
 cells and their ringed cells were then redrawn in the compact style, and
 their areas come from a later ``signoff run signoff/primitives.toml -v`` of
-the same day on the compact cells.
+the same day on the compact cells. The four folded cells and the narrow MIM
+array come from the split runs of 2026-12-25 (``signoff run
+signoff/primitives-core.toml``, ``-startup`` and ``-mim``).
 
 .. list-table::
    :header-rows: 1
@@ -758,6 +848,31 @@ the same day on the compact cells.
      - as the string
      - as the string
      - 238.85
+   * - locan_pfet_01v8_lvt_w0p42_l20_s32_r16
+     - pfet_01v8_lvt, folded in 16 rows
+     - 0.42 / 20
+     - 32, 1, off
+     - 2580.8
+   * - locan_nfet_01v8_w0p42_l10_s20_r5
+     - nfet_01v8, folded in 5 rows
+     - 0.42 / 10
+     - 20, 1, off
+     - 804.2
+   * - locan_pfet_01v8_lvt_w0p42_l20_s16_r8
+     - pfet_01v8_lvt, folded in 8 rows
+     - 0.42 / 20
+     - 16, 1, off
+     - 1285.4
+   * - locan_nfet_01v8_w0p42_l10_s10_r5
+     - nfet_01v8, folded in 5 rows
+     - 0.42 / 10
+     - 10, 1, off
+     - 417.1
+   * - locan_mim_w1_l3p46_114_d
+     - cap_mim_m3_1, [1, 1, 4]
+     - 1 / 3.46
+     - 2 × 3 grid, dummies on
+     - 725.73
 
 The six cells at the minimum W and L are there to keep the short-gate
 geometry under sign-off. They are not yet used by a block. The two short
@@ -835,7 +950,24 @@ style, before routing and rings (``loop.core_area`` on the chosen core,
 Checks and faults
 -----------------
 
-Sign-off runs DRC, LVS and extraction on every listed cell. In the run named
+Sign-off runs DRC, LVS and extraction on every listed cell. The listed cells
+are split into six groups in ``locan.primitives.cells``, and each group has a
+configuration of its own, ``signoff/primitives-GROUP.toml``, with its cells,
+their faults and their value rows. The LVS run of a fault covers every cell
+of its configuration, so with one configuration of 48 cells the 101 faults
+took 1,367 s of a clean-clone CI run on two cores (``bash .ci/run`` of fd72d1d
+pinned to two of eight cores, 2026-12-25). The groups are the representative
+unit devices (mos), the representative pairs, mirrors and strings
+(matched), the rings and ringed cells (rings), the MIM arrays (mim), the
+cells of the reference core with its folded stacks (core), and the start-up
+and enable cells with theirs (startup). In the split runs of 2026-12-25
+(``signoff run`` of each configuration on six cores), all 53 cells are clean
+in DRC, 51 pass LVS (the two lone rings being the tool rows below), and 107
+of 111 faults are caught, the four misses being the rings' own. The four
+value rows of ``locan_mim_w1_l3p46_114_d`` that miss are listed in the
+pending list with their figures.
+
+The history of the single configuration follows. In the run named
 above, all 26 cells are clean in DRC, and the 24 cells that hold devices
 pass LVS. The full run of 2026-12-25 after the two units of the sizing study
 were added gives 28 cells clean in DRC and 26 that pass LVS. The run of

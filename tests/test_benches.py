@@ -14,8 +14,10 @@ MEASURED = benches.measured()
 
 
 def committed_rows():
-    text = (ROOT / "signoff" / "primitives.values.toml").read_text()
-    return {row["name"]: row for row in tomllib.loads(text)["spec"]}
+    rows = {}
+    for path in (ROOT / "signoff").glob("primitives-*.values.toml"):
+        rows.update({row["name"]: row for row in tomllib.loads(path.read_text())["spec"]})
+    return rows
 
 
 def test_committed_benches_are_current(tmp_path):
@@ -25,9 +27,14 @@ def test_committed_benches_are_current(tmp_path):
         assert committed.read_text() == text, f"{committed} is not what the generator writes now"
 
 
-def test_configuration_includes_the_rows():
-    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    assert "signoff/primitives.values.toml" in config["include"]
+@pytest.mark.parametrize("group", cells.GROUPS)
+def test_configuration_includes_the_rows_of_its_group(group):
+    config = tomllib.loads((ROOT / "signoff" / f"primitives-{group}.toml").read_text())
+    values = str(benches.values_file(group))
+    assert (values in config["include"]) == bool(benches.measured_in(group))
+    if benches.measured_in(group):
+        rows = tomllib.loads((ROOT / values).read_text())["spec"]
+        assert {row["cell"] for row in rows} == {params.name for params in benches.measured_in(group)}
 
 
 def test_every_passive_cell_is_measured():

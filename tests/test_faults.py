@@ -9,12 +9,41 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
 
+def group_config(group):
+    return tomllib.loads((ROOT / "signoff" / f"primitives-{group}.toml").read_text())
+
+
 def config():
-    return tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    """The primitive configurations read as one: their cells and faults in group order."""
+    merged = {"library": {"cells": []}, "fault": []}
+    for group in cells.GROUPS:
+        part = group_config(group)
+        merged["library"]["cells"] += part["library"]["cells"]
+        merged["fault"] += part["fault"]
+    return merged
 
 
 def test_every_cell_is_listed():
     assert config()["library"]["cells"] == [cell.name for cell in cells.CELLS]
+
+
+def test_each_configuration_lists_its_group_and_no_other():
+    configurations = sorted(path.name for path in (ROOT / "signoff").glob("primitives-*.toml")
+                            if not path.name.endswith(".values.toml"))
+    assert configurations == sorted(f"primitives-{group}.toml" for group in cells.GROUPS)
+    for group, members in cells.GROUPS.items():
+        assert group_config(group)["library"]["cells"] == [cell.name for cell in members]
+
+
+def test_each_fault_is_judged_in_the_configuration_of_its_cell():
+    for group in cells.GROUPS:
+        part = group_config(group)
+        listed = set(part["library"]["cells"])
+        for entry in part["fault"]:
+            if "fails" in entry:
+                assert entry["fails"].split(":", 1)[1] in listed, entry["name"]
+            else:
+                assert entry["build"].removeprefix("make relayout CELL=") in listed, entry["name"]
 
 
 def block_config():
@@ -74,3 +103,11 @@ def test_the_ratio_fault_of_the_specification_fails_the_tc_row():
     assert entry["fails"] == "spec:tc"
     assert entry["patch"] == "tests/faults/subthreshold_ratio_halved.patch"
     assert entry["build"] == "make vref-sheet"
+
+
+def test_each_configuration_has_rows_of_its_own():
+    # signoff stops on a configuration without a row, so a group of cells with no bench fails here
+    for group in cells.GROUPS:
+        included = [path for path in group_config(group)["include"] if not path.endswith(".limits.toml")]
+        rows = [row for path in included for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
+        assert rows, f"primitives-{group}.toml has no row"

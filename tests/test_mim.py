@@ -95,7 +95,7 @@ def test_counts_that_no_grid_keeps_together_are_refused():
 # NAMES
 
 def test_listed_names_carry_their_parameters():
-    assert len(MIMS) == 6
+    assert len(MIMS) == 7
     for params in MIMS:
         assert params.name == mim.cell_name(params.w, params.l, params.counts, params.dummies)
 
@@ -223,6 +223,53 @@ def test_units_keep_the_capm_spacing(params):
         for bx0, by0, bx1, by1 in caps[index + 1:]:
             gap = max(bx0 - ax1, ax0 - bx1, by0 - ay1, ay0 - by1)
             assert gap >= mim.CAP_SPACE
+
+
+# WIDE METAL3
+# Magic takes metal3 as wide where a square of more than 3 um fits inside it, so the strip of a row
+# (l + 280 nm) is just not wide at l = 2.72 um and just wide at 2.725 um.
+WIDE_CASES = [unit(name=f"wide_{w:g}_{l:g}_{'_'.join(map(str, counts))}{'_d' if dummies else ''}",
+                   w=w, l=l, counts=counts, dummies=dummies)
+              for w in (1, 1.005, 1.11, 1.115, 30)
+              for l in (2.72, 2.725, 30)
+              for counts, dummies in [((1,), True), ((1, 1, 4), True), ((1, 4, 1), False), ((1, 2, 2, 1), True)]]
+
+
+def metal3(params):
+    return [shape[1:] for shape in mim.draw_mim(params).shapes if shape[0] == "metal3"]
+
+
+@pytest.mark.parametrize("params", WIDE_CASES, ids=lambda params: params.name)
+def test_separate_metal3_keeps_the_wide_spacing(params):
+    boxes = metal3(params)
+    assert len(boxes) > 1
+    for index, (ax0, ay0, ax1, ay1) in enumerate(boxes):
+        for bx0, by0, bx1, by1 in boxes[index + 1:]:
+            gap = max(bx0 - ax1, ax0 - bx1, by0 - ay1, ay0 - by1)
+            assert gap <= 0 or gap >= mim.WIDE_SPACE, ((ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1))
+
+
+@pytest.mark.parametrize("w", [1, 1.11], ids=str)
+def test_narrow_units_lengthen_the_strips(w):
+    params = unit(w=w, l=3.46, counts=(1, 1, 4), dummies=True)
+    boxes = metal3(params)
+    cols = len(mim.build_grid(params)[0])
+    last = (cols - 1) * (params.w_nm + mim.CAP_SPACE)
+    tab = mim.tie_tab(last, params.w_nm, params.l_nm)
+    spine = max(boxes, key=lambda box: box[2])
+    assert spine[0] - tab[2] == mim.WIDE_SPACE
+    assert spine[0] > last + params.w_nm + mim.PLATE_ENCLOSURE
+
+
+@pytest.mark.parametrize("params", [params for params in MIMS if params.w >= 1.115]
+                         + [unit(w=1.115, counts=(1, 4), dummies=True), unit(w=1, counts=(1, 1))],
+                         ids=lambda params: params.name)
+def test_other_strips_end_at_the_enclosure(params):
+    boxes = metal3(params)
+    cols = len(mim.build_grid(params)[0])
+    right = (cols - 1) * (params.w_nm + mim.CAP_SPACE) + params.w_nm + mim.PLATE_ENCLOSURE
+    strips = [box for box in boxes if box[0] == -mim.PLATE_ENCLOSURE]
+    assert strips and all(box[2] == right for box in strips)
 
 
 def test_single_net_stays_below_met5():

@@ -206,3 +206,121 @@ def test_thick_oxide_marker_covers_the_whole_cell():
 
 def test_thin_oxide_cell_has_no_marker():
     assert draw_mos(MosParams("lv", "nfet_01v8", w=1, l=1)).hints == []
+
+
+# FOLDED STACKS
+
+def folded(**changes):
+    values = {"name": "f", "device": "pfet_01v8_lvt", "w": 0.42, "l": 20, "stack": 8, "rows": 4, **changes}
+    return MosParams(**values)
+
+
+@pytest.mark.parametrize("rows", [0, -1, 9, 2.0, "2", True, None, 10**400])
+def test_row_count_out_of_range_or_not_whole_is_refused(tmp_path, rows):
+    with pytest.raises(ParameterError, match="rows = .* must be a whole number from 1 to the stack count 8"):
+        mos.build(folded(rows=rows), tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(rows=3), "rows = 3 does not divide the stack of 8 gates"),
+    (dict(rows=5), "rows = 5 does not divide the stack of 8 gates"),
+    (dict(fingers=2), "only a stack of one finger"),
+    (dict(dummies=True), "only a stack of one finger"),
+    (dict(w=20), "only a stack of one finger, without dummies and in one band"),
+    (dict(device="nfet_01v8", l=0.15, stack=4, rows=2), "make a folded row 0.51 um long, under the 0.55 um"),
+])
+def test_fold_that_the_generator_cannot_draw_is_refused(tmp_path, changes, message):
+    with pytest.raises(ParameterError, match=message):
+        mos.build(folded(**changes), tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_shortest_folded_row_is_drawn():
+    draw_mos(folded(device="nfet_01v8", l=0.55, stack=3, rows=3))
+    draw_mos(folded(device="nfet_01v8", l=0.17, stack=4, rows=2))
+
+
+@pytest.mark.parametrize("rows", [1, 2, 4, 8])
+def test_folding_keeps_the_netlist(rows):
+    def body(params):
+        return mos.netlist(params).splitlines()[2:]
+    assert body(folded(rows=rows)) == body(folded(rows=1))
+
+
+def layers(layout, name):
+    return [shape[1:] for shape in layout.shapes if shape[0] == name]
+
+
+@pytest.mark.parametrize("rows", [2, 3, 4])
+def test_folded_rows_each_have_a_tap_and_turn_on_alternate_sides(rows):
+    params = folded(device="nfet_01v8", l=10, stack=12, rows=rows)
+    layout = draw_mos(params)
+    strips = layers(layout, "ndiff")
+    assert len(strips) == rows
+    assert len(layers(layout, "psc")) == rows
+    assert len(layers(layout, "nfet")) == params.stack
+    right = strips[0][2]
+
+    # the li straps that span two rows alternate right, left, right
+    tall = [box for box in layers(layout, "locali") if box[3] - box[1] > layout.bands[1][1] - layout.bands[0][1]]
+    assert len(tall) == rows - 1
+    sides = ["right" if box[2] > right / 2 else "left" for box in sorted(tall, key=lambda box: box[1])]
+    assert sides == ["right" if row % 2 == 0 else "left" for row in range(rows - 1)]
+
+    # D is labelled on the top row, at the end where the serpentine stops
+    ports = {port[0]: port for port in layout.ports}
+    assert ports["D"][3] > layout.bands[-1][1] and ports["S"][3] < layout.bands[0][3]
+    assert sum(1 for shape in layout.shapes if shape[0] == "metal2") == 2
+
+
+def test_folded_box_is_narrower_and_about_as_large():
+    one = draw_mos(folded(rows=1))
+    four = draw_mos(folded(rows=4))
+    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = one.extent(), four.extent()
+    assert (bx1 - bx0) < (ax1 - ax0) / 3
+    assert (bx1 - bx0) * (by1 - by0) < 1.5 * (ax1 - ax0) * (ay1 - ay0)
+
+
+def test_listed_cell_names_carry_their_row_count():
+    from locan.primitives import cells
+    for params in cells.CELLS:
+        if isinstance(params, MosParams):
+            assert params.name.endswith(f"_r{params.rows}") == (params.rows > 1), params.name
+
+
+# RANDOM DRAW OF UNIT DEVICES
+# A fixed seed, so the same shapes are drawn in every run. Each draw is either refused with a
+# ParameterError or drawn with every diffusion within the latch-up reach and the netlist of
+# its unfolded stack.
+
+def draws(count, seed=22):
+    import random
+    chance = random.Random(seed)
+    for index in range(count):
+        device = chance.choice(sorted(L_MIN))
+        stack = chance.choice([1, 2, 4, 6, 8, 12, 16, 20, 32])
+        divisors = [rows for rows in range(1, stack + 1) if stack % rows == 0]
+        rows = chance.choice(divisors + [stack + 1, 3])
+        yield MosParams(f"draw_{index}", device, w=chance.choice([0.42, 0.5, 1, 2.8, 13, 20]),
+                        l=chance.choice([L_MIN[device], 0.5, 1, 4, 10, 20]), stack=stack,
+                        fingers=chance.choice([1, 1, 1, 2]), dummies=chance.random() < 0.2, rows=rows)
+
+
+def test_random_draw_is_drawn_or_refused():
+    from test_latchup import latch_up_misses
+    drawn = refused = folds = 0
+    for params in draws(60):
+        try:
+            params.check()
+        except ParameterError:
+            refused += 1
+            continue
+        layout = draw_mos(params)
+        assert latch_up_misses(layout.shapes) == [], params
+        unfolded = mos.netlist(MosParams(**{**params.__dict__, "rows": 1}))
+        assert mos.netlist(params) == unfolded
+        drawn += 1
+        folds += params.rows > 1
+    assert drawn + refused == 60
+    assert drawn and refused and folds

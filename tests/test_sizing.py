@@ -354,8 +354,11 @@ def test_unit_rows_bound_the_corners_and_the_fit(study):
 
 
 def test_configuration_includes_the_unit_rows():
-    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "primitives-mos.toml").read_text())
     assert str(units.CONFIG) in config["include"]
+    listed = set(config["library"]["cells"])
+    rows = tomllib.loads((ROOT / units.CONFIG).read_text())["spec"]
+    assert rows and {row["cell"] for row in rows} <= listed
 
 
 # LINE FIGURE OF THE PLAIN MIRRORS

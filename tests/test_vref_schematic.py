@@ -65,7 +65,7 @@ def test_the_size_file_describes_the_chosen_core(make_vref, sizes):
 def test_every_placed_cell_is_a_listed_primitive(make_vref, sizes):
     listed = cells.every_cell()
     for instance, params, _, _ in make_vref.placed(make_vref.core_of(sizes)):
-        assert params.name in listed, f"{instance} places {params.name}, which signoff/primitives.toml does not list"
+        assert params.name in listed, f"{instance} places {params.name}, which no primitive configuration lists"
         assert listed[params.name] == params, f"{instance}: {params.name} differs from the listed cell"
 
 

@@ -146,18 +146,26 @@ def row(name, figure, unit, low, high, about, typical_only=None):
     return "\n".join(lines) + "\n"
 
 
-def config():
+def measured_in(group):
+    return [params for params in measured() if params in cells.GROUPS[group]]
+
+
+def values_file(group):
+    return Path("signoff") / f"primitives-{group}.values.toml"
+
+
+def config(group):
     text = [f"# {GENERATED}", ""]
-    for params in measured():
+    for params in measured_in(group):
         text += ["[[bench]]", f'name = "{params.name}"', f'deck = "benches/{params.name}.sp"', ""]
-    for params in measured():
+    for params in measured_in(group):
         text += [entry for entry in rows(params)]
     return "\n".join(text)
 
 
 def outputs(root):
     root = Path(root)
-    files = {root / "signoff" / "primitives.values.toml": config()}
+    files = {root / values_file(group): config(group) for group in cells.GROUPS if measured_in(group)}
     for params in measured():
         files[root / "benches" / f"{params.name}.sp"] = deck(params)
     return files

@@ -18,6 +18,7 @@ M4_ENCLOSURE = 5
 M4_WIDTH = 300
 VIA3 = 320
 TIE_CLEAR = 200             # dummy's via3 above its capm, where the rule asks for 80
+WIDE_SPACE = 400            # met3.3c and met3.3d, near metal3 wider than 3 um
 VIA4 = 1180
 M5_ENCLOSURE = 120
 M5_WIDTH = 1600
@@ -156,6 +157,32 @@ def levels(params, grid):
     return centres, top + STRIP_CLEAR + PLATE_ENCLOSURE
 
 
+def contact_middle(x0, w):
+    return x0 + (w // 2 // GRID) * GRID
+
+
+def tie_via(x0, w, top):
+    vx0 = contact_middle(x0, w) - VIA3 // 2
+    return vx0, top + TIE_CLEAR, vx0 + VIA3, top + TIE_CLEAR + VIA3
+
+
+def tie_tab(x0, w, top):
+    vx0, vy0, vx1, vy1 = tie_via(x0, w, top)
+    return vx0 - PLATE_ENCLOSURE, vy0 - PLATE_ENCLOSURE, vx1 + PLATE_ENCLOSURE, vy1 + PLATE_ENCLOSURE
+
+
+def plate_right(w, cols, last_has_tie):
+    """Right edge of the plate strips, where the spine starts."""
+    x0 = (cols - 1) * (w + CAP_SPACE)
+    right = x0 + w + PLATE_ENCLOSURE
+    if last_has_tie:
+        # A strip more than 3 um both ways is wide metal3, and the last tab and the spine above it lie
+        # within 400 nm of it, so met3.3c keeps them 400 nm apart. Units narrower than 1.115 um leave
+        # less, so their strips are lengthened.
+        right = max(right, tie_tab(x0, w, 0)[2] + WIDE_SPACE)
+    return right
+
+
 def draw_mim(params):
     grid = build_grid(params)
     w, l = params.w_nm, params.l_nm
@@ -167,7 +194,8 @@ def draw_mim(params):
 
     # BOTTOM PLATE
     # One met3 strip per row, joined at the right, so that no track of a channel runs over the plate.
-    left, right = -PLATE_ENCLOSURE, (cols - 1) * pitch_x + w + PLATE_ENCLOSURE
+    left = -PLATE_ENCLOSURE
+    right = plate_right(w, cols, any(line[-1] is None for line in grid))
     for row in range(rows):
         y0 = row * pitch_y
         layout.paint("metal3", left, y0 - PLATE_ENCLOSURE, right, y0 + l + PLATE_ENCLOSURE)
@@ -179,7 +207,7 @@ def draw_mim(params):
     for row, col, slot in walk(grid):
         x0, y0 = col * pitch_x, row * pitch_y
         top = y0 + l
-        middle = x0 + (w // 2 // GRID) * GRID
+        middle = contact_middle(x0, w)
         layout.paint("mimcap", x0, y0, x0 + w, top)
         cx0, cy1 = middle - CONTACT_W // 2, top - CONTACT_INSET
         layout.paint("metal4", cx0 - M4_ENCLOSURE, cy1 - CONTACT_H - M4_ENCLOSURE,
@@ -191,11 +219,10 @@ def draw_mim(params):
             stubs[slot] = (middle, stub_y0)
             continue
         # a dummy's top plate drops through one via3 onto a tab of the plate just above its capm
-        vx0, vy0 = middle - VIA3 // 2, top + TIE_CLEAR
-        layout.paint("metal3", vx0 - PLATE_ENCLOSURE, vy0 - PLATE_ENCLOSURE,
-                     vx0 + VIA3 + PLATE_ENCLOSURE, vy0 + VIA3 + PLATE_ENCLOSURE)
-        layout.paint("metal4", vx0 - M4_ENCLOSURE, stub_y0, vx0 + VIA3 + M4_ENCLOSURE, vy0 + VIA3 + M4_ENCLOSURE)
-        layout.paint("via3", vx0, vy0, vx0 + VIA3, vy0 + VIA3)
+        vx0, vy0, vx1, vy1 = tie_via(x0, w, top)
+        layout.paint("metal3", *tie_tab(x0, w, top))
+        layout.paint("metal4", vx0 - M4_ENCLOSURE, stub_y0, vx1 + M4_ENCLOSURE, vy1 + M4_ENCLOSURE)
+        layout.paint("via3", vx0, vy0, vx1, vy1)
 
     # TRACKS IN THE CHANNEL ABOVE EACH ROW, ON MET5 WHERE NETS CROSS
     trunk_w = M4_WIDTH if single else VIA4

@@ -39,6 +39,8 @@ ROW_GAP = 400
 # The rule is 15 um from a tap contact's centre, which Magic grows from the contact's edge.
 LATCH_UP_REACH = 14_915
 MAX_BANDS = 16
+STRAP_CLEAR = DIFF_ENCLOSURE + CONTACT + LI_SPACE       # tap li kept off the end straps of a folded row
+FOLD_SPAN_MIN = 550         # gates of one folded row, so that its tap and gate contact clear the end straps
 VIA = 260                   # via1 with its metal enclosure
 VIA_SURROUND = 30           # metal past the via along one axis
 METAL2_SPACE = 140
@@ -54,6 +56,7 @@ class MosParams:
     stack: int = 1
     fingers: int = 1
     dummies: bool = False
+    rows: int = 1           # rows of a folded stack
 
     def check(self):
         check_device(self.name, self.device, DEVICES)
@@ -75,7 +78,8 @@ class MosParams:
                 raise ParameterError(f"{self.name}: {key} = {value!r}, must be a whole number of at least 1")
         if snap(self.w * 1000) != round(self.w * 1000, 6) or snap(self.l * 1000) != round(self.l * 1000, 6):
             raise ParameterError(f"{self.name}: W and L must lie on the 5 nm grid")
-        bands(self.name, w_nm)
+        count, _ = bands(self.name, w_nm)
+        check_rows(self, count)
 
     @property
     def w_nm(self):
@@ -84,6 +88,27 @@ class MosParams:
     @property
     def l_nm(self):
         return int(round(self.l * 1000))
+
+
+def check_rows(params, band_count):
+    rows = params.rows
+    if not isinstance(rows, int) or isinstance(rows, bool) or not 1 <= rows <= params.stack:
+        raise ParameterError(f"{params.name}: rows = {shown(rows)}, must be a whole number from 1 to the stack "
+                             f"count {params.stack}")
+    if rows == 1:
+        return
+    if params.stack % rows:
+        raise ParameterError(f"{params.name}: rows = {rows} does not divide the stack of {params.stack} gates, "
+                             "and every folded row holds the same number of gates")
+    if params.fingers > 1 or params.dummies or band_count > 1:
+        raise ParameterError(f"{params.name}: only a stack of one finger, without dummies and in one band, "
+                             "folds into rows")
+    per_row = params.stack // rows
+    span = per_row * params.l_nm + (per_row - 1) * POLY_SPACE
+    if span < FOLD_SPAN_MIN:
+        raise ParameterError(f"{params.name}: {per_row} gate(s) of L = {params.l:g} um make a folded row "
+                             f"{span / 1000:g} um long, under the {FOLD_SPAN_MIN / 1000:g} um that its tap and "
+                             "end straps need; use fewer rows")
 
 
 def model(device):
@@ -129,7 +154,7 @@ def sidecar(params, layout=None):
     info = {"cell": params.name, "kind": "mos", "device": params.device,
             "model": model(params.device), "ports": list(PORTS),
             "w_um": params.w, "l_um": params.l, "stack": params.stack,
-            "fingers": params.fingers, "dummies": params.dummies,
+            "fingers": params.fingers, "dummies": params.dummies, "rows": params.rows,
             "merged": {"w_um": round(params.w * params.fingers, 6), "l_um": params.l,
                        "units": units},
             "shorted_dummies": ([f"X{prefix}DUMMY_{end}" for prefix in prefixes for end in "LR"]
@@ -145,8 +170,101 @@ def sidecar(params, layout=None):
 
 def draw_mos(params):
     params.check()
+    if params.rows > 1:
+        return draw_folded(params)
     count, band = bands(params.name, params.w_nm)
     return draw_bands(params, band, count)
+
+
+def draw_folded(params):
+    """A stack of one finger as a serpentine of rows, each row with its own body tap.
+
+    Row 0 runs left to right from S, the next one back, and so on. The two contact columns
+    where a row turns are joined by one li strap across the gap, so the internal nodes and
+    the netlist are those of the unfolded stack. G and B of every row meet on metal2 trunks
+    at the left, S leaves on the bottom row and D on the top row.
+    """
+    gate_type, diff, diff_contact = DEVICES[params.device][:3]
+    w, l, rows = params.w_nm, params.l_nm, params.rows
+    per_row = params.stack // rows
+    layout = Layout(params.name)
+    left = TRUNK_EDGE - trunk_span(2)
+
+    # LEVELS, AS IN ONE ROW
+    drain_bus_y0, gate_contact_y0, gate_mcon_y0, gate_bus_y0 = upper_levels(w)
+    source_bus_y0, _, body_bus_y0, tap_y0 = lower_levels()
+    top = gate_mcon_y0 + CONTACT + LI_ENCLOSURE
+    pitch = top - (tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE) + ROW_GAP
+
+    # COLUMNS AND GATES ALONG X
+    first_column = DIFF_ENCLOSURE
+    gates = []
+    x = first_column + CONTACT + GATE_TO_CONTACT
+    for k in range(per_row):
+        gates.append(x)
+        x += l + (POLY_SPACE if k < per_row - 1 else GATE_TO_CONTACT)
+    last_column = x
+    right = last_column + CONTACT + DIFF_ENCLOSURE
+    middle = snap((gates[0] + gates[-1] + l) / 2)
+    half = CONTACT // 2 + POLY_ENCLOSURE
+
+    for row in range(rows):
+        base = row * pitch
+
+        # DIFFUSION, GATES AND THE GATE CONTACT
+        layout.paint(diff, 0, base, right, base + w)
+        for x0 in gates:
+            layout.paint("poly", x0, base - POLY_ENDCAP, x0 + l, base + gate_contact_y0)
+            layout.paint(gate_type, x0, base, x0 + l, base + w)
+        layout.paint("poly", min(gates[0], middle - half), base + gate_contact_y0 - POLY_ENCLOSURE,
+                     max(gates[-1] + l, middle + half), base + gate_contact_y0 + CONTACT + POLY_ENCLOSURE)
+        cx0 = middle - CONTACT // 2
+        layout.paint("pc", cx0, base + gate_contact_y0, cx0 + CONTACT, base + gate_contact_y0 + CONTACT)
+        layout.paint("locali", cx0, base + gate_contact_y0 - LI_ENCLOSURE,
+                     cx0 + CONTACT, base + gate_mcon_y0 + CONTACT + LI_ENCLOSURE)
+        layout.paint("mcon", cx0, base + gate_mcon_y0, cx0 + CONTACT, base + gate_mcon_y0 + CONTACT)
+
+        # CONTACT COLUMNS
+        for x0 in (first_column, last_column):
+            layout.paint(diff_contact, x0, base + DIFF_ENCLOSURE, x0 + CONTACT, base + w - DIFF_ENCLOSURE)
+
+        # BODY TAP, CLEAR OF THE STRAPS THAT CROSS IT
+        body_tap(layout, params.device, right, base + tap_y0, base + body_bus_y0, end=STRAP_CLEAR + LI_ENCLOSURE)
+
+        # G AND B BUSES OF EVERY ROW
+        for y0 in (gate_bus_y0, body_bus_y0):
+            layout.paint("metal1", left, base + y0, right, base + y0 + METAL_WIDTH)
+
+    # TURNS BETWEEN ROWS, ON THE RIGHT AFTER AN EVEN ROW AND ON THE LEFT AFTER AN ODD ONE
+    for row in range(rows - 1):
+        x0 = last_column if row % 2 == 0 else first_column
+        base = row * pitch
+        layout.paint("locali", x0, base + DIFF_ENCLOSURE - LI_ENCLOSURE,
+                     x0 + CONTACT, base + pitch + w - DIFF_ENCLOSURE + LI_ENCLOSURE)
+
+    # S ON THE BOTTOM ROW, D WHERE THE TOP ROW ENDS
+    mcon_y0 = source_bus_y0 + METAL_ENCLOSURE
+    layout.paint("locali", first_column, mcon_y0 - LI_ENCLOSURE, first_column + CONTACT,
+                 w - DIFF_ENCLOSURE + LI_ENCLOSURE)
+    layout.paint("mcon", first_column, mcon_y0, first_column + CONTACT, mcon_y0 + CONTACT)
+    layout.paint("metal1", left, source_bus_y0, right, source_bus_y0 + METAL_WIDTH)
+    base = (rows - 1) * pitch
+    x0 = first_column if rows % 2 == 0 else last_column
+    mcon_y0 = base + drain_bus_y0 + METAL_ENCLOSURE
+    layout.paint("locali", x0, base + DIFF_ENCLOSURE - LI_ENCLOSURE, x0 + CONTACT, mcon_y0 + CONTACT + LI_ENCLOSURE)
+    layout.paint("mcon", x0, mcon_y0, x0 + CONTACT, mcon_y0 + CONTACT)
+    layout.paint("metal1", left, base + drain_bus_y0, right, base + drain_bus_y0 + METAL_WIDTH)
+
+    # TRUNKS AND PORTS
+    metal2_trunks(layout, [gate_bus_y0, body_bus_y0], TRUNK_EDGE, pitch, rows)
+    levels = {"D": base + drain_bus_y0, "G": gate_bus_y0, "S": source_bus_y0, "B": body_bus_y0}
+    for net in PORTS:
+        y0 = levels[net]
+        layout.port(net, "metal1", left, y0, left + METAL_WIDTH, y0 + METAL_WIDTH)
+
+    marker_and_well(layout, params.device, right, tap_y0, base + w)
+    layout.bands = [(0, row * pitch, right, row * pitch + w) for row in range(rows)]
+    return layout
 
 
 def draw_bands(params, w, count):
@@ -207,11 +325,7 @@ def draw_row(params, w, left):
     # The gate contacts sit above the tops of the drain straps and the dummy contacts
     # below the feet of the source straps, so no contact pad shares a row with a strap
     # and short gates stay clean.
-    drain_bus_y0 = w + LI_GAP
-    drain_strap_top = drain_bus_y0 + METAL_ENCLOSURE + CONTACT + LI_ENCLOSURE
-    gate_contact_y0 = drain_strap_top + LI_SPACE + LI_ENCLOSURE
-    gate_mcon_y0 = gate_contact_y0 + CONTACT + LI_GAP
-    gate_bus_y0 = gate_mcon_y0 - METAL_ENCLOSURE
+    drain_bus_y0, gate_contact_y0, gate_mcon_y0, gate_bus_y0 = upper_levels(w)
     source_bus_y0, dummy_contact_y0, body_bus_y0, tap_y0 = lower_levels()
     dummy_contact_y1 = dummy_contact_y0 + CONTACT
     tap_y1 = tap_y0 + TAP_HEIGHT
@@ -272,6 +386,15 @@ def draw_row(params, w, left):
         layout.paint("metal1", left, y0, right, y0 + METAL_WIDTH)
     top = gate_mcon_y0 + CONTACT + LI_ENCLOSURE
     return layout, buses, right, tap_y0, top
+
+
+def upper_levels(w):
+    """Drain bus, gate contact, gate mcon and gate bus above a diffusion from y = 0 to w."""
+    drain_bus_y0 = w + LI_GAP
+    drain_strap_top = drain_bus_y0 + METAL_ENCLOSURE + CONTACT + LI_ENCLOSURE
+    gate_contact_y0 = drain_strap_top + LI_SPACE + LI_ENCLOSURE
+    gate_mcon_y0 = gate_contact_y0 + CONTACT + LI_GAP
+    return drain_bus_y0, gate_contact_y0, gate_mcon_y0, gate_mcon_y0 - METAL_ENCLOSURE
 
 
 def lower_levels():
@@ -335,16 +458,16 @@ def metal2_trunks(layout, levels, edge, pitch, rows):
         x1 = x0 - METAL2_SPACE
 
 
-def body_tap(layout, device, right, tap_y0, bus_y0):
-    """Tap strip from x = 0 to right, contacted up to the body bus at bus_y0."""
+def body_tap(layout, device, right, tap_y0, bus_y0, end=TAP_END):
+    """Tap strip from x = 0 to right, contacted from end to right - end up to the body bus at bus_y0."""
     tap, tap_contact = DEVICES[device][3:5]
     tap_y1 = tap_y0 + TAP_HEIGHT
     layout.paint(tap, 0, tap_y0, right, tap_y1)
-    layout.paint(tap_contact, TAP_END, tap_y0 + DIFF_ENCLOSURE, right - TAP_END, tap_y1 - DIFF_ENCLOSURE)
+    layout.paint(tap_contact, end, tap_y0 + DIFF_ENCLOSURE, right - end, tap_y1 - DIFF_ENCLOSURE)
     mcon_y0 = bus_y0 + METAL_ENCLOSURE
-    layout.paint("locali", TAP_END - LI_ENCLOSURE, tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
-                 right - TAP_END + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
-    layout.paint("mcon", TAP_END, mcon_y0, right - TAP_END, mcon_y0 + CONTACT)
+    layout.paint("locali", end - LI_ENCLOSURE, tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE,
+                 right - end + LI_ENCLOSURE, mcon_y0 + CONTACT + LI_ENCLOSURE)
+    layout.paint("mcon", end, mcon_y0, right - end, mcon_y0 + CONTACT)
 
 
 def marker_and_well(layout, device, right, bottom, top, left=0):

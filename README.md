@@ -24,7 +24,7 @@ make test
 
 `make mc` runs the block's larger Monte Carlo set on its schematic netlist (300 mismatch samples, 300 of global and local variation, and 40 samples at each end of the supply and temperature ranges in every corner for the start-up release check) and rewrites design/mc.txt; it took 22 minutes on six cores on 2026-12-25 and is not part of CI, which runs the 40-sample spread row and 10-sample release rows through signoff.
 
-`make` generates the views and draws every layout under build/, and netlists the schematics of the reference core and of the block with xschem (the block's netlist, build/spice/vref.spice, carries the .subckt of every cell that it places). The generators need only the standard library. `make test` installs the packages of pyproject.toml in build/venv, runs the tests with that interpreter, then the guard-ring check on the cells that hold a ring, and then `signoff run` on signoff/primitives.toml and signoff/vref.toml.
+`make` generates the views and draws every layout under build/, and netlists the schematics of the reference core and of the block with xschem (the block's netlist, build/spice/vref.spice, carries the .subckt of every cell that it places). The generators need only the standard library. `make test` installs the packages of pyproject.toml in build/venv, runs the tests with that interpreter, then the guard-ring check on the cells that hold a ring, and then `signoff run` on each primitive configuration (signoff/primitives-GROUP.toml, one for each group of cells in locan.primitives.cells) and on signoff/vref.toml, printing the time of each.
 
 ## Sign-off
 
@@ -43,7 +43,7 @@ CI runs .ci/run. It checks the tools and the PDK and calls `make test` under an 
 | design | `vref.toml`, the one size file of the reference, with `loop.txt`, the report of the whole-loop study, and `mc.txt`, the report of `make mc`; `zero_tc.toml` and `sizing.txt`, the sizes and report of the first part; all but `mc.txt` written by `make sizing` |
 | xschem | `locan_vref_core.sch`, the schematic of the reference core, and `make_core.py`, which writes it from the study's wiring; `vref.sch`, the block (core, start-up and enable), and `make_vref.py`, which writes it from design/vref.toml and its own table of start-up devices (both run by `make sizing`; `make vref-sheet` reruns the second); `make` netlists both into build/spice |
 | locan/checks | Our own layout checks: `ring_enclosure` (tagged devices inside a closed guard ring, run by `make check-rings`) and `ring_net` (a lone guard ring extracts to one net and no device, run under pytest) |
-| signoff | Sign-off configurations, limits and the pending list; primitives.values.toml holds the rows of the value benches, written by `python3 -m locan.primitives.benches`, and primitives.units.toml those of the unit device benches, written by `make sizing` |
+| signoff | Sign-off configurations, limits and the pending list. The primitive cells are split over six configurations (primitives-mos, -matched, -rings, -mim, -core and -startup), so that the LVS run of each fault covers the cells of one group; primitives-GROUP.values.toml holds a group's value bench rows, written by `python3 -m locan.primitives.benches`, and primitives.units.toml the rows of the unit device benches, written by `make sizing` |
 | benches | ngspice decks of the value benches of the passive primitives (written by `locan.primitives.benches`), of the unit device benches (written by `make sizing`) and of the reference block (`vref_*.sp`: op, temp, line, psrr, pd, startup, enable, mc, noise, ibias, compliance) |
 | tests | pytest tests of the generators and blocks |
 | tests/cases | Test inputs that we write, and the scripts that generate them at test time |
