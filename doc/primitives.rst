@@ -313,7 +313,10 @@ below the straps, with the B port on a metal1 pad at its left end. Where
 that row leaves a strip farther than the kit's 15 um, the generator adds a
 tap column left of a single column, a tap row above the array, or both,
 whichever costs the least area, and refuses the grid if no choice reaches
-every strip. A unit too wide for one band is refused in this style.
+every strip. A unit too wide for one band is refused in this style. A pair
+or mirror that names no style takes the compact style, or the island style
+where its unit is drawn in bands, so a W = 100 um pair is drawn without the
+user choosing a style.
 
 Each side's units all face one way, but not half one way and half the
 other. A row of fingers with shared contacts would alternate the source

@@ -428,7 +428,9 @@ devices are used by no design yet and have no bench
 (locan:primitives:unit_device_bench).
 
 ``signoff run signoff/primitives.toml`` on 2026-12-25 gave these currents on
-the extracted netlists, and every row passed:
+the extracted netlists, and every row passed. The rows now run in
+``signoff/primitives-mos.toml``, the configuration of the representative unit
+devices:
 
 .. list-table::
    :header-rows: 1

@@ -504,6 +504,11 @@ six cores):
    * - startup_ramp_mismatch (ours)
      - 141.8 us
      - sf, −40 °C, 1.4 V, sample 5 of 10
+   * - startup_ramp_mismatch_hot
+     - 164.9 us
+     - ss, 85 °C, 1.4 V, sample 5 of 10 (115.7 to 164.9 us over the 30
+       runs); ``signoff sim signoff/vref.toml startup --schematic`` on
+       2026-12-25, the row added to the table after that day's sign-off run
    * - spread
      - σ/µ 1.73 %
      - sf, 40 samples (1.43 to 1.73 % over the corners)

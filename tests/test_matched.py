@@ -3,7 +3,7 @@ from collections import Counter
 
 import pytest
 
-from locan.primitives import cells, composed, matched
+from locan.primitives import cells, composed, matched, mos
 from locan.primitives.layout import ParameterError
 from locan.primitives.matched import MirrorParams, PairParams
 from test_mos import L_MIN, W_MIN, below, parse_netlist
@@ -217,7 +217,7 @@ def test_compact_mirror_with_even_counts_shares_one_centroid():
 
 def test_compact_refuses_banded_units_and_unknown_styles():
     with pytest.raises(ParameterError, match="only the island style"):
-        MirrorParams("t", "pfet_01v8", w=30, l=1).check()
+        MirrorParams("t", "pfet_01v8", w=30, l=1, style="compact").check()
     MirrorParams("t", "pfet_01v8", w=30, l=1, style="island").check()
     with pytest.raises(ParameterError, match="style"):
         PairParams("t", "nfet_01v8", w=1, l=1, style="nokit").check()
@@ -283,3 +283,17 @@ def test_sidecar_tags_every_unit_inside_the_cell(params):
         assert x0 <= bx0 < bx1 <= x1 and y0 <= by0 < by1 <= y1
         # the box of a banded unit spans its bands and the taps between them
         assert by1 - by0 == pytest.approx((count - 1) * band_pitch + band)
+
+
+@pytest.mark.parametrize("kind", [PairParams, MirrorParams])
+def test_a_cell_that_names_no_style_is_island_only_where_banded(kind):
+    limit = mos.band_limit() / 1000
+    assert kind("t", "nfet_g5v0d10v5", w=limit, l=1).style == "compact"
+    banded = kind("t", "nfet_g5v0d10v5", w=round(limit + 0.005, 3), l=1)
+    assert banded.style == "island"
+    banded.check()
+    assert kind("t", "pfet_01v8", w=100, l=3.2).style == "island"
+    assert kind("t", "pfet_01v8", w=100, l=3.2, style="compact").style == "compact"
+    for bad in (float("nan"), "1", 10**400, 13.357):
+        with pytest.raises(ParameterError):
+            kind("t", "nfet_01v8", w=bad, l=1).check()

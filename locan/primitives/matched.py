@@ -48,6 +48,16 @@ class Array:
 
 # PARAMETERS
 
+def chosen_style(params):
+    """The style of a matched cell that names none: compact, or island for a unit drawn in bands."""
+    try:
+        banded = mos.bands(params.name, snap(params.w * 1000))[0] > 1
+    except (ParameterError, TypeError, ValueError, OverflowError):
+        # a bad W is refused by check(), with its own message
+        banded = False
+    return "island" if banded else "compact"
+
+
 def check_device(params):
     probe = mos.MosParams(params.name, params.device, w=params.w, l=params.l, stack=params.stack)
     probe.check()
@@ -67,7 +77,11 @@ class PairParams:
     stack: int = 1
     ratio: int = 1          # units of the large side over the small side
     dummies: bool = False
-    style: str = "compact"
+    style: str = None       # compact, or island where the unit is drawn in bands
+
+    def __post_init__(self):
+        if self.style is None:
+            self.style = chosen_style(self)
 
     def check(self):
         check_device(self)
@@ -92,7 +106,11 @@ class MirrorParams:
     counts: tuple = (1, 1)  # diode first, then one entry per output
     stack: int = 1
     cascode: bool = False
-    style: str = "compact"
+    style: str = None       # compact, or island where the unit is drawn in bands
+
+    def __post_init__(self):
+        if self.style is None:
+            self.style = chosen_style(self)
 
     def check(self):
         check_device(self)
