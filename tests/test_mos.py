@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from collections import Counter, namedtuple
 
@@ -318,7 +319,7 @@ def test_random_draw_is_drawn_or_refused():
             continue
         layout = draw_mos(params)
         assert latch_up_misses(layout.shapes) == [], params
-        unfolded = mos.netlist(MosParams(**{**params.__dict__, "rows": 1}))
+        unfolded = mos.netlist(dataclasses.replace(params, rows=1))
         assert mos.netlist(params) == unfolded
         drawn += 1
         folds += params.rows > 1

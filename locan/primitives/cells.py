@@ -104,10 +104,6 @@ GROUPS = {
 CELLS = [params for group in GROUPS.values() for params in group]
 
 
-def group_of(params):
-    return next(name for name, group in GROUPS.items() if params in group)
-
-
 # the cells that a ring may hold come from the composed cell's own map
 MODULES = {mos.MosParams: (mos, mos.draw_mos), ring.RingParams: (ring, ring.draw_ring),
            composed.RingedParams: (composed, composed.draw_ringed), mim.MimParams: (mim, mim.draw_mim),

@@ -193,8 +193,7 @@ def draw_folded(params):
     # LEVELS, AS IN ONE ROW
     drain_bus_y0, gate_contact_y0, gate_mcon_y0, gate_bus_y0 = upper_levels(w)
     source_bus_y0, _, body_bus_y0, tap_y0 = lower_levels()
-    top = gate_mcon_y0 + CONTACT + LI_ENCLOSURE
-    pitch = top - (tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE) + ROW_GAP
+    pitch = row_pitch(w)
 
     # COLUMNS AND GATES ALONG X
     first_column = DIFF_ENCLOSURE
@@ -271,8 +270,8 @@ def draw_bands(params, w, count):
     """The unit as count rows of width w, each with its own body tap, joined by trunks at the left."""
     layout = Layout(params.name)
     left = 0 if count == 1 else TRUNK_EDGE - trunk_span(len(PORTS))
-    row, buses, right, tap_y0, top = draw_row(params, w, left)
-    pitch = top - (tap_y0 + DIFF_ENCLOSURE - LI_ENCLOSURE) + ROW_GAP
+    row, buses, right, tap_y0 = draw_row(params, w, left)
+    pitch = row_pitch(w)
 
     # ROWS
     for band in range(count):
@@ -384,8 +383,7 @@ def draw_row(params, w, left):
     buses = {"D": drain_bus_y0, "G": gate_bus_y0, "S": source_bus_y0, "B": body_bus_y0}
     for net, y0 in buses.items():
         layout.paint("metal1", left, y0, right, y0 + METAL_WIDTH)
-    top = gate_mcon_y0 + CONTACT + LI_ENCLOSURE
-    return layout, buses, right, tap_y0, top
+    return layout, buses, right, tap_y0
 
 
 def upper_levels(w):
@@ -395,6 +393,12 @@ def upper_levels(w):
     gate_contact_y0 = drain_strap_top + LI_SPACE + LI_ENCLOSURE
     gate_mcon_y0 = gate_contact_y0 + CONTACT + LI_GAP
     return drain_bus_y0, gate_contact_y0, gate_mcon_y0, gate_mcon_y0 - METAL_ENCLOSURE
+
+
+def row_pitch(w):
+    """Pitch of the rows of a banded or folded unit: gate contact of one row to the tap of the next."""
+    top = upper_levels(w)[2] + CONTACT + LI_ENCLOSURE
+    return top - (lower_levels()[3] + DIFF_ENCLOSURE - LI_ENCLOSURE) + ROW_GAP
 
 
 def lower_levels():
